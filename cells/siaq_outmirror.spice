@@ -89,10 +89,4 @@ XNbo BOA SOD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=
 XPbo BOA PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNbd BDA SDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XPbd BDA PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-Cwo IOUT VSS 15f
-Cwp SUMP VSS 10f
-Cwn SUMN VSS 10f
-Cwd DIF VSS 10f
 .ends siaq_outmirror

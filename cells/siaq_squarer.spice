@@ -41,9 +41,4 @@ XMb1a G1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 XMb1b G1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb2a G2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb2b G2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-Cwx X VSS 5f
-Cwg1 G1 VSS 5f
-Cwg2 G2 VSS 5f
 .ends siaq_squarer

@@ -1,0 +1,461 @@
+#!/usr/bin/env python3
+"""Draws siaq_core from its netlist in SKY130 and writes build/gds/siaq_core.gds."""
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "siaq_core"
+
+# kit layers, (number, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+MET3_LABEL = (70, 5)
+MET3_PIN = (70, 16)
+
+MOS = {
+    "sky130_fd_pr__nfet_01v8": ("n", False),
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", True),
+    "sky130_fd_pr__pfet_01v8": ("p", False),
+    "sky130_fd_pr__pfet_01v8_lvt": ("p", True),
+}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# drawing rules in nm, with margin over the kit's minima
+GRID = 5
+SD = 900
+GATE_END = 150
+PAD_GAP = 300
+PAD = 500
+UNIT_GAP = 700
+STRAP = 320
+RING = 500
+RING_GAP = 800
+MIN_UNIT_W = 420
+MIN_SPLIT_W = 500
+MAX_UNIT_W = 10000
+TRACK = 300
+TRACK_PITCH = 1200
+CHANNEL_GAP = 1000
+ROW_GAP = 1000
+TRUNK = 400
+TRUNK_PITCH = 2000
+CAP_GAP = 3000
+CAP_MARGIN = 300
+CAP_LANDING = 2000
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+# netlist
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def micron_to_nm(text, what):
+    value = spice_number(text)
+    if value < 1e-3:
+        value *= 1e6
+    size = round(value * 1000)
+    if abs(size - value * 1000) > 0.01 or size % GRID:
+        raise SystemExit(f"{what} = {text} is not on the {GRID} nm grid")
+    return size
+
+
+def read_subcircuits(paths):
+    subcircuits = {}
+    for path in paths:
+        cards = []
+        for raw in path.read_text().splitlines():
+            line = re.split(r"[;$]", raw)[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            line = re.sub(r"\s*=\s*", "=", line.strip())
+            if line.startswith("+") and cards:
+                cards[-1] += " " + line[1:].strip()
+            else:
+                cards.append(line)
+        current = None
+        for card in cards:
+            words = card.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = {"name": words[1], "ports": [w for w in words[2:] if "=" not in w], "elements": []}
+                subcircuits[words[1].lower()] = current
+            elif keyword == ".ends":
+                current = None
+            elif current is not None and not keyword.startswith("."):
+                current["elements"].append(words)
+    return subcircuits
+
+
+@dataclass
+class Device:
+    name: str
+    cell: str
+    local: str
+    model: str
+    w: int
+    l: int
+    nets: dict
+    group: tuple = ()
+
+
+def flatten(subcircuits, top):
+    devices = []
+    uses = defaultdict(int)
+
+    def walk(key, nets, path, cell):
+        definition = subcircuits[key]
+        local = dict(zip((port.lower() for port in definition["ports"]), nets))
+
+        def net(name):
+            return local.get(name.lower(), f"{path}{name.lower()}")
+
+        for words in definition["elements"]:
+            element = words[0]
+            where = f"{path}{element.lower()}"
+            if element[0] not in "xX":
+                raise SystemExit(f"{where}: only kit devices and subcircuits can be drawn")
+            pins = [word for word in words[1:] if "=" not in word]
+            values = {k.lower(): v for k, v in (word.split("=", 1) for word in words[1:] if "=" in word)}
+            model, pins = pins[-1], [net(pin) for pin in pins[:-1]]
+            if model.lower() in subcircuits:
+                if not path:
+                    uses[model.lower()] += 1
+                walk(model.lower(), pins, f"{where}.", cell if path else (model.lower(), element.lower()))
+                continue
+            count = int(spice_number(values.get("m", "1")))
+            if model in MOS:
+                if len(pins) != 4 or spice_number(values.get("nf", "1")) != 1:
+                    raise SystemExit(f"{where}: a MOS device needs four pins and nf = 1")
+                terminals = dict(zip("dgsb", pins))
+                size = micron_to_nm(values["w"], f"{where} w"), micron_to_nm(values["l"], f"{where} l")
+            elif model == MIM:
+                if len(pins) != 2:
+                    raise SystemExit(f"{where}: a MIM capacitor has two pins")
+                terminals = dict(zip(("top", "bottom"), pins))
+                size = micron_to_nm(values["w"], f"{where} w"), micron_to_nm(values["l"], f"{where} l")
+            else:
+                raise SystemExit(f"{where}: no drawing for model {model}")
+            for copy in range(count):
+                name = where + (f"#{copy}" if copy else "")
+                devices.append(Device(name, cell[0], where[len(cell[1]) + 1:] if cell[1] else where, model, *size, terminals))
+
+    definition = subcircuits[top.lower()]
+    walk(top.lower(), list(definition["ports"]), "", (top.lower(), ""))
+    for device in devices:
+        size = (device.model, device.w, device.l)
+        device.group = (device.cell, device.local, *size) if uses[device.cell] > 1 else (device.cell, *size)
+    return definition["ports"], devices
+
+
+def supplies(devices):
+    bodies = {kind: {d.nets["b"] for d in devices if MOS.get(d.model, ("",))[0] == kind} for kind in "np"}
+    for kind, found in bodies.items():
+        if len(found) > 1:
+            raise SystemExit(f"every {kind}fet body must be one net, found {sorted(found)}")
+    return bodies["n"].pop() if bodies["n"] else None, bodies["p"].pop() if bodies["p"] else None
+
+
+# shapes
+
+class Drawing:
+    def __init__(self):
+        self.cell = gdstk.Cell(TOP)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def ring(self, layer, x0, y0, x1, y1, width):
+        self.box(layer, x0, y0, x1, y0 + width)
+        self.box(layer, x0, y1 - width, x1, y1)
+        self.box(layer, x0, y0, x0 + width, y1)
+        self.box(layer, x1 - width, y0, x1, y1)
+
+    def label(self, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x) / 1000, snap(y) / 1000), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+
+
+def spread(start, stop, size, pitch):
+    """Centres of cuts of one size at least a pitch apart, centred in [start, stop]."""
+    count = max(1, (stop - start - size) // pitch + 1)
+    first = snap((start + stop - (count - 1) * pitch) / 2)
+    return [first + i * pitch for i in range(count)]
+
+
+@dataclass
+class Strap:
+    x: int
+    bottom: int
+    net: str
+    layer: tuple = MET1
+
+
+@dataclass
+class Row:
+    kind: str
+    straps: list = field(default_factory=list)
+    top: int = 0
+    right: int = 0
+
+
+# matched groups
+
+def unit_split(width):
+    """Units per member: an even count where the width allows, so that the group can be mirrored."""
+    for count in range(2, 129, 2):
+        unit = width / count
+        if unit < MIN_SPLIT_W:
+            break
+        if unit <= MAX_UNIT_W and unit % GRID == 0:
+            return count, int(unit)
+    for count in range(1, 257):
+        unit = width / count
+        if unit <= MAX_UNIT_W and unit % GRID == 0 and unit >= MIN_UNIT_W:
+            return count, int(unit)
+    raise SystemExit(f"no finger split for a width of {width} nm")
+
+
+def interleave(members, count):
+    order = []
+    for turn in range(count):
+        order += members if turn % 2 == 0 else members[::-1]
+    return order
+
+
+def mos_row(drawing, devices, y0, body):
+    kind, low_vt = MOS[devices[0].model]
+    count, unit_w = unit_split(devices[0].w)
+    length = devices[0].l
+    dummy = {"d": body, "g": body, "s": body}
+    units = [dummy] + [member.nets for member in interleave(devices, count)] + [dummy]
+    row = Row(kind)
+
+    pitch = 2 * SD + length + UNIT_GAP
+    left = RING + RING_GAP
+    diff_bottom = y0 + RING + RING_GAP + GATE_END
+    diff_top = diff_bottom + unit_w
+    pad_bottom = diff_top + PAD_GAP
+    pad_top = pad_bottom + PAD
+    contact_y = (pad_bottom + pad_top) // 2
+
+    for index, nets in enumerate(units):
+        x = left + index * pitch
+        gate_x = x + SD
+        drawing.box(DIFF, x, diff_bottom, x + 2 * SD + length, diff_top)
+
+        # gate and its pad
+        centre = snap(gate_x + length / 2)
+        half = max(PAD, length) / 2
+        drawing.box(POLY, gate_x, diff_bottom - GATE_END, gate_x + length, pad_bottom + GRID)
+        drawing.box(POLY, centre - half, pad_bottom, centre + half, pad_top) if length < PAD else \
+            drawing.box(POLY, gate_x, pad_bottom, gate_x + length, pad_top)
+        drawing.square(LICON, centre, contact_y, 170)
+        drawing.square(NPC, centre, contact_y, 370)
+        drawing.square(LI, centre, contact_y, 330)
+        drawing.square(MCON, centre, contact_y, 170)
+        row.straps.append(Strap(centre, contact_y - 200, nets["g"]))
+
+        # source and drain columns
+        for terminal, column in (("s", x + SD // 2), ("d", x + SD + length + SD // 2)):
+            cuts = spread(diff_bottom + 60, diff_top - 60, 170, 340)
+            li_bottom, li_top = cuts[0] - 165, cuts[-1] + 165
+            for y in cuts:
+                drawing.square(LICON, column, y, 170)
+            drawing.box(LI, column - 165, li_bottom, column + 165, li_top)
+            for y in spread(li_bottom, li_top, 170, 360):
+                drawing.square(MCON, column, y, 170)
+            row.straps.append(Strap(column, li_bottom - 100, nets[terminal]))
+
+    right = left + len(units) * pitch - UNIT_GAP
+    implant = NSDM if kind == "n" else PSDM
+    drawing.box(implant, left - 130, diff_bottom - 130, right + 130, diff_top + 130)
+    if low_vt:
+        drawing.box(LVTN, left - 300, diff_bottom - 300, right + 300, diff_top + 300)
+
+    # guard ring, tied to the body net at its top left corner
+    ring_top = pad_top + RING_GAP + RING
+    ring_right = right + RING_GAP + RING
+    drawing.ring(TAP, 0, y0, ring_right, ring_top, RING)
+    drawing.ring(LI, 0, y0, ring_right, ring_top, RING)
+    drawing.box(PSDM if kind == "n" else NSDM, -130, y0 - 130, ring_right + 130, y0 + RING + 130)
+    drawing.box(PSDM if kind == "n" else NSDM, -130, ring_top - RING - 130, ring_right + 130, ring_top + 130)
+    drawing.box(PSDM if kind == "n" else NSDM, -130, y0 - 130, RING + 130, ring_top + 130)
+    drawing.box(PSDM if kind == "n" else NSDM, ring_right - RING - 130, y0 - 130, ring_right + 130, ring_top + 130)
+    for x in spread(RING, ring_right - RING, 170, 500):
+        drawing.square(LICON, x, y0 + RING // 2, 170)
+        drawing.square(LICON, x, ring_top - RING // 2, 170)
+    for y in spread(y0 + RING + 100, ring_top - RING - 100, 170, 500):
+        drawing.square(LICON, RING // 2, y, 170)
+        drawing.square(LICON, ring_right - RING // 2, y, 170)
+    drawing.square(MCON, RING // 2, ring_top - RING // 2, 170)
+    row.straps.append(Strap(RING // 2, ring_top - RING // 2 - 200, body))
+    if kind == "p":
+        drawing.box(NWELL, -300, y0 - 300, ring_right + 300, ring_top + 300)
+
+    row.top, row.right = ring_top + (300 if kind == "p" else 0), ring_right
+    return row
+
+
+def mim_row(drawing, capacitors, y0):
+    row = Row("c")
+    x = CAP_GAP
+    height = max(cap.l for cap in capacitors)
+    bottom = y0 + CAP_MARGIN
+    landing = bottom + height + CAP_LANDING
+    for cap in capacitors:
+        x0, x1, y1 = x, x + cap.w, bottom + cap.l
+        drawing.box(CAPM, x0, bottom, x1, y1)
+        drawing.box(MET3, x0 - CAP_MARGIN, bottom - CAP_MARGIN, x1 + CAP_MARGIN, y1 + CAP_MARGIN)
+        for cx in spread(x0 + 400, x1 - 400, 200, 1000):
+            for cy in spread(bottom + 400, y1 - 400, 200, 1000):
+                drawing.square(VIA3, cx, cy, 200)
+
+        # bottom plate tab and top plate landing, apart by the plate spacing rules
+        row.straps.append(Strap(x0, y1 + CAP_MARGIN, cap.nets["bottom"], MET3))
+        drawing.box(MET3, x0 - 300, y1, x0 + 300, y1 + CAP_MARGIN + 10)
+        tab = max(x1 - 400, x0 + 1400)
+        drawing.box(MET4, x0, bottom, max(x1, tab + 400), y1)
+        drawing.box(MET4, tab - 400, y1 - 400, tab + 400, landing + 400)
+        drawing.square(VIA3, tab, landing, 200)
+        row.straps.append(Strap(tab, landing - 400, cap.nets["top"], MET3))
+        x = max(x1, tab + 400) + CAP_GAP
+    row.top, row.right = landing + 400, x
+    return row
+
+
+# wiring
+
+def channel(row, y):
+    """Track heights of the channel above a row, one net a track."""
+    nets = sorted({strap.net for strap in row.straps}, key=lambda net: min(s.x for s in row.straps if s.net == net))
+    return {net: y + CHANNEL_GAP + index * TRACK_PITCH for index, net in enumerate(nets)}
+
+
+def draw_straps(drawing, row, tracks):
+    for strap in row.straps:
+        top = tracks[strap.net]
+        if strap.layer == MET1:
+            drawing.box(MET1, strap.x - STRAP // 2, strap.bottom, strap.x + STRAP // 2, top + 200)
+            drawing.square(VIA1, strap.x, top, 150)
+        else:
+            drawing.box(MET3, strap.x - 300, strap.bottom, strap.x + 300, top + 300)
+            drawing.square(VIA2, strap.x, top, 200)
+
+
+def build(netlist_dir):
+    subcircuits = read_subcircuits(sorted(Path(netlist_dir).glob("*.spice")))
+    if TOP not in subcircuits:
+        raise SystemExit(f"no .subckt {TOP} in {netlist_dir}")
+    ports, devices = flatten(subcircuits, TOP)
+    ground, supply = supplies(devices)
+
+    groups = defaultdict(list)
+    for device in devices:
+        groups[device.group].append(device)
+    mos_groups = [members for members in groups.values() if members[0].model in MOS]
+    caps = [cap for members in groups.values() if members[0].model == MIM for cap in members]
+
+    drawing = Drawing()
+    rows, y = [], 0
+    for members in mos_groups:
+        kind = MOS[members[0].model][0]
+        y += 300 if kind == "p" else 0
+        row = mos_row(drawing, members, y, ground if kind == "n" else supply)
+        rows.append((row, channel(row, row.top)))
+        y = max(rows[-1][1].values()) + CHANNEL_GAP + ROW_GAP
+    if caps:
+        row = mim_row(drawing, caps, y)
+        rows.append((row, channel(row, row.top)))
+
+    # channels, then one trunk a net that spans channels or is a port
+    field_x = max(row.right for row, _ in rows) + 3000
+    heights = defaultdict(list)
+    for row, tracks in rows:
+        for net, height in tracks.items():
+            heights[net].append(height)
+    port_keys = {port.lower(): port for port in ports}
+    trunked = [net for net in heights if len(heights[net]) > 1 or net.lower() in port_keys]
+    trunk_x = {net: field_x + index * TRUNK_PITCH for index, net in enumerate(trunked)}
+
+    for row, tracks in rows:
+        draw_straps(drawing, row, tracks)
+        for net, height in tracks.items():
+            xs = [strap.x for strap in row.straps if strap.net == net]
+            end = trunk_x.get(net, max(xs))
+            drawing.box(MET2, min(xs) - 300, height - TRACK // 2, end + 300, height + TRACK // 2)
+            if net in trunk_x:
+                drawing.square(VIA2, end, height, 200)
+
+    top = max(max(tracks.values()) for _, tracks in rows) + CHANNEL_GAP
+    for net, x in trunk_x.items():
+        low, high = min(heights[net]) - 400, max(heights[net]) + 400
+        drawing.box(MET3, x - TRUNK // 2, low, x + TRUNK // 2, high)
+        if net.lower() in port_keys:
+            drawing.box(MET3_PIN, x - TRUNK // 2, low, x + TRUNK // 2, high)
+            drawing.label(port_keys[net.lower()], x, (low + high) // 2)
+
+    # ports that reach no device still get a labelled stub
+    for index, port in enumerate(port for port in ports if not any(net.lower() == port.lower() for net in heights)):
+        x = field_x + (len(trunk_x) + index) * TRUNK_PITCH
+        drawing.box(MET3, x - TRUNK // 2, top, x + TRUNK // 2, top + 1000)
+        drawing.box(MET3_PIN, x - TRUNK // 2, top, x + TRUNK // 2, top + 1000)
+        drawing.label(port, x, top + 500)
+
+    summary = (f"{TOP}: {len(devices)} devices in {len(mos_groups)} matched rows and {len(caps)} MIM capacitors, "
+               f"{len(trunk_x)} trunks, {(field_x + len(trunk_x) * TRUNK_PITCH) / 1000:.0f} x {top / 1000:.0f} um")
+    return drawing, summary
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cells", default=str(ROOT / "cells"))
+    parser.add_argument("--out", default=str(ROOT / "build/gds/siaq_core.gds"))
+    args = parser.parse_args()
+    drawing, summary = build(args.cells)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(drawing.cell)
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    print(summary)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
