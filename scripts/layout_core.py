@@ -55,7 +55,7 @@ STRAP = 320
 RING = 500
 RING_GAP = 800
 MIN_UNIT_W = 420
-MIN_SPLIT_W = 500
+MIN_SPLIT_W = 2000
 MAX_UNIT_W = 10000
 TRACK = 300
 TRACK_PITCH = 1200
@@ -393,37 +393,53 @@ def build(netlist_dir):
     caps = [cap for members in groups.values() if members[0].model == MIM for cap in members]
 
     drawing = Drawing()
-    rows, y = [], 0
+    rows, y, obstacles = [], 0, []
+    if caps:
+        row = mim_row(drawing, caps, y)
+        rows.append((row, channel(row, row.top)))
+        obstacles = [(s.x - 300, s.bottom, s.x + 300, rows[-1][1][s.net] + 300) for s in row.straps]
+        y = max(rows[-1][1].values()) + CHANNEL_GAP + ROW_GAP
     for members in mos_groups:
         kind = MOS[members[0].model][0]
         y += 300 if kind == "p" else 0
         row = mos_row(drawing, members, y, ground if kind == "n" else supply)
         rows.append((row, channel(row, row.top)))
         y = max(rows[-1][1].values()) + CHANNEL_GAP + ROW_GAP
-    if caps:
-        row = mim_row(drawing, caps, y)
-        rows.append((row, channel(row, row.top)))
 
-    # channels, then one trunk a net that spans channels or is a port
-    field_x = max(row.right for row, _ in rows) + 3000
-    heights = defaultdict(list)
+    # one trunk a net that spans channels or is a port, placed near the middle of its straps
+    heights, places = defaultdict(list), defaultdict(list)
     for row, tracks in rows:
         for net, height in tracks.items():
             heights[net].append(height)
+        for strap in row.straps:
+            places[strap.net].append(strap.x)
     port_keys = {port.lower(): port for port in ports}
     trunked = [net for net in heights if len(heights[net]) > 1 or net.lower() in port_keys]
-    trunk_x = {net: field_x + index * TRUNK_PITCH for index, net in enumerate(trunked)}
+    trunked.sort(key=lambda net: min(heights[net]) - max(heights[net]))
+    taken, trunk_x = defaultdict(list), {}
+    for net in trunked:
+        low, high = min(heights[net]) - 400, max(heights[net]) + 400
+        middle = sorted(places[net])[len(places[net]) // 2] // TRUNK_PITCH
+        for column in sorted(range(1, 10000), key=lambda column: abs(column - middle)):
+            x = column * TRUNK_PITCH
+            clear = all(high + 1000 < y0 or low - 1000 > y1 for y0, y1 in taken[column])
+            clear &= all(x + TRUNK // 2 + 400 < x0 or x - TRUNK // 2 - 400 > x1 or high < y0 or low > y1
+                         for x0, y0, x1, y1 in obstacles)
+            if clear:
+                taken[column].append((low, high))
+                trunk_x[net] = x
+                break
 
     for row, tracks in rows:
         draw_straps(drawing, row, tracks)
         for net, height in tracks.items():
-            xs = [strap.x for strap in row.straps if strap.net == net]
-            end = trunk_x.get(net, max(xs))
-            drawing.box(MET2, min(xs) - 300, height - TRACK // 2, end + 300, height + TRACK // 2)
+            xs = [strap.x for strap in row.straps if strap.net == net] + ([trunk_x[net]] if net in trunk_x else [])
+            drawing.box(MET2, min(xs) - 300, height - TRACK // 2, max(xs) + 300, height + TRACK // 2)
             if net in trunk_x:
-                drawing.square(VIA2, end, height, 200)
+                drawing.square(VIA2, trunk_x[net], height, 200)
 
     top = max(max(tracks.values()) for _, tracks in rows) + CHANNEL_GAP
+    field_x = max([row.right for row, _ in rows] + list(trunk_x.values())) + 3000
     for net, x in trunk_x.items():
         low, high = min(heights[net]) - 400, max(heights[net]) + 400
         drawing.box(MET3, x - TRUNK // 2, low, x + TRUNK // 2, high)
@@ -433,13 +449,13 @@ def build(netlist_dir):
 
     # ports that reach no device still get a labelled stub
     for index, port in enumerate(port for port in ports if not any(net.lower() == port.lower() for net in heights)):
-        x = field_x + (len(trunk_x) + index) * TRUNK_PITCH
+        x = field_x + index * TRUNK_PITCH
         drawing.box(MET3, x - TRUNK // 2, top, x + TRUNK // 2, top + 1000)
         drawing.box(MET3_PIN, x - TRUNK // 2, top, x + TRUNK // 2, top + 1000)
         drawing.label(port, x, top + 500)
 
     summary = (f"{TOP}: {len(devices)} devices in {len(mos_groups)} matched rows and {len(caps)} MIM capacitors, "
-               f"{len(trunk_x)} trunks, {(field_x + len(trunk_x) * TRUNK_PITCH) / 1000:.0f} x {top / 1000:.0f} um")
+               f"{len(trunk_x)} trunks, {field_x / 1000:.0f} x {top / 1000:.0f} um")
     return drawing, summary
 
 
