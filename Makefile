@@ -1,10 +1,10 @@
 # SIAQ build, benches and sign-off
 PYTHON ?= python3
-CONFIG := signoff/siaq.toml
+CONFIGS := signoff/siaq.toml signoff/core.toml
 
-.PHONY: all deps decks gmid trim demo test signoff check clean
+.PHONY: all deps decks gmid trim demo layout test signoff check clean
 
-all: decks
+all: decks layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,11 +23,17 @@ trim: deps decks
 demo: deps decks
 	$(PYTHON) scripts/demo.py
 
+# the drawn core from its netlist, and its plot for the docs
+layout:
+	$(PYTHON) scripts/layout_core.py
+	$(PYTHON) scripts/plot_layout.py
+
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: decks
-	signoff run $(CONFIG)
+# every configuration runs, and the target fails if one of them does
+signoff: decks layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
