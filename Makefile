@@ -1,33 +1,38 @@
 # SIAQ build, benches and sign-off
-PYTHON ?= python3
-CONFIG := signoff/siaq.toml
+# Python packages live in a virtual environment under build/, since a system
+# Python may refuse pip. Its bin folder goes first on PATH, so the benches that
+# signoff starts as python3 get the same packages.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps decks gmid trim demo test signoff check clean
+.PHONY: all deps gmid trim demo test signoff check clean
 
-all: decks
+all: deps
 
-deps:
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-
-decks:
-	$(PYTHON) benches/gen_decks.py
+	touch $@
 
 gmid: deps
 	$(PYTHON) scripts/gmid.py
 
-# nominal trim codes at typical, committed as benches/nominal_trim.json
-trim: deps decks
+# nominal trim codes at typical, written to benches/trim_codes.spice
+trim: deps
 	$(PYTHON) benches/make_trim.py
 
 # the trimmed multiplication at typical, with a plot of its error surface
-demo: deps decks
+demo: deps
 	$(PYTHON) scripts/demo.py
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: decks
-	signoff run $(CONFIG)
+signoff: deps
+	signoff run signoff/siaq.toml
 
 check: test signoff
 

@@ -1,77 +1,68 @@
-* SIAQ offset trim step and range at IOUT
-* written by benches/gen_decks.py
+* SIAQ trim steps and ranges
+.include benches/trim_codes.spice
+.include benches/testbench.spice
 .include cells/siaq_core.spice
+.include cells/siaq_body.spice
 .include cells/siaq_top.spice
 
-* supply and bias source, 10 uA from 10 Mohm || 200 fF to VDD
-vdd vdd 0 dc {vdd}
-ibias vdd ibias dc 10u
-rbias vdd ibias 10meg
-cbias vdd ibias 200f
-
-* inputs, Norton sources of 1 Mohm || 200 fF returned to V_SRC
-vsrc src 0 dc 0.65
-iix src ix dc 0
-rix src ix 1meg
-cix src ix 200f
-iiy src iy dc 0
-riy src iy 1meg
-ciy src iy 200f
-* static codes at the nominal trim from benches/nominal_trim.json, G = 8, OS = 0
-vg0 g0 0 dc 0
-vg1 g1 0 dc 0
-vg2 g2 0 dc 0
-vg3 g3 0 dc {vdd}
-vos0 os0 0 dc 0
-vos1 os1 0 dc 0
-vos2 os2 0 dc 0
-vos3 os3 0 dc 0
-vos4 os4 0 dc 0
-vos5 os5 0 dc 0
-* load, 200 fF and a low-voltage nfet cascode mirror biased with 20 uA
-vmeas iout lin dc 0
-cload iout 0 200f
-ibl vdd lin dc 20u
-xl1 ls lin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vlc lc 0 dc 1.05
-xl1c lin lc ls 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2 ls2 lin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2c vdd lc ls2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the macro has its own supply branch, so idd leaves out the bench sources
-vidd vdd vddm dc 0
 xdut vddm 0 ibias ix iy iout g0 g1 g2 g3 os0 os1 os2 os3 os4 os5 siaq_top
 
 .control
-op
-print v(iout)
-let vsup = v(vdd)
-let base = i(vmeas)
 setplot const
-let base = op1.base
-let vsup = op1.vsup
+let vsup = @vdd[dc]
+let base = 0
 let up1 = 0
 let down1 = 0
 let down31 = 0
+let gain = vector(16)
+let code = 0
+let high = 0
+
+* offset code, OS[5] the sign, gain code at its nominal value
+foreach bit 0 1 2 3 4 5
+  alter vos$bit dc = 0
+end
+op
+let const.base = i(vmeas)
 alter vos0 dc = $&vsup
 op
-let const.up1 = i(vmeas) - const.base
+let const.up1 = i(vmeas) - base
 alter vos5 dc = $&vsup
 op
-let const.down1 = const.base - i(vmeas)
-alter vos1 dc = $&vsup
-alter vos2 dc = $&vsup
-alter vos3 dc = $&vsup
-alter vos4 dc = $&vsup
+let const.down1 = base - i(vmeas)
+foreach bit 1 2 3 4
+  alter vos$bit dc = $&vsup
+end
 op
-let const.down31 = const.base - i(vmeas)
+let const.down31 = base - i(vmeas)
 alter vos5 dc = 0
 op
-let offset_step_na = 1e9*(const.up1 + const.down1)/2
-let up31 = i(vmeas) - const.base
-let offset_range_ua = 1e6*up31
-if const.down31 < up31
-  let offset_range_ua = 1e6*const.down31
-end
+let up31 = i(vmeas) - base
+let offset_step_na = 1e9*(up1 + down1)/2
+let offset_range_ua = 1e6*min(up31, down31)
 print offset_step_na offset_range_ua
+
+* gain at every gain code, offset code at zero, from IOUT(10, 10) - IOUT(10, -10)
+foreach bit 0 1 2 3 4 5
+  alter vos$bit dc = 0
+end
+alter iix dc = 10u
+while code < 16
+  foreach bit 0 1 2 3
+    let level = vsup*(floor(code/2^$bit) - 2*floor(code/2^($bit + 1)))
+    alter vg$bit dc = $&level
+  end
+  alter iiy dc = 10u
+  op
+  let const.high = i(vmeas)
+  alter iiy dc = -10u
+  op
+  let const.gain[code] = (high - i(vmeas))/20u
+  let const.code = code + 1
+end
+let gain_step = 100*(gain[0,14] - gain[1,15])/gain[0,14]
+let gain_step_min_pct = vecmin(gain_step)
+let gain_step_max_pct = vecmax(gain_step)
+print gain_step_min_pct gain_step_max_pct
 .endc
 .end

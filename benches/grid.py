@@ -3,8 +3,6 @@
 Usage: python3 benches/grid.py typ|held|mismatch
 """
 
-import json
-import os
 import sys
 from pathlib import Path
 
@@ -14,25 +12,25 @@ import numpy as np
 
 from siaq import error, trim
 from siaq.spice import NgSpice
-from siaq.testbench import ROOT, deck
+from siaq.testbench import corner, deck, nominal_codes
 
-NOMINAL = ROOT / "benches" / "nominal_trim.json"
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 MISMATCH_LIMIT_PCT = 5.0
 
 
 class Bench:
-    def __init__(self, vdd, temp):
-        self.vdd = vdd
+    def __init__(self, vdd, temp=None):
         self.spice = NgSpice()
-        self.spice.load_lines(deck("SIAQ trim and grid", vdd, temp))
+        self.spice.load_lines(deck("SIAQ trim and grid"))
         self.codes = None
+        self.set_conditions(vdd, temp)
 
-    def set_conditions(self, vdd, temp):
+    def set_conditions(self, vdd, temp=None):
         self.vdd = vdd
         self.spice.alter("vdd", float(vdd), "dc")
-        self.spice.command(f"option temp={temp}")
+        if temp is not None:
+            self.spice.command(f"option temp={temp}")
         if self.codes:
             self.set_codes(*self.codes)
 
@@ -51,13 +49,14 @@ class Bench:
         return self.spice.value("i(vmeas)")
 
     def grid(self):
+        """Error and fit of the grid, and the IOUT pin's least and greatest voltage."""
         self.spice.dc("iix", -10e-6, 10e-6, 1e-6, "iiy", -10e-6, 10e-6, 1e-6)
         ix = np.tile(np.arange(-10, 11) * 1e-6, 21)
         iy = np.repeat(np.arange(-10, 11) * 1e-6, 21)
         iout = self.spice.vector("i(vmeas)")
         pin = self.spice.vector("v(iout)")
-        self.pin_range = (float(pin.min()), float(pin.max()))
-        return error.multiplication_error(ix, iy, iout), error.fit_gain_offset(ix, iy, iout)
+        return (error.multiplication_error(ix, iy, iout), error.fit_gain_offset(ix, iy, iout),
+                (float(pin.min()), float(pin.max())))
 
 
 def report(result, fit, pin_range):
@@ -75,15 +74,14 @@ def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
     if mode not in ("typ", "held", "mismatch"):
         raise SystemExit("usage: grid.py typ|held|mismatch")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    here = corner()
+    nominal = nominal_codes()
 
     if mode == "held":
-        nominal = json.loads(NOMINAL.read_text())
-        bench = Bench(vdd, temp)
-        bench.set_codes(int(nominal["gain_code"]), int(nominal["offset_code"]))
-        result, fit = bench.grid()
-        report(result, fit, bench.pin_range)
+        bench = Bench(here.vdd)
+        bench.set_codes(*nominal)
+        result, fit, pin_range = bench.grid()
+        report(result, fit, pin_range)
         print(f"gain_error_pct = {abs(fit.gain - 1) * 100:.4f}")
         return
 
@@ -91,15 +89,14 @@ def main():
     found = trim.find_trim(bench.measure)
     bench.set_codes(found.gain_code, found.offset_code)
     if mode == "mismatch":
-        bench.set_conditions(vdd, temp)
-    result, fit = bench.grid()
-    report(result, fit, bench.pin_range)
+        bench.set_conditions(here.vdd, here.temp)
+    result, fit, pin_range = bench.grid()
+    report(result, fit, pin_range)
     print(f"gain_code = {found.gain_code}")
     print(f"offset_code = {found.offset_code}")
     if mode == "typ":
-        nominal = json.loads(NOMINAL.read_text())
-        drift = abs(found.gain_code - int(nominal["gain_code"])) + abs(
-            trim.code_to_steps(found.offset_code) - trim.code_to_steps(int(nominal["offset_code"])))
+        drift = abs(found.gain_code - nominal[0]) + abs(
+            trim.code_to_steps(found.offset_code) - trim.code_to_steps(nominal[1]))
         print(f"code_drift = {drift}")
     else:
         print(f"within = {1 if result.error_pct <= MISMATCH_LIMIT_PCT else 0}")

@@ -8,52 +8,67 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from siaq.headroom import least_margin, transistors
 from siaq.spice import NgSpice
-from siaq.testbench import HIERARCHY, ROOT, deck
+from siaq.testbench import HIERARCHY, ROOT, corner, deck, nominal_codes
 
 POINTS = [(0, 0), (10, 10), (-10, -10), (10, -10)]
 
-# Switches, dumps and code inverters work in triode or off. The loop sink Ms is an
-# actuator that enters triode at full input by design.
-SKIP = (".xbuf_", ".xinv_", ".xsteer", ".xdump", ".xsign_", ".xms.")
+# every DAC bit set, so each trim unit and switch carries current
+FULL_CODES = (15, 63)
+
+# Switches, dumps and code inverters work in triode or off by design.
+SKIP = (".xbuf_", ".xinv_", ".xsteer", ".xdump", ".xsign_")
 BATCH = 5
 
 
+def set_codes(spice, vdd, gain_code, offset_code):
+    for bit in range(4):
+        spice.alter(f"vg{bit}", float(vdd if gain_code >> bit & 1 else 0.0), "dc")
+    for bit in range(6):
+        spice.alter(f"vos{bit}", float(vdd if offset_code >> bit & 1 else 0.0), "dc")
+
+
+def margins(spice, paths):
+    values = {}
+    for start in range(0, len(paths), BATCH):
+        batch = paths[start:start + BATCH]
+        names = [f"@{path}[{quantity}]" for path in batch for quantity in ("vds", "vdsat")]
+        printed = {}
+        for line in spice.command("print " + " ".join(names)):
+            name, equals, number = line.partition(" = ")
+            if equals:
+                printed[name.strip().lower()] = abs(float(number))
+        for path in batch:
+            vds = printed.get(f"@{path}[vds]")
+            vdsat = printed.get(f"@{path}[vdsat]")
+            if vds is None or vdsat is None:
+                raise RuntimeError(f"ngspice printed no vds or vdsat for {path}")
+            values[path] = (vds, vdsat)
+    return least_margin(values)
+
+
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd = corner().vdd
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     text += "\n".join((ROOT / name).read_text() for name in HIERARCHY)
     paths = [path for path, _kind in transistors(text, "siaq_top", "xdut")
              if not any(word in path for word in SKIP)]
 
     spice = NgSpice()
-    spice.load_lines(deck("SIAQ headroom", vdd))
+    spice.load_lines(deck("SIAQ headroom"))
     worst = None
-    for ix, iy in POINTS:
-        spice.alter("iix", ix * 1e-6, "dc")
-        spice.alter("iiy", iy * 1e-6, "dc")
-        spice.op()
-        values = {}
-        for start in range(0, len(paths), BATCH):
-            batch = paths[start:start + BATCH]
-            names = [f"@{path}[{quantity}]" for path in batch for quantity in ("vds", "vdsat")]
-            printed = {}
-            for line in spice.command("print " + " ".join(names)):
-                name, equals, number = line.partition(" = ")
-                if equals:
-                    printed[name.strip().lower()] = abs(float(number))
-            for path in batch:
-                vds = printed.get(f"@{path}[vds]")
-                vdsat = printed.get(f"@{path}[vdsat]")
-                if vds is None or vdsat is None:
-                    raise RuntimeError(f"ngspice printed no vds or vdsat for {path}")
-                values[path] = (vds, vdsat)
-        margin, path = least_margin(values)
-        if worst is None or margin < worst[0]:
-            worst = (margin, path, ix, iy)
+    for codes in (nominal_codes(), FULL_CODES):
+        set_codes(spice, vdd, *codes)
+        for ix, iy in POINTS:
+            spice.alter("iix", ix * 1e-6, "dc")
+            spice.alter("iiy", iy * 1e-6, "dc")
+            spice.op()
+            margin, path = margins(spice, paths)
+            if worst is None or margin < worst[0]:
+                worst = (margin, path, ix, iy, codes)
 
-    margin, path, ix, iy = worst
+    margin, path, ix, iy, codes = worst
     print(f"headroom_mv = {margin * 1000:.1f}")
-    print(f"# worst device {path} at ix = {ix} uA, iy = {iy} uA")
+    print(f"# worst device {path} at ix = {ix} uA, iy = {iy} uA, G = {codes[0]}, OS = {codes[1]}")
 
 
 if __name__ == "__main__":

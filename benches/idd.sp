@@ -1,51 +1,20 @@
 * SIAQ supply current over the input range
-* written by benches/gen_decks.py
+.include benches/trim_codes.spice
+.include benches/testbench.spice
 .include cells/siaq_core.spice
+.include cells/siaq_body.spice
 .include cells/siaq_top.spice
 
-* supply and bias source, 10 uA from 10 Mohm || 200 fF to VDD
-vdd vdd 0 dc {vdd}
-ibias vdd ibias dc 10u
-rbias vdd ibias 10meg
-cbias vdd ibias 200f
-
-* inputs, Norton sources of 1 Mohm || 200 fF returned to V_SRC
-vsrc src 0 dc 0.65
-iix src ix pwl(0 0 5u 0 7u 10u 12u 10u 14u -10u 19u -10u 21u 0 40u 0)
-rix src ix 1meg
-cix src ix 200f
-iiy src iy pwl(0 0 5u 0 7u 10u 26u 10u 28u -10u 33u -10u 35u 0 40u 0)
-riy src iy 1meg
-ciy src iy 200f
-* static codes at the nominal trim from benches/nominal_trim.json, G = 8, OS = 0
-vg0 g0 0 dc 0
-vg1 g1 0 dc 0
-vg2 g2 0 dc 0
-vg3 g3 0 dc {vdd}
-vos0 os0 0 dc 0
-vos1 os1 0 dc 0
-vos2 os2 0 dc 0
-vos3 os3 0 dc 0
-vos4 os4 0 dc 0
-vos5 os5 0 dc 0
-* load, 200 fF and a low-voltage nfet cascode mirror biased with 20 uA
-vmeas iout lin dc 0
-cload iout 0 200f
-ibl vdd lin dc 20u
-xl1 ls lin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vlc lc 0 dc 1.05
-xl1c lin lc ls 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2 ls2 lin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2c vdd lc ls2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the macro has its own supply branch, so idd leaves out the bench sources
-vidd vdd vddm dc 0
 xdut vddm 0 ibias ix iy iout g0 g1 g2 g3 os0 os1 os2 os3 os4 os5 siaq_top
 
 .control
-tran 20n 40u
-meas tran idd_peak max i(vidd) from=4u to=40u
-meas tran vout_min_v min v(iout) from=4u to=40u
-meas tran vout_max_v max v(iout) from=4u to=40u
+* both inputs through both ends of their range after the supply has settled
+alter @iix[pwl] = [ 0 0 15u 0 17u 10u 22u 10u 24u -10u 29u -10u 31u 0 50u 0 ]
+alter @iiy[pwl] = [ 0 0 15u 0 17u 10u 36u 10u 38u -10u 43u -10u 45u 0 50u 0 ]
+tran 20n 50u
+meas tran idd_peak max i(vidd) from=14u to=50u
+meas tran vout_min_v min v(iout) from=14u to=50u
+meas tran vout_max_v max v(iout) from=14u to=50u
 let idd_ma = 1000*idd_peak
 print idd_ma vout_min_v vout_max_v
 .endc

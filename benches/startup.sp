@@ -1,83 +1,67 @@
 * SIAQ start-up from a 5 us supply ramp
-* written by benches/gen_decks.py
+.include benches/trim_codes.spice
+.include benches/testbench.spice
 .include cells/siaq_core.spice
+.include cells/siaq_body.spice
 .include cells/siaq_top.spice
 
-* supply and bias source, 10 uA from 10 Mohm || 200 fF to VDD
-vdd vdd 0 pwl(0 0 5u {vdd})
-ibias vdd ibias dc 10u
-rbias vdd ibias 10meg
-cbias vdd ibias 200f
-* inputs, Norton sources of 1 Mohm || 200 fF returned to V_SRC
-vsrc src 0 dc 0.65
-iix src ix dc 0
-rix src ix 1meg
-cix src ix 200f
-iiy src iy dc 0
-riy src iy 1meg
-ciy src iy 200f
-* static codes at the nominal trim from benches/nominal_trim.json, G = 8, OS = 0
-vg0 g0 0 dc 0
-vg1 g1 0 dc 0
-vg2 g2 0 dc 0
-vg3 g3 0 pwl(0 0 5u {vdd})
-vos0 os0 0 dc 0
-vos1 os1 0 dc 0
-vos2 os2 0 dc 0
-vos3 os3 0 dc 0
-vos4 os4 0 dc 0
-vos5 os5 0 dc 0
-* load, 200 fF and a low-voltage nfet cascode mirror biased with 20 uA
-vmeas iout lin dc 0
-cload iout 0 200f
-ibl vdd lin dc 20u
-xl1 ls lin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vlc lc 0 dc 1.05
-xl1c lin lc ls 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2 ls2 lin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xl2c vdd lc ls2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the macro has its own supply branch, so idd leaves out the bench sources
-vidd vdd vddm dc 0
 xdut vddm 0 ibias ix iy iout g0 g1 g2 g3 os0 os1 os2 os3 os4 os5 siaq_top
 
 .control
+* A run settles when the output stays within 1 %FS (100 nA) of its final value. The final
+* value must agree with the operating point within 100 nA, and at the nominal codes it
+* must also lie within 5 %FS (500 nA) of the product.
 setplot const
 let worst = 0
 let bad = 0
-alter iix dc = 0
-alter iiy dc = 0
-tran 10n 40u
-let iload = i(vmeas)
-let final = iload[length(iload)-1]
-let settled_zero_ua = final*1e6
-let pin = v(iout)
-let vout_zero_v = pin[length(pin)-1]
-print settled_zero_ua vout_zero_v
-if abs(final - 0) > 0.5u
-  let const.bad = 1
+let current = 0
+let expected = 0
+compose level values 0 10u
+
+foreach codes nominal full
+  strcmp other $codes "nominal"
+  if $other <> 0
+    * every DAC bit set
+    alterparam g0=1
+    alterparam g1=1
+    alterparam g2=1
+    alterparam g3=1
+    alterparam os0=1
+    alterparam os1=1
+    alterparam os2=1
+    alterparam os3=1
+    alterparam os4=1
+    alterparam os5=1
+    reset
+  end
+  let step = 0
+  while step < length(level)
+    let const.current = level[step]
+    alter iix dc = $&current
+    alter iiy dc = $&current
+    op
+    let const.expected = i(vmeas)
+    tran 10n 40u
+    let iload = i(vmeas)
+    let final = iload[length(iload)-1]
+    print final expected
+    if abs(final - expected) > 100n
+      let const.bad = 1
+    end
+    if $other = 0
+      if abs(final - current) > 500n
+        let const.bad = 1
+      end
+    end
+    let deviation = abs(iload - final)
+    meas tran tlast when deviation=100n fall=last
+    if tlast - 5u > const.worst
+      let const.worst = tlast - 5u
+    end
+    let const.step = const.step + 1
+  end
 end
-let deviation = abs(iload - final)
-meas tran tlast when deviation=100n fall=last
-if tlast - 5u > const.worst
-  let const.worst = tlast - 5u
-end
-alter iix dc = 10u
-alter iiy dc = 10u
-tran 10n 40u
-let iload = i(vmeas)
-let final = iload[length(iload)-1]
-let settled_full_ua = final*1e6
-let pin = v(iout)
-let vout_full_v = pin[length(pin)-1]
-print settled_full_ua vout_full_v
-if abs(final - 10u) > 0.5u
-  let const.bad = 1
-end
-let deviation = abs(iload - final)
-meas tran tlast when deviation=100n fall=last
-if tlast - 5u > const.worst
-  let const.worst = tlast - 5u
-end
+
 if const.bad < 0.5
   let settle_us = const.worst*1e6
   print settle_us

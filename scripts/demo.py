@@ -23,7 +23,7 @@ def main():
     bench = Bench(1.8, 27)
     found = trim.find_trim(bench.measure)
     bench.set_codes(found.gain_code, found.offset_code)
-    result, fit = bench.grid()
+    result, fit, _pins = bench.grid()
     print(f"gain code {found.gain_code}, offset code {found.offset_code}")
     print(f"error_pct = {result.error_pct:.3f} (worst at ix = {result.worst_ix * 1e6:.0f} uA, "
           f"iy = {result.worst_iy * 1e6:.0f} uA)")

@@ -39,7 +39,6 @@ PARAMETERS = ("id", "gm", "gds", "vdsat", "cgg", "cgso", "cgdo", "cgbo")
 
 COLUMNS = ("length_um", "vgs_V", "id_w_uA_um", "gm_id_S_A", "ft_Hz", "gm_ro", "vdsat_V")
 
-SIM_TIMEOUT = 150
 
 
 class SweepError(RuntimeError):
@@ -103,12 +102,10 @@ def run_sweep(device, condition, library, work_dir):
     try:
         result = subprocess.run(
             ["ngspice", "-b", deck_path.name],
-            cwd=work_dir, capture_output=True, text=True, timeout=SIM_TIMEOUT,
+            cwd=work_dir, capture_output=True, text=True,
         )
     except FileNotFoundError:
         raise SweepError("ngspice not found on PATH")
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"{name}: ngspice timed out after {SIM_TIMEOUT} s")
     log_path.write_text(result.stdout + result.stderr)
 
     if result.returncode != 0:

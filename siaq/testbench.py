@@ -1,79 +1,97 @@
-"""Top-level testbench netlist shared by the command benches."""
+"""Top-level decks for the command benches, around the one hand-written testbench."""
 
 import os
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
-# Typical pin level of IX and IY at 1.8 V, 27 C, from the op of benches/idd.sp.
-# The 1 Mohm sources return here, so any drift of the pins over corners shows as error.
-V_SRC = 0.650
-
-# Load mirror cascode gate, puts the IOUT pin near 0.85 V with 20 uA of load bias
-V_LOAD_CASCODE = 1.05
-
 ROOT = Path(__file__).resolve().parent.parent
-HIERARCHY = ["cells/siaq_core.spice", "cells/siaq_top.spice"]
+TESTBENCH = ROOT / "benches" / "testbench.spice"
+CODES = ROOT / "benches" / "trim_codes.spice"
+HIERARCHY = ["cells/siaq_core.spice", "cells/siaq_body.spice", "cells/siaq_top.spice"]
+CELLS = ["siaq_bias", "siaq_splitter", "siaq_squarer", "siaq_outmirror", "siaq_gain_dac", "siaq_offset_dac"]
+
+DUT = "xdut vddm 0 ibias ix iy iout g0 g1 g2 g3 os0 os1 os2 os3 os4 os5 siaq_top"
+GAIN_BITS = 4
+OFFSET_BITS = 6
 
 
-def stimulus(vdd, gain_code=8, offset_code=0):
-    code = [f"vg{bit} g{bit} 0 dc {vdd if gain_code >> bit & 1 else 0}" for bit in range(4)]
-    code += [f"vos{bit} os{bit} 0 dc {vdd if offset_code >> bit & 1 else 0}" for bit in range(6)]
-    return [
-        "* supply and bias source, 10 uA from 10 Mohm || 200 fF to VDD",
-        f"vdd vdd 0 dc {vdd}",
-        "ibias vdd ibias dc 10u",
-        "rbias vdd ibias 10meg",
-        "cbias vdd ibias 200f",
-        "",
-        "* inputs, Norton sources of 1 Mohm || 200 fF returned to V_SRC",
-        f"vsrc src 0 dc {V_SRC}",
-        "iix src ix dc 0",
-        "rix src ix 1meg",
-        "cix src ix 200f",
-        "iiy src iy dc 0",
-        "riy src iy 1meg",
-        "ciy src iy 200f",
-        "",
-        "* static codes",
-        *code,
-        "",
-        "* load, 200 fF and a low-voltage nfet cascode mirror biased with 20 uA",
-        "vmeas iout lin dc 0",
-        "cload iout 0 200f",
-        "ibl vdd lin dc 20u",
-        "xl1 ls lin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        f"vlc lc 0 dc {V_LOAD_CASCODE}",
-        "xl1c lin lc ls 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xl2 ls2 lin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xl2c vdd lc ls2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "",
-        "vidd vdd vddm dc 0",
-        "xdut vddm 0 ibias ix iy iout g0 g1 g2 g3 os0 os1 os2 os3 os4 os5 siaq_top",
+class BenchError(RuntimeError):
+    """The bench's environment or its code file is missing or malformed."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+
+
+def corner():
+    """The corner that signoff runs this bench at."""
+    try:
+        return Corner(os.environ.get("SIGNOFF_CORNER", ""), float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; run the bench through signoff") from None
+
+
+def code_parameters(gain_code, offset_code):
+    """The .param values of the code pins, one bit a pin."""
+    if not 0 <= gain_code < 1 << GAIN_BITS or not 0 <= offset_code < 1 << OFFSET_BITS:
+        raise BenchError(f"codes out of range: G = {gain_code}, OS = {offset_code}")
+    bits = {f"g{bit}": gain_code >> bit & 1 for bit in range(GAIN_BITS)}
+    bits.update({f"os{bit}": offset_code >> bit & 1 for bit in range(OFFSET_BITS)})
+    return bits
+
+
+def write_codes(gain_code, offset_code, path=CODES):
+    bits = code_parameters(gain_code, offset_code)
+    lines = [
+        "* SIAQ nominal trim codes, found at tt, 1.8 V and 27 C on the schematic",
+        "* written by benches/make_trim.py (make trim), do not edit",
+        f".param gain_code={gain_code} offset_code={offset_code}",
+        ".param " + " ".join(f"{name}={value}" for name, value in bits.items()),
     ]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
-def deck(title, vdd, temp=None, gain_code=8, offset_code=0):
+def nominal_codes(path=CODES):
+    """Gain and offset codes from the generated code file, checked against its bit parameters."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no trim code file, run make trim")
+    values = dict(re.findall(r"\b(\w+)=(\d+)\b", path.read_text()))
+    try:
+        gain_code, offset_code = int(values["gain_code"]), int(values["offset_code"])
+    except KeyError as missing:
+        raise BenchError(f"{path}: no {missing.args[0]}") from None
+    expected = code_parameters(gain_code, offset_code)
+    found = {name: int(values.get(name, -1)) for name in expected}
+    if found != expected:
+        raise BenchError(f"{path}: bit parameters {found} do not match G = {gain_code}, OS = {offset_code}")
+    return gain_code, offset_code
+
+
+def deck(title, dut=DUT, extra=()):
     """Lines of a top-level deck around the sign-off header and netlist."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
-        raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set by signoff")
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set by signoff")
     lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     for name in HIERARCHY:
         lines += (ROOT / name).read_text().splitlines()
-    if temp is not None:
-        lines.append(f".temp {temp}")
-    lines += stimulus(vdd, gain_code, offset_code)
+    lines += [f".include {CODES}", f".include {TESTBENCH}", dut, *extra]
     lines += [".options reltol=1e-5 abstol=1e-14", ".end"]
     return lines
 
 
-CELLS = ["siaq_bias", "siaq_splitter", "siaq_squarer", "siaq_outmirror", "siaq_gain_dac", "siaq_offset_dac"]
-
-
-def local_environment(folder, process="tt", temp=27):
+def local_environment(folder, process="tt", temp=27, vdd=1.8):
     """Header and netlist for runs outside signoff, with the same kit library.
 
-    Sets SIGNOFF_HEADER and SIGNOFF_NETLIST, so the benches' deck builders serve both.
+    Sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP, so the
+    benches' deck builders serve both.
     """
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     library = pdk / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -82,8 +100,8 @@ def local_environment(folder, process="tt", temp=27):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(f"* {process}\n.lib {library} {process}\n.temp {temp}\n")
+    header.write_text(f"* {process}\n.lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n")
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
-    os.environ["SIGNOFF_HEADER"] = str(header)
-    os.environ["SIGNOFF_NETLIST"] = str(netlist)
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                      SIGNOFF_CORNER=process, SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp))
