@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps gmid trim demo test signoff check clean
+.PHONY: all deps gmid pelgrom trim demo crossings test signoff check clean
 
 all: deps
 
@@ -19,6 +19,14 @@ $(VENV)/installed: requirements.txt
 
 gmid: deps
 	$(PYTHON) scripts/gmid.py
+
+# Pelgrom constants from a Monte Carlo of diode pairs
+pelgrom: deps
+	$(PYTHON) scripts/pelgrom.py
+
+# the blocks' shortest benches at the supply and passive crossings, outside CI
+crossings: deps
+	$(PYTHON) scripts/crossings.py
 
 # nominal trim codes at typical, written to benches/trim_codes.spice
 trim: deps
