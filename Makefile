@@ -1,30 +1,45 @@
 # SIAQ build, benches and sign-off
-PYTHON ?= python3
+# Python packages live in a virtual environment under build/, since a system
+# Python may refuse pip. Its bin folder goes first on PATH, so the benches that
+# signoff starts as python3 get the same packages.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 CONFIGS := signoff/siaq.toml signoff/core.toml
 
-.PHONY: all deps decks gmid trim demo layout test signoff check clean
+.PHONY: all deps gmid pelgrom trim demo crossings layout test signoff check clean
 
-all: decks layout
+all: deps layout
 
-deps:
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-
-decks:
-	$(PYTHON) benches/gen_decks.py
+	touch $@
 
 gmid: deps
 	$(PYTHON) scripts/gmid.py
 
-# nominal trim codes at typical, committed as benches/nominal_trim.json
-trim: deps decks
+# Pelgrom constants from a Monte Carlo of diode pairs
+pelgrom: deps
+	$(PYTHON) scripts/pelgrom.py
+
+# the blocks' shortest benches at the supply and passive crossings, outside CI
+crossings: deps
+	$(PYTHON) scripts/crossings.py
+
+# nominal trim codes at typical, written to benches/trim_codes.spice
+trim: deps
 	$(PYTHON) benches/make_trim.py
 
 # the trimmed multiplication at typical, with a plot of its error surface
-demo: deps decks
+demo: deps
 	$(PYTHON) scripts/demo.py
 
 # the drawn core from its netlist, and its plot for the docs
-layout:
+layout: deps
 	$(PYTHON) scripts/layout_core.py
 	$(PYTHON) scripts/plot_layout.py
 
@@ -32,7 +47,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, and the target fails if one of them does
-signoff: decks layout
+signoff: deps layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
