@@ -46,12 +46,12 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # drawing rules in nm, with margin over the kit's minima
 GRID = 5
-SD = 900
+SD = 290
 GATE_END = 150
 PAD_GAP = 300
 PAD = 500
 UNIT_GAP = 700
-STRAP = 320
+STRAP = 260
 RING = 500
 RING_GAP = 800
 MIN_UNIT_W = 420
@@ -267,7 +267,10 @@ def mos_row(drawing, devices, y0, body):
     units = [dummy] + [member.nets for member in interleave(devices, count)] + [dummy]
     row = Row(kind)
 
-    pitch = 2 * SD + length + UNIT_GAP
+    # Source and drain stay as short as the contact allows, to keep the junctions small, and
+    # grow only where a short gate would bring the three straps closer than their spacing.
+    sd = max(SD, -(-(2 * STRAP + 280 - length) // 10) * 10)
+    pitch = 2 * sd + length + UNIT_GAP
     left = RING + RING_GAP
     diff_bottom = y0 + RING + RING_GAP + GATE_END
     diff_top = diff_bottom + unit_w
@@ -277,8 +280,8 @@ def mos_row(drawing, devices, y0, body):
 
     for index, nets in enumerate(units):
         x = left + index * pitch
-        gate_x = x + SD
-        drawing.box(DIFF, x, diff_bottom, x + 2 * SD + length, diff_top)
+        gate_x = x + sd
+        drawing.box(DIFF, x, diff_bottom, x + 2 * sd + length, diff_top)
 
         # gate and its pad
         centre = snap(gate_x + length / 2)
@@ -293,12 +296,12 @@ def mos_row(drawing, devices, y0, body):
         row.straps.append(Strap(centre, contact_y - 200, nets["g"]))
 
         # source and drain columns
-        for terminal, column in (("s", x + SD // 2), ("d", x + SD + length + SD // 2)):
+        for terminal, column in (("s", x + sd // 2), ("d", x + sd + length + sd // 2)):
             cuts = spread(diff_bottom + 60, diff_top - 60, 170, 340)
             li_bottom, li_top = cuts[0] - 165, cuts[-1] + 165
             for y in cuts:
                 drawing.square(LICON, column, y, 170)
-            drawing.box(LI, column - 165, li_bottom, column + 165, li_top)
+            drawing.box(LI, column - 85, li_bottom, column + 85, li_top)
             for y in spread(li_bottom, li_top, 170, 360):
                 drawing.square(MCON, column, y, 170)
             row.straps.append(Strap(column, li_bottom - 100, nets[terminal]))
@@ -379,6 +382,41 @@ def draw_straps(drawing, row, tracks):
             drawing.square(VIA2, strap.x, top, 200)
 
 
+def row_height(members, body):
+    row = mos_row(Drawing(), members, 0, body)
+    tracks = len({strap.net for strap in row.straps})
+    return row.top + 2 * CHANNEL_GAP + (tracks - 1) * TRACK_PITCH + ROW_GAP + 300
+
+
+def row_order(groups, bodies, heights, below):
+    """Rows reordered by single moves while the summed height span of the signal nets falls."""
+    nets = [{net for device in members for pin, net in device.nets.items() if pin != "b"} - bodies
+            for members in groups]
+
+    def cost(order):
+        spans, y = {net: (0, 0) for net in below}, 0
+        for index in order:
+            middle = y + heights[index] / 2
+            for net in nets[index]:
+                low, high = spans.get(net, (middle, middle))
+                spans[net] = (min(low, middle), max(high, middle))
+            y += heights[index]
+        return sum(high - low for low, high in spans.values())
+
+    order, improved = list(range(len(groups))), True
+    best = cost(order)
+    while improved:
+        improved = False
+        for index in range(len(order)):
+            for place in range(len(order)):
+                trial = order[:index] + order[index + 1:]
+                trial.insert(place, order[index])
+                value = cost(trial)
+                if value < best:
+                    order, best, improved = trial, value, True
+    return [groups[index] for index in order]
+
+
 def build(netlist_dir):
     subcircuits = read_subcircuits(sorted(Path(netlist_dir).glob("*.spice")))
     if TOP not in subcircuits:
@@ -391,6 +429,10 @@ def build(netlist_dir):
         groups[device.group].append(device)
     mos_groups = [members for members in groups.values() if members[0].model in MOS]
     caps = [cap for members in groups.values() if members[0].model == MIM for cap in members]
+    body = {"n": ground, "p": supply}
+    heights = [row_height(members, body[MOS[members[0].model][0]]) for members in mos_groups]
+    below = {net for cap in caps for net in cap.nets.values()} - {ground, supply}
+    mos_groups = row_order(mos_groups, {ground, supply}, heights, below)
 
     drawing = Drawing()
     rows, y, obstacles = [], 0, []
@@ -402,7 +444,7 @@ def build(netlist_dir):
     for members in mos_groups:
         kind = MOS[members[0].model][0]
         y += 300 if kind == "p" else 0
-        row = mos_row(drawing, members, y, ground if kind == "n" else supply)
+        row = mos_row(drawing, members, y, body[kind])
         rows.append((row, channel(row, row.top)))
         y = max(rows[-1][1].values()) + CHANNEL_GAP + ROW_GAP
 

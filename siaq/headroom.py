@@ -66,6 +66,10 @@ def transistors(text, top, prefix):
             match = DEVICE.match(model)
             if KIT.match(model) and not match:
                 continue
+            # a layout's dummies have drain and source on one net and never conduct
+            pins = [word.lower() for word in words[1:] if "=" not in word]
+            if match and len(pins) > 3 and pins[0] == pins[2]:
+                continue
             if match:
                 kind = match.group(1).lower()
                 found.append((f"m.{path}.{instance}.msky130_fd_pr__{kind}", kind))

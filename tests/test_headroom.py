@@ -28,6 +28,15 @@ def test_flattened_paths():
     ]
 
 
+def test_shorted_dummy_left_out():
+    dummy = "XD VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1\n"
+    text = NETLIST.replace(".ends top", dummy + ".ends top")
+    paths = [path for path, _kind in transistors(text, "top", "xdut")]
+    assert "m.xdut.xm9.msky130_fd_pr__nfet_01v8" in paths
+    assert "m.xdut.xd.msky130_fd_pr__nfet_01v8" not in paths
+    assert len(paths) == 5
+
+
 def test_least_margin_either_order():
     first = {"a": (0.30, 0.10), "b": (0.25, 0.20)}
     second = dict(reversed(list(first.items())))
