@@ -60,7 +60,7 @@ MAX_UNIT_W = 10000
 TRACK = 300
 TRACK_PITCH = 1200
 CHANNEL_GAP = 1000
-ROW_GAP = 1000
+ROW_GAP = 1500
 TRUNK = 400
 TRUNK_PITCH = 2000
 CAP_GAP = 3000
@@ -365,27 +365,74 @@ def mim_row(drawing, capacitors, y0):
 
 # wiring
 
-def channel(row, y):
-    """Track heights of the channel above a row, one net a track."""
-    nets = sorted({strap.net for strap in row.straps}, key=lambda net: min(s.x for s in row.straps if s.net == net))
-    return {net: y + CHANNEL_GAP + index * TRACK_PITCH for index, net in enumerate(nets)}
+def channel(lower, upper, y):
+    """Track heights of a channel, one net a track, or None where the two rows cannot share it.
+
+    A strap from below must end under any other net's strap from above at the same place, so
+    those pairs fix the order of their tracks. Otherwise nets keep the order they first appear in.
+    """
+    straps = lower + upper
+    nets = sorted({strap.net for strap in straps}, key=lambda net: min(s.x for s in straps if s.net == net))
+    above = defaultdict(set)
+    for low in lower:
+        for high in upper:
+            if low.layer == high.layer and low.net != high.net and abs(low.x - high.x) < STRAP + 400:
+                above[low.net].add(high.net)
+    order, waiting = [], {net: sum(net in above[other] for other in nets) for net in nets}
+    while len(order) < len(nets):
+        ready = [net for net in nets if waiting[net] == 0 and net not in order]
+        if not ready:
+            return None
+        order.append(ready[0])
+        for net in above[ready[0]]:
+            waiting[net] -= 1
+    return {net: y + CHANNEL_GAP + index * TRACK_PITCH for index, net in enumerate(order)}
 
 
-def draw_straps(drawing, row, tracks):
-    for strap in row.straps:
-        top = tracks[strap.net]
+def draw_straps(drawing, straps, tracks):
+    vias = defaultdict(list)
+    for strap in straps:
+        track = tracks[strap.net]
         if strap.layer == MET1:
-            drawing.box(MET1, strap.x - STRAP // 2, strap.bottom, strap.x + STRAP // 2, top + 200)
-            drawing.square(VIA1, strap.x, top, 150)
+            low, high = min(strap.bottom, track - 200), max(strap.bottom, track + 200)
+            drawing.box(MET1, strap.x - STRAP // 2, low, strap.x + STRAP // 2, high)
+            # straps of one net that meet from both sides share one via
+            near = [x for x in vias[track] if abs(x - strap.x) < STRAP + 400]
+            if near:
+                drawing.box(MET1, min(near[0], strap.x) - STRAP // 2, track - 200,
+                            max(near[0], strap.x) + STRAP // 2, track + 200)
+                continue
+            vias[track].append(strap.x)
+            drawing.square(VIA1, strap.x, track, 150)
         else:
-            drawing.box(MET3, strap.x - 300, strap.bottom, strap.x + 300, top + 300)
-            drawing.square(VIA2, strap.x, top, 200)
+            drawing.box(MET3, strap.x - 300, strap.bottom, strap.x + 300, track + 300)
+            drawing.square(VIA2, strap.x, track, 200)
+
+
+def place(drawing, scratch, row, base, flip):
+    """Copies a row drawn at height zero to base, upside down where flip is set, and moves its straps."""
+    def move(y):
+        return base + (row.top - y if flip else y)
+
+    for polygon in scratch.cell.polygons:
+        points = [(x, move(round(y * 1000)) / 1000) for x, y in polygon.points]
+        drawing.cell.add(gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype))
+    return [Strap(strap.x, move(strap.bottom), strap.net, strap.layer) for strap in row.straps]
+
+
+def scratch_row(entry, body):
+    """A row drawn on its own, its shapes between zero and its top."""
+    scratch = Drawing()
+    if entry[0].model == MIM:
+        return scratch, mim_row(scratch, entry, 0)
+    kind = MOS[entry[0].model][0]
+    return scratch, mos_row(scratch, entry, 300 if kind == "p" else 0, body[kind])
 
 
 def row_height(members, body):
-    row = mos_row(Drawing(), members, 0, body)
+    _scratch, row = scratch_row(members, body)
     tracks = len({strap.net for strap in row.straps})
-    return row.top + 2 * CHANNEL_GAP + (tracks - 1) * TRACK_PITCH + ROW_GAP + 300
+    return row.top + CHANNEL_GAP + (tracks - 1) * TRACK_PITCH // 2 + ROW_GAP
 
 
 def row_order(groups, bodies, heights, below):
@@ -430,30 +477,40 @@ def build(netlist_dir):
     mos_groups = [members for members in groups.values() if members[0].model in MOS]
     caps = [cap for members in groups.values() if members[0].model == MIM for cap in members]
     body = {"n": ground, "p": supply}
-    heights = [row_height(members, body[MOS[members[0].model][0]]) for members in mos_groups]
+    heights = [row_height(members, body) for members in mos_groups]
     below = {net for cap in caps for net in cap.nets.values()} - {ground, supply}
     mos_groups = row_order(mos_groups, {ground, supply}, heights, below)
 
+    # Rows go in pairs around a shared channel, the upper one upside down, and the
+    # capacitors come first, so that no trunk on metal 3 crosses a capacitor plate.
     drawing = Drawing()
-    rows, y, obstacles = [], 0, []
-    if caps:
-        row = mim_row(drawing, caps, y)
-        rows.append((row, channel(row, row.top)))
-        obstacles = [(s.x - 300, s.bottom, s.x + 300, rows[-1][1][s.net] + 300) for s in row.straps]
-        y = max(rows[-1][1].values()) + CHANNEL_GAP + ROW_GAP
-    for members in mos_groups:
-        kind = MOS[members[0].model][0]
-        y += 300 if kind == "p" else 0
-        row = mos_row(drawing, members, y, body[kind])
-        rows.append((row, channel(row, row.top)))
-        y = max(rows[-1][1].values()) + CHANNEL_GAP + ROW_GAP
+    entries = ([caps] if caps else []) + mos_groups
+    channels, obstacles, y = [], [], 0
+    first = 0
+    while first < len(entries):
+        lower_scratch, lower = scratch_row(entries[first], body)
+        straps = place(drawing, lower_scratch, lower, y, False)
+        upper = scratch_row(entries[first + 1], body) if first + 1 < len(entries) else None
+        tracks = channel(straps, upper[1].straps, y + lower.top) if upper else None
+        if tracks is None:
+            upper, tracks = None, channel(straps, [], y + lower.top)
+        if entries[first] is caps:
+            obstacles = [(s.x - 300, s.bottom, s.x + 300, tracks[s.net] + 300) for s in straps]
+        y = max(tracks.values()) + CHANNEL_GAP
+        if upper:
+            straps += place(drawing, *upper, y, True)
+            y += upper[1].top
+        channels.append((straps, tracks))
+        y += ROW_GAP
+        first += 2 if upper else 1
+    rights = [row.right for row in [scratch_row(entry, body)[1] for entry in entries]]
 
     # one trunk a net that spans channels or is a port, placed near the middle of its straps
     heights, places = defaultdict(list), defaultdict(list)
-    for row, tracks in rows:
+    for straps, tracks in channels:
         for net, height in tracks.items():
             heights[net].append(height)
-        for strap in row.straps:
+        for strap in straps:
             places[strap.net].append(strap.x)
     port_keys = {port.lower(): port for port in ports}
     trunked = [net for net in heights if len(heights[net]) > 1 or net.lower() in port_keys]
@@ -472,16 +529,16 @@ def build(netlist_dir):
                 trunk_x[net] = x
                 break
 
-    for row, tracks in rows:
-        draw_straps(drawing, row, tracks)
+    for straps, tracks in channels:
+        draw_straps(drawing, straps, tracks)
         for net, height in tracks.items():
-            xs = [strap.x for strap in row.straps if strap.net == net] + ([trunk_x[net]] if net in trunk_x else [])
+            xs = [strap.x for strap in straps if strap.net == net] + ([trunk_x[net]] if net in trunk_x else [])
             drawing.box(MET2, min(xs) - 300, height - TRACK // 2, max(xs) + 300, height + TRACK // 2)
             if net in trunk_x:
                 drawing.square(VIA2, trunk_x[net], height, 200)
 
-    top = max(max(tracks.values()) for _, tracks in rows) + CHANNEL_GAP
-    field_x = max([row.right for row, _ in rows] + list(trunk_x.values())) + 3000
+    top = y
+    field_x = max(rights + list(trunk_x.values())) + 3000
     for net, x in trunk_x.items():
         low, high = min(heights[net]) - 400, max(heights[net]) + 400
         drawing.box(MET3, x - TRUNK // 2, low, x + TRUNK // 2, high)
