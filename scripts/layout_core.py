@@ -51,12 +51,15 @@ GATE_END = 150
 PAD_GAP = 300
 PAD = 500
 UNIT_GAP = 700
+GROUP_GAP = 1500
 STRAP = 260
 RING = 500
 RING_GAP = 800
 MIN_UNIT_W = 420
+# A matched device is split in two only where each half stays 2 um wide. Narrower halves
+# moved the gain code of the extracted core by four steps, from the models' narrow-width terms.
 MIN_SPLIT_W = 2000
-MAX_UNIT_W = 10000
+MAX_UNIT_W = 20000
 TRACK = 300
 TRACK_PITCH = 1200
 CHANNEL_GAP = 1000
@@ -149,11 +152,11 @@ def flatten(subcircuits, top):
                 raise SystemExit(f"{where}: only kit devices and subcircuits can be drawn")
             pins = [word for word in words[1:] if "=" not in word]
             values = {k.lower(): v for k, v in (word.split("=", 1) for word in words[1:] if "=" in word)}
-            model, pins = pins[-1], [net(pin) for pin in pins[:-1]]
-            if model.lower() in subcircuits:
+            model, pins = pins[-1].lower(), [net(pin) for pin in pins[:-1]]
+            if model in subcircuits:
                 if not path:
-                    uses[model.lower()] += 1
-                walk(model.lower(), pins, f"{where}.", cell if path else (model.lower(), element.lower()))
+                    uses[model] += 1
+                walk(model, pins, f"{where}.", cell if path else (model, element.lower()))
                 continue
             count = int(spice_number(values.get("m", "1")))
             if model in MOS:
@@ -259,61 +262,72 @@ def interleave(members, count):
     return order
 
 
-def mos_row(drawing, devices, y0, body):
-    kind, low_vt = MOS[devices[0].model]
-    count, unit_w = unit_split(devices[0].w)
-    length = devices[0].l
-    dummy = {"d": body, "g": body, "s": body}
-    units = [dummy] + [member.nets for member in interleave(devices, count)] + [dummy]
+def sd_length(length):
+    """Source and drain stay as short as the contact allows, to keep the junctions small, and
+    grow only where a short gate would bring the three straps closer than their spacing."""
+    return max(SD, -(-(2 * STRAP + 280 - length) // 10) * 10)
+
+
+def mos_row(drawing, groups, y0, body):
+    """One row of matched groups of one device type, each group interleaved between two dummies."""
+    kind = MOS[groups[0][0].model][0]
     row = Row(kind)
-
-    # Source and drain stay as short as the contact allows, to keep the junctions small, and
-    # grow only where a short gate would bring the three straps closer than their spacing.
-    sd = max(SD, -(-(2 * STRAP + 280 - length) // 10) * 10)
-    pitch = 2 * sd + length + UNIT_GAP
-    left = RING + RING_GAP
     diff_bottom = y0 + RING + RING_GAP + GATE_END
-    diff_top = diff_bottom + unit_w
-    pad_bottom = diff_top + PAD_GAP
-    pad_top = pad_bottom + PAD
-    contact_y = (pad_bottom + pad_top) // 2
+    device_top = diff_bottom
+    x = RING + RING_GAP
+    for devices in groups:
+        low_vt = MOS[devices[0].model][1]
+        count, unit_w = unit_split(devices[0].w)
+        length = devices[0].l
+        dummy = {"d": body, "g": body, "s": body}
+        units = [dummy] + [member.nets for member in interleave(devices, count)] + [dummy]
+        sd = sd_length(length)
+        pitch = 2 * sd + length + UNIT_GAP
+        diff_top = diff_bottom + unit_w
+        pad_bottom = diff_top + PAD_GAP
+        pad_top = pad_bottom + PAD
+        contact_y = (pad_bottom + pad_top) // 2
+        device_top = max(device_top, pad_top)
+        start = x
+        for nets in units:
+            gate_x = x + sd
+            drawing.box(DIFF, x, diff_bottom, x + 2 * sd + length, diff_top)
 
-    for index, nets in enumerate(units):
-        x = left + index * pitch
-        gate_x = x + sd
-        drawing.box(DIFF, x, diff_bottom, x + 2 * sd + length, diff_top)
+            # gate and its pad
+            centre = snap(gate_x + length / 2)
+            drawing.box(POLY, gate_x, diff_bottom - GATE_END, gate_x + length, pad_bottom + GRID)
+            if length < PAD:
+                drawing.box(POLY, centre - PAD // 2, pad_bottom, centre + PAD // 2, pad_top)
+            else:
+                drawing.box(POLY, gate_x, pad_bottom, gate_x + length, pad_top)
+            drawing.square(LICON, centre, contact_y, 170)
+            drawing.square(NPC, centre, contact_y, 370)
+            drawing.square(LI, centre, contact_y, 330)
+            drawing.square(MCON, centre, contact_y, 170)
+            row.straps.append(Strap(centre, contact_y - 200, nets["g"]))
 
-        # gate and its pad
-        centre = snap(gate_x + length / 2)
-        half = max(PAD, length) / 2
-        drawing.box(POLY, gate_x, diff_bottom - GATE_END, gate_x + length, pad_bottom + GRID)
-        drawing.box(POLY, centre - half, pad_bottom, centre + half, pad_top) if length < PAD else \
-            drawing.box(POLY, gate_x, pad_bottom, gate_x + length, pad_top)
-        drawing.square(LICON, centre, contact_y, 170)
-        drawing.square(NPC, centre, contact_y, 370)
-        drawing.square(LI, centre, contact_y, 330)
-        drawing.square(MCON, centre, contact_y, 170)
-        row.straps.append(Strap(centre, contact_y - 200, nets["g"]))
+            # source and drain columns
+            for terminal, column in (("s", x + sd // 2), ("d", x + sd + length + sd // 2)):
+                cuts = spread(diff_bottom + 60, diff_top - 60, 170, 340)
+                li_bottom, li_top = cuts[0] - 165, cuts[-1] + 165
+                for y in cuts:
+                    drawing.square(LICON, column, y, 170)
+                drawing.box(LI, column - 85, li_bottom, column + 85, li_top)
+                for y in spread(li_bottom, li_top, 170, 360):
+                    drawing.square(MCON, column, y, 170)
+                row.straps.append(Strap(column, li_bottom - 100, nets[terminal]))
+            x += pitch
 
-        # source and drain columns
-        for terminal, column in (("s", x + sd // 2), ("d", x + sd + length + sd // 2)):
-            cuts = spread(diff_bottom + 60, diff_top - 60, 170, 340)
-            li_bottom, li_top = cuts[0] - 165, cuts[-1] + 165
-            for y in cuts:
-                drawing.square(LICON, column, y, 170)
-            drawing.box(LI, column - 85, li_bottom, column + 85, li_top)
-            for y in spread(li_bottom, li_top, 170, 360):
-                drawing.square(MCON, column, y, 170)
-            row.straps.append(Strap(column, li_bottom - 100, nets[terminal]))
-
-    right = left + len(units) * pitch - UNIT_GAP
-    implant = NSDM if kind == "n" else PSDM
-    drawing.box(implant, left - 130, diff_bottom - 130, right + 130, diff_top + 130)
-    if low_vt:
-        drawing.box(LVTN, left - 300, diff_bottom - 300, right + 300, diff_top + 300)
+        # implants of the group
+        x -= UNIT_GAP
+        drawing.box(NSDM if kind == "n" else PSDM, start - 130, diff_bottom - 130, x + 130, diff_top + 130)
+        if low_vt:
+            drawing.box(LVTN, start - 300, diff_bottom - 300, x + 300, diff_top + 300)
+        x += GROUP_GAP
+    right = x - GROUP_GAP
 
     # guard ring, tied to the body net at its top left corner
-    ring_top = pad_top + RING_GAP + RING
+    ring_top = device_top + RING_GAP + RING
     ring_right = right + RING_GAP + RING
     drawing.ring(TAP, 0, y0, ring_right, ring_top, RING)
     drawing.ring(LI, 0, y0, ring_right, ring_top, RING)
@@ -398,12 +412,12 @@ def draw_straps(drawing, straps, tracks):
             drawing.box(MET1, strap.x - STRAP // 2, low, strap.x + STRAP // 2, high)
             # straps of one net that meet from both sides share one via
             near = [x for x in vias[track] if abs(x - strap.x) < STRAP + 400]
-            if near:
-                drawing.box(MET1, min(near[0], strap.x) - STRAP // 2, track - 200,
-                            max(near[0], strap.x) + STRAP // 2, track + 200)
-                continue
             vias[track].append(strap.x)
-            drawing.square(VIA1, strap.x, track, 150)
+            if near:
+                drawing.box(MET1, min(near + [strap.x]) - STRAP // 2, track - 200,
+                            max(near + [strap.x]) + STRAP // 2, track + 200)
+            else:
+                drawing.square(VIA1, strap.x, track, 150)
         else:
             drawing.box(MET3, strap.x - 300, strap.bottom, strap.x + 300, track + 300)
             drawing.square(VIA2, strap.x, track, 200)
@@ -423,45 +437,65 @@ def place(drawing, scratch, row, base, flip):
 def scratch_row(entry, body):
     """A row drawn on its own, its shapes between zero and its top."""
     scratch = Drawing()
-    if entry[0].model == MIM:
+    if isinstance(entry[0], Device):
         return scratch, mim_row(scratch, entry, 0)
-    kind = MOS[entry[0].model][0]
+    kind = MOS[entry[0][0].model][0]
     return scratch, mos_row(scratch, entry, 300 if kind == "p" else 0, body[kind])
 
 
-def row_height(members, body):
-    _scratch, row = scratch_row(members, body)
+def row_height(entry, body):
+    _scratch, row = scratch_row(entry, body)
     tracks = len({strap.net for strap in row.straps})
     return row.top + CHANNEL_GAP + (tracks - 1) * TRACK_PITCH // 2 + ROW_GAP
 
 
-def row_order(groups, bodies, heights, below):
-    """Rows reordered by single moves while the summed height span of the signal nets falls."""
-    nets = [{net for device in members for pin, net in device.nets.items() if pin != "b"} - bodies
-            for members in groups]
+def signal_nets(devices, bodies):
+    return {net for device in devices for pin, net in device.nets.items() if pin != "b"} - bodies
+
+
+def row_order(nets, heights, below):
+    """Order of the rows, changed by single moves while the summed height span of their nets falls."""
+    # Rows pair up around shared channels, after the capacitor row where there is one.
+    lead = [None] if below else []
 
     def cost(order):
-        spans, y = {net: (0, 0) for net in below}, 0
-        for index in order:
-            middle = y + heights[index] / 2
-            for net in nets[index]:
-                low, high = spans.get(net, (middle, middle))
-                spans[net] = (min(low, middle), max(high, middle))
-            y += heights[index]
+        spans, y = {}, 0
+        sequence = lead + order
+        for first in range(0, len(sequence), 2):
+            pair = sequence[first:first + 2]
+            y += sum(heights[index] for index in pair if index is not None)
+            for net in set().union(*(below if index is None else nets[index] for index in pair)):
+                low, high = spans.get(net, (y, y))
+                spans[net] = (min(low, y), max(high, y))
         return sum(high - low for low, high in spans.values())
 
-    order, improved = list(range(len(groups))), True
-    best = cost(order)
-    while improved:
-        improved = False
-        for index in range(len(order)):
-            for place in range(len(order)):
-                trial = order[:index] + order[index + 1:]
-                trial.insert(place, order[index])
-                value = cost(trial)
-                if value < best:
-                    order, best, improved = trial, value, True
-    return [groups[index] for index in order]
+    def improve(order):
+        best, improved = cost(order), True
+        while improved:
+            improved = False
+            for index in range(len(order)):
+                for place in range(len(order)):
+                    trial = order[:index] + order[index + 1:]
+                    trial.insert(place, order[index])
+                    value = cost(trial)
+                    if value < best:
+                        order, best, improved = trial, value, True
+        return best, order
+
+    # a few fixed starting orders, since single moves stop in a local minimum
+    starts = [list(range(len(nets))), list(reversed(range(len(nets)))),
+              sorted(range(len(nets)), key=lambda index: -len(nets[index]))]
+    return min(improve(start) for start in starts)[1]
+
+
+def arrange(groups, body, bodies, below):
+    """One row a group, in an order that keeps the nets short.
+
+    Rows that hold several groups were tried and gave longer tracks, since the nets of an
+    interleaved group already run the width of its row."""
+    heights = [row_height([members], body) for members in groups]
+    order = row_order([signal_nets(members, bodies) for members in groups], heights, below)
+    return [[groups[index]] for index in order]
 
 
 def build(netlist_dir):
@@ -477,14 +511,13 @@ def build(netlist_dir):
     mos_groups = [members for members in groups.values() if members[0].model in MOS]
     caps = [cap for members in groups.values() if members[0].model == MIM for cap in members]
     body = {"n": ground, "p": supply}
-    heights = [row_height(members, body) for members in mos_groups]
     below = {net for cap in caps for net in cap.nets.values()} - {ground, supply}
-    mos_groups = row_order(mos_groups, {ground, supply}, heights, below)
+    rows = arrange(mos_groups, body, {ground, supply}, below)
 
     # Rows go in pairs around a shared channel, the upper one upside down, and the
     # capacitors come first, so that no trunk on metal 3 crosses a capacitor plate.
     drawing = Drawing()
-    entries = ([caps] if caps else []) + mos_groups
+    entries = ([caps] if caps else []) + rows
     channels, obstacles, y = [], [], 0
     first = 0
     while first < len(entries):
@@ -553,7 +586,7 @@ def build(netlist_dir):
         drawing.box(MET3_PIN, x - TRUNK // 2, top, x + TRUNK // 2, top + 1000)
         drawing.label(port, x, top + 500)
 
-    summary = (f"{TOP}: {len(devices)} devices in {len(mos_groups)} matched rows and {len(caps)} MIM capacitors, "
+    summary = (f"{TOP}: {len(devices)} devices in {len(mos_groups)} matched groups on {len(rows)} rows and {len(caps)} MIM capacitors, "
                f"{len(trunk_x)} trunks, {field_x / 1000:.0f} x {top / 1000:.0f} um")
     return drawing, summary
 

@@ -20,7 +20,7 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied from the last sign-off run by `scripts/results_table.py`. Its figures come from the schematic, with junction areas and estimated wire loads. No layout is drawn yet. Rows that are missed stand in signoff/pending with their reasons.
+The table below is copied from the last sign-off run by `scripts/results_table.py`. Its figures come from the schematic, with junction areas and estimated wire loads, and were made before the core was drawn. The figures of the extracted core that have been run so far are in the Layout section. Rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results:begin -->
 Made by `signoff run signoff/siaq.toml` on commit 047aee6, from the schematic netlists (no layout is extracted yet). Worst is the worst corner or sample; Least and Greatest span the corners.
@@ -74,7 +74,7 @@ make demo      # trims the multiplier at typical, prints its error and plots the
 make check     # unit tests, then the whole sign-off run
 ```
 
-`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests` and then `signoff run signoff/siaq.toml`, which takes about five minutes on 8 cores. CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
+`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (about five minutes on 8 cores) and on signoff/core.toml (about 15 seconds). CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
 
 The sign-off run also plants one circuit fault (tests/faults/squarer_copy_width.patch, an output copy drawn wider than its loop device) and checks that the typical error row catches it.
 
@@ -82,9 +82,32 @@ The two trim DACs also have block benches, benches/dac_gain.sp and benches/dac_o
 
 Other targets: `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make decks` writes the bench decks from `benches/gen_decks.py`.
 
+## Layout
+
+siaq_core is the one block that is drawn so far. `make layout` runs scripts/layout_core.py, which reads cells/siaq_core.spice and the subcircuits that it instantiates from cells/, flattens them and draws every kit device from the SKY130 layer rules into build/gds/siaq_core.gds. The script names no device of the core, so a changed squarer, output mirror or an added replica cell is drawn again without edits. It draws nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt with nf = 1 (an m count is drawn as separate devices) and cap_mim_m3_1, and it stops on anything else, such as an ideal capacitor. `make layout` then runs scripts/plot_layout.py, which writes the figure doc/figures/siaq_core_layout.png.
+
+Devices are drawn in matched groups. The devices that have the same name in every squarer form one group (xsq1.xm3 to xsq4.xm3, for example). In a block that is used once, such as the output mirror, the devices of one model and size form a group. Each member is split into two units where each half stays 2 µm wide or more, and the units go in mirrored order (ABCD DCBA), so that every member has the same centroid. A shorted dummy of the unit's size sits at each end of the group, with gate, source and drain on the body net. A member that is too narrow to split is drawn as one unit, so its group is interleaved (ABCD) but not common centroid. Halves narrower than 2 µm moved the trimmed gain code of the extracted core from 8 to 12, because the models' narrow-width terms shift the loop currents. Wide devices are split into units of at most 20 µm. LVS merges the parallel units and drops the dummies.
+
+Every group has a row of its own inside a guard ring, a p-tap ring tied to VSS around nfets and an n-tap ring tied to VDD inside the n-well of pfets. Each gate, source and drain goes up on its own metal1 strap to a channel of metal2 tracks, one track a net. Two rows share a channel, the upper one drawn upside down. Metal3 trunks join the tracks of a net across channels, and the port labels sit on the trunks in the top cell. The MIM capacitors have a row of their own below the devices, so that no trunk crosses a capacitor plate, and the rows are ordered to keep the nets short. The drawing is 283 × 518 µm, because area was not a goal.
+
+signoff/core.toml signs off the drawing. `signoff run signoff/core.toml` checks DRC with the kit's KLayout deck and with Magic's full rules, matches the layout to the schematic, extracts it, and holds one row on the extracted core alone: benches/core_zin.sp feeds the core from kit bias diodes and bench currents and reads the largest squarer input impedance from DC to 1 MHz at u = -20, 0 and 20 µA, which must stay at or below 250 Ω at tt, ss_hot and ff_cold. It also plants a layout fault (tests/faults/ring_contact.patch, the contact between each guard ring and its body strap left out), which LVS must catch. Both configurations give siaq_core the schematic `cells/*.spice`, because cells/siaq_core.spice alone holds no squarer or output mirror. signoff/siaq.toml lists siaq_core with its layout in place of siaq_squarer and siaq_outmirror, so every locked row simulates the extracted core inside the schematics of the other blocks.
+
+The extracted core carries 3.3 pF of wiring capacitance in all, of which 30 to 60 fF sit on each of the inner nodes X, G1 and G2 of a squarer, where the schematic had estimated 5 fF. The table lists the runs made on the extracted core so far, each at one corner with `signoff sim`, against the schematic with the same benches.
+
+| Bench | Corner | Schematic | Extracted core |
+|---|---|---|---|
+| core_zin (core alone) | tt, ss_hot, ff_cold | not run | 108.7, 199.0 and 76.9 Ω |
+| error_typ | tt | 0.84 %FS, codes G = 8, OS = 0 | 0.75 %FS, codes G = 8, OS = 0 |
+| zin | tt | 97.7 Ω | 118.5 Ω |
+| zin | ss_hot | 173.7 Ω | 203.5 Ω |
+| bw | ss_hot | 27.2 MHz | 28.3 MHz |
+| loop, translinear loop | tt | 63.7° | 43.8° |
+
+The translinear loop loses about 20° of phase margin to the wiring on X, G1 and G2, which fails its row at tt. The other rows have not been run on the extracted core.
+
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with libngspice, GNU make, Python 3.11 and the kit under $PDK_ROOT (sky130A). Python packages come from PyPI: numpy, scipy, matplotlib and pytest (requirements.txt).
+The project needs these tools on the PATH: ngspice 45 with libngspice, GNU make, Python 3.11 and the kit under $PDK_ROOT (sky130A). Python packages come from PyPI: numpy, scipy, matplotlib, pytest and gdstk (requirements.txt). The drawn core also needs Magic, Netgen and KLayout, which signoff runs.
 
 The sign-off tool `signoff` judges the project against the specification. It is required, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that all stand in signoff/pending.
 
@@ -95,6 +118,6 @@ The sign-off tool `signoff` judges the project against the specification. It is 
 | cells/ | one SPICE subcircuit a block, siaq_top wires them |
 | benches/ | ngspice decks and the command benches (trim and grid, loop gain) |
 | siaq/ | measurement, trim and ngspice session code, with tests in tests/ |
-| scripts/ | gm/ID tables, the demo, the README results table, the DAC netlist generator |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| scripts/ | gm/ID tables, the demo, the README results table, the DAC netlist generator, the core layout and its plot |
+| signoff/ | sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review and figures |
