@@ -88,20 +88,20 @@ siaq_core is the one block that is drawn so far. `make layout` runs scripts/layo
 
 Devices are drawn in matched groups. The devices that have the same name in every squarer form one group (xsq1.xm3 to xsq4.xm3, for example). In a block that is used once, such as the output mirror, the devices of one model and size form a group. Each member is split into two units where each half stays 2 µm wide or more, and the units go in mirrored order (ABCD DCBA), so that every member has the same centroid. A shorted dummy of the unit's size sits at each end of the group, with gate, source and drain on the body net. A member that is too narrow to split is drawn as one unit, so its group is interleaved (ABCD) but not common centroid. Halves narrower than 2 µm moved the trimmed gain code of the extracted core from 8 to 12, because the models' narrow-width terms shift the loop currents. Wide devices are split into units of at most 20 µm. LVS merges the parallel units and drops the dummies.
 
-Every group has a row of its own inside a guard ring, a p-tap ring tied to VSS around nfets and an n-tap ring tied to VDD inside the n-well of pfets. Each gate, source and drain goes up on its own metal1 strap to a channel of metal2 tracks, one track a net. Two rows share a channel, the upper one drawn upside down. Metal3 trunks join the tracks of a net across channels, and the port labels sit on the trunks in the top cell. The MIM capacitors have a row of their own below the devices, so that no trunk crosses a capacitor plate, and the rows are ordered to keep the nets short. The drawing is 283 × 518 µm, because area was not a goal.
+Every group has a row of its own inside a guard ring, a p-tap ring tied to VSS around nfets and an n-tap ring tied to VDD inside the n-well of pfets. Each gate, source and drain goes up on its own metal1 strap to a channel of metal2 tracks, one track a net. Two rows share a channel, the upper one drawn upside down. Metal3 trunks join the tracks of a net across channels, and the port labels sit on the trunks in the top cell. The MIM capacitors have a row of their own below the devices, so that no trunk crosses a capacitor plate, and the rows are ordered to keep the nets short. The drawing is 283 × 445 µm, because area was not a goal.
 
 signoff/core.toml signs off the drawing. `signoff run signoff/core.toml` checks DRC with the kit's KLayout deck and with Magic's full rules, matches the layout to the schematic, extracts it, and holds one row on the extracted core alone: benches/core_zin.sp feeds the core from kit bias diodes and bench currents and reads the largest squarer input impedance from DC to 1 MHz at u = -20, 0 and 20 µA, which must stay at or below 250 Ω at tt, ss_hot and ff_cold. It also plants a layout fault (tests/faults/ring_contact.patch, the contact between each guard ring and its body strap left out), which LVS must catch. Both configurations give siaq_core the schematic `cells/*.spice`, because cells/siaq_core.spice alone holds no squarer or output mirror. signoff/siaq.toml lists siaq_core with its layout in place of siaq_squarer and siaq_outmirror, so every locked row simulates the extracted core inside the schematics of the other blocks.
 
-The extracted core carries 3.3 pF of wiring capacitance in all, of which 30 to 60 fF sit on each of the inner nodes X, G1 and G2 of a squarer, where the schematic had estimated 5 fF. The table lists the runs made on the extracted core so far, each at one corner with `signoff sim`, against the schematic with the same benches.
+The extracted core carries 3.1 pF of wiring capacitance in all, of which 27 to 46 fF sit on each of the inner nodes X, G1 and G2 of a squarer, where the schematic had estimated 5 fF. The table lists the runs made on the extracted core so far, each at one corner with `signoff sim`, against the schematic with the same benches.
 
 | Bench | Corner | Schematic | Extracted core |
 |---|---|---|---|
-| core_zin (core alone) | tt, ss_hot, ff_cold | not run | 108.7, 199.0 and 76.9 Ω |
+| core_zin (core alone) | tt, ss_hot, ff_cold | not run | 107.7, 196.9 and 76.2 Ω |
 | error_typ | tt | 0.84 %FS, codes G = 8, OS = 0 | 0.75 %FS, codes G = 8, OS = 0 |
-| zin | tt | 97.7 Ω | 118.5 Ω |
-| zin | ss_hot | 173.7 Ω | 203.5 Ω |
-| bw | ss_hot | 27.2 MHz | 28.3 MHz |
-| loop, translinear loop | tt | 63.7° | 43.8° |
+| zin | tt | 97.7 Ω | 116.6 Ω |
+| zin | ss_hot | 173.7 Ω | 201.2 Ω |
+| bw | ss_hot | 27.2 MHz | 27.6 MHz |
+| loop, translinear loop | tt | 63.7° | 43.5° |
 
 The translinear loop loses about 20° of phase margin to the wiring on X, G1 and G2, which fails its row at tt. The other rows have not been run on the extracted core.
 
