@@ -49,25 +49,27 @@ class Bench:
         return self.spice.value("i(vmeas)")
 
     def grid(self):
-        """Error and fit of the grid, and the IOUT pin's least and greatest voltage."""
+        """Error and fit of the grid, and the least and greatest voltage of the IOUT and input pins."""
         self.spice.dc("iix", -10e-6, 10e-6, 1e-6, "iiy", -10e-6, 10e-6, 1e-6)
         ix = np.tile(np.arange(-10, 11) * 1e-6, 21)
         iy = np.repeat(np.arange(-10, 11) * 1e-6, 21)
         iout = self.spice.vector("i(vmeas)")
-        pin = self.spice.vector("v(iout)")
-        return (error.multiplication_error(ix, iy, iout), error.fit_gain_offset(ix, iy, iout),
-                (float(pin.min()), float(pin.max())))
+        pins = {name: self.spice.vector(f"v({name})") for name in ("iout", "ix", "iy")}
+        inputs = np.concatenate([pins["ix"], pins["iy"]])
+        levels = {"vout_min_v": pins["iout"].min(), "vout_max_v": pins["iout"].max(),
+                  "vin_min_v": inputs.min(), "vin_max_v": inputs.max()}
+        return error.multiplication_error(ix, iy, iout), error.fit_gain_offset(ix, iy, iout), levels
 
 
-def report(result, fit, pin_range):
+def report(result, fit, levels):
     print(f"error_pct = {result.error_pct:.4f}")
     print(f"worst_ix_ua = {result.worst_ix * 1e6:.1f}")
     print(f"worst_iy_ua = {result.worst_iy * 1e6:.1f}")
     print(f"gain_fit = {fit.gain:.5f}")
     print(f"offset_fit_na = {fit.offset * 1e9:.2f}")
     print(f"shape_pct = {error.bilinear_residual_pct(result):.4f}")
-    print(f"vout_min_v = {pin_range[0]:.3f}")
-    print(f"vout_max_v = {pin_range[1]:.3f}")
+    for name, value in levels.items():
+        print(f"{name} = {value:.3f}")
 
 
 def main():
@@ -80,8 +82,8 @@ def main():
     if mode == "held":
         bench = Bench(here.vdd)
         bench.set_codes(*nominal)
-        result, fit, pin_range = bench.grid()
-        report(result, fit, pin_range)
+        result, fit, levels = bench.grid()
+        report(result, fit, levels)
         print(f"gain_error_pct = {abs(fit.gain - 1) * 100:.4f}")
         return
 
@@ -90,8 +92,8 @@ def main():
     bench.set_codes(found.gain_code, found.offset_code)
     if mode == "mismatch":
         bench.set_conditions(here.vdd, here.temp)
-    result, fit, pin_range = bench.grid()
-    report(result, fit, pin_range)
+    result, fit, levels = bench.grid()
+    report(result, fit, levels)
     print(f"gain_code = {found.gain_code}")
     print(f"offset_code = {found.offset_code}")
     if mode == "typ":

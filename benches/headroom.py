@@ -18,6 +18,7 @@ FULL_CODES = (15, 63)
 # Switches, dumps and code inverters work in triode or off by design.
 SKIP = (".xbuf_", ".xinv_", ".xsteer", ".xdump", ".xsign_")
 BATCH = 5
+TARGET = 0.05
 
 
 def set_codes(spice, vdd, gain_code, offset_code):
@@ -28,6 +29,7 @@ def set_codes(spice, vdd, gain_code, offset_code):
 
 
 def margins(spice, paths):
+    """VDS and VDsat of every device, as magnitudes."""
     values = {}
     for start in range(0, len(paths), BATCH):
         batch = paths[start:start + BATCH]
@@ -43,7 +45,7 @@ def margins(spice, paths):
             if vds is None or vdsat is None:
                 raise RuntimeError(f"ngspice printed no vds or vdsat for {path}")
             values[path] = (vds, vdsat)
-    return least_margin(values)
+    return values
 
 
 def main():
@@ -56,19 +58,26 @@ def main():
     spice = NgSpice()
     spice.load_lines(deck("SIAQ headroom"))
     worst = None
+    short = {}
     for codes in (nominal_codes(), FULL_CODES):
         set_codes(spice, vdd, *codes)
         for ix, iy in POINTS:
             spice.alter("iix", ix * 1e-6, "dc")
             spice.alter("iiy", iy * 1e-6, "dc")
             spice.op()
-            margin, path = margins(spice, paths)
+            values = margins(spice, paths)
+            margin, path = least_margin(values)
             if worst is None or margin < worst[0]:
                 worst = (margin, path, ix, iy, codes)
+            for device, (vds, vdsat) in values.items():
+                if vds - vdsat < min(TARGET, short.get(device, TARGET)):
+                    short[device] = vds - vdsat
 
     margin, path, ix, iy, codes = worst
     print(f"headroom_mv = {margin * 1000:.1f}")
     print(f"# worst device {path} at ix = {ix} uA, iy = {iy} uA, G = {codes[0]}, OS = {codes[1]}")
+    for device in sorted(short, key=short.get):
+        print(f"# under {TARGET * 1000:.0f} mV: {device} {short[device] * 1000:.1f}")
 
 
 if __name__ == "__main__":
