@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps gmid pelgrom trim demo crossings test signoff check clean
+.PHONY: all deps gmid pelgrom budget trim demo crossings test signoff check clean
 
 all: deps
 
@@ -23,6 +23,10 @@ gmid: deps
 # Pelgrom constants from a Monte Carlo of diode pairs
 pelgrom: deps
 	$(PYTHON) scripts/pelgrom.py
+
+# every transistor's mismatch sigma at IOUT, summed by group, at tt
+budget: deps
+	$(PYTHON) scripts/mismatch_budget.py
 
 # the blocks' shortest benches at the supply and passive crossings, outside CI
 crossings: deps

@@ -1,48 +1,6 @@
 """Saturation margin (VDS - VDsat) of the transistors in a netlist."""
 
-import re
-
-KIT = re.compile(r"sky130_fd_pr__\w+$", re.IGNORECASE)
-DEVICE = re.compile(r"sky130_fd_pr__([np]fet_\w+)$", re.IGNORECASE)
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def subcircuits(text):
-    """Map each subcircuit name to its instance lines, continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise NetlistError("continuation line with nothing to continue")
-            joined[-1] += " " + stripped[1:]
-        else:
-            joined.append(stripped)
-
-    result = {}
-    current = None
-    for line in joined:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise NetlistError(f"subcircuit {current} is not closed before {words[1]}")
-            current = words[1].lower()
-            result[current] = []
-        elif keyword == ".ends":
-            if current is None:
-                raise NetlistError(".ends outside a subcircuit")
-            current = None
-        elif current is not None and keyword.startswith("x"):
-            result[current].append(words)
-    if current is not None:
-        raise NetlistError(f"subcircuit {current} is not closed")
-    return result
+from .netlist import NetlistError, flatten, subcircuits  # noqa: F401
 
 
 def transistors(text, top, prefix):
@@ -51,29 +9,7 @@ def transistors(text, top, prefix):
     Returns (path, device type) pairs, e.g. ("m.xdut.xcore.xsq1.xm3.msky130_fd_pr__nfet_01v8_lvt",
     "nfet_01v8_lvt"), for an instance of `top` named `prefix` (e.g. "xdut").
     """
-    library = subcircuits(text)
-    if top.lower() not in library:
-        raise NetlistError(f"no subcircuit {top}")
-    found = []
-
-    def walk(name, path):
-        for words in library[name]:
-            instance = words[0].lower()
-            model = next((word for word in words[1:] if "=" not in word and
-                          (word.lower() in library or KIT.match(word))), None)
-            if model is None:
-                raise NetlistError(f"instance {instance} in {name} has no known subcircuit or device")
-            match = DEVICE.match(model)
-            if KIT.match(model) and not match:
-                continue
-            if match:
-                kind = match.group(1).lower()
-                found.append((f"m.{path}.{instance}.msky130_fd_pr__{kind}", kind))
-            else:
-                walk(model.lower(), f"{path}.{instance}")
-
-    walk(top.lower(), prefix.lower())
-    return found
+    return [(device.path, device.kind) for device in flatten(text, top, prefix)]
 
 
 def least_margin(values, skip=()):

@@ -1,6 +1,7 @@
 import pytest
 
 from siaq.headroom import NetlistError, least_margin, subcircuits, transistors
+from siaq.netlist import flatten
 
 NETLIST = """* two levels
 .subckt leaf A B VSS
@@ -63,3 +64,17 @@ def test_nothing_to_judge():
 
 def test_subcircuits_join_continuations():
     assert subcircuits(NETLIST)["leaf"][1][-1] == "l=2"
+
+
+def test_flatten_resolves_nets_through_ports():
+    devices = {device.path: device for device in flatten(NETLIST, "top", "xdut", ["vddm", "0"])}
+    inner = devices["m.xdut.xtwo.xm2.msky130_fd_pr__pfet_01v8"]
+    assert (inner.drain, inner.gate, inner.source) == ("xdut.n4", "xdut.n3", "0")
+    assert (inner.width, inner.length) == (1.0, 2.0)
+    top = devices["m.xdut.xm9.msky130_fd_pr__nfet_01v8"]
+    assert (top.drain, top.gate, top.source) == ("vddm", "xdut.n1", "xdut.n3")
+
+
+def test_flatten_refuses_wrong_node_count():
+    with pytest.raises(NetlistError):
+        flatten(NETLIST, "top", "xdut", ["vddm"])
