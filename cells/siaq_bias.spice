@@ -35,12 +35,17 @@ XPv3k VCNO VCP CV3 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9
 XNvc VCNO VCNO RN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRn RN VSS VSS sky130_fd_pr__res_high_po_0p35 l=32
 
-* nfet_01v8 reference of the sinks, a low-voltage cascode diode fed by a pfet unit
-* 16/4 at 10 uA (gm/ID = 13, 11 at ff_hot), 64 um^2 for about 0.55 % a unit (A_VT of a pair 5.0 mV um)
-XPn CN PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPnk NB2 VCP CN VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNb DB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNbk NB2 VCNO DB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet_01v8 reference of the sinks, a low-voltage cascode diode fed by pfet units
+* 16/4 at 10 uA (gm/ID = 13, 11 at ff_hot), 64 um^2 for about 0.55 % a unit (A_VT of a pair 5.0 mV um).
+* Two units on each side, since the complement at squarer 1 takes this error whole.
+XPna CNA PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XPnak NB2 VCP CNA VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPnb CNB PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XPnbk NB2 VCP CNB VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNba DBA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNbak NB2 VCNO DBA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNbb DBB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNbbk NB2 VCNO DBB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * standing-current sinks at the squarer inputs, 3 units each
 XNs1a DS1A NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
