@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIGS := signoff/siaq.toml signoff/core.toml
 
-.PHONY: all deps gmid pelgrom trim demo crossings layout test signoff check clean
+.PHONY: all deps gmid pelgrom budget trim demo crossings layout test signoff check clean
 
 all: deps layout
 
@@ -25,6 +25,10 @@ gmid: deps
 # Pelgrom constants from a Monte Carlo of diode pairs
 pelgrom: deps
 	$(PYTHON) scripts/pelgrom.py
+
+# every transistor's mismatch sigma at IOUT, summed by group, at tt
+budget: deps
+	$(PYTHON) scripts/mismatch_budget.py
 
 # the blocks' shortest benches at the supply and passive crossings, outside CI
 crossings: deps
