@@ -97,13 +97,13 @@ The extracted core carries 3.1 pF of wiring capacitance in all, of which 27 to 4
 | Bench | Corner | Schematic | Extracted core |
 |---|---|---|---|
 | core_zin (core alone) | tt, ss_hot, ff_cold | not run | 107.7, 196.9 and 76.2 Ω |
-| error_typ | tt | 0.84 %FS, codes G = 8, OS = 0 | 0.75 %FS, codes G = 8, OS = 0 |
-| zin | tt | 97.7 Ω | 116.6 Ω |
-| zin | ss_hot | 173.7 Ω | 201.2 Ω |
-| bw | ss_hot | 27.2 MHz | 27.6 MHz |
-| loop, translinear loop | tt | 63.7° | 43.5° |
+| error_typ | tt | 1.15 %FS, codes G = 15, OS = 0 | 1.23 %FS, codes G = 15, OS = 0 |
+| zin | tt | 112.5 Ω | 136.2 Ω |
+| zin | ss_hot | 191.1 Ω | 226.2 Ω |
+| bw | ss_hot | 28.6 MHz | 27.6 MHz |
+| loop, translinear loop | tt | 61.6° | 41.7° |
 
-The translinear loop loses about 20° of phase margin to the wiring on X, G1 and G2, which fails its row at tt. The other rows have not been run on the extracted core.
+The translinear loop loses about 20° of phase margin to the wiring on X, G1 and G2, which fails its row at tt. The gain code at the end of its range and the code drift of 7 come with the present bias array and show on the schematic too. The other rows have not been run on the extracted core.
 
 ## Tools
 
