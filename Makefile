@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/siaq.toml
 
-.PHONY: all deps decks gmid trim demo test signoff check clean
+.PHONY: all deps decks gmid trim law demo test signoff check clean
 
 all: decks
 
@@ -18,6 +18,10 @@ gmid: deps
 # nominal trim codes at typical, committed as benches/nominal_trim.json
 trim: deps decks
 	$(PYTHON) benches/make_trim.py
+
+# law coefficient of the matched squarer loop over inversion level, at the five corners
+law: deps
+	$(PYTHON) benches/squarer_law.py
 
 # the trimmed multiplication at typical, with a plot of its error surface
 demo: deps decks

@@ -22,23 +22,27 @@ VG1 g1 0 0
 VG2 g2 0 0
 VG3 g3 0 1.8
 
-XDAC vdd_dac vss iref g0 g1 g2 g3 pb siaq_gain_dac
+XDAC vdd_dac vss iref g0 g1 g2 g3 pb vcb siaq_gain_dac
 
-* squarer bias copies, two unit pfets each, drains held at 1.0 V
+* squarer bias copies, five unit pfets under a cascode each, drains held at 1.0 V
 VCOPY copy 0 1.0
-.subckt squarer_copy VDD PB D
-XA D PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB D PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt squarer_copy VDD PB VCB D
+XA S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XB S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XC S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XD S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XE S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XK D VCB S VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 .ends squarer_copy
 VC1 copy copy1 0
-XC1 vdd pb copy1 squarer_copy
-XC2 vdd pb copy squarer_copy
-XC3 vdd pb copy squarer_copy
-XC4 vdd pb copy squarer_copy
-XC5 vdd pb copy squarer_copy
-XC6 vdd pb copy squarer_copy
-XC7 vdd pb copy squarer_copy
-XC8 vdd pb copy squarer_copy
+XC1 vdd pb vcb copy1 squarer_copy
+XC2 vdd pb vcb copy squarer_copy
+XC3 vdd pb vcb copy squarer_copy
+XC4 vdd pb vcb copy squarer_copy
+XC5 vdd pb vcb copy squarer_copy
+XC6 vdd pb vcb copy squarer_copy
+XC7 vdd pb vcb copy squarer_copy
+XC8 vdd pb vcb copy squarer_copy
 
 .control
 set num_threads=1
@@ -94,7 +98,7 @@ end
 let ib_g0 = ib[0]
 let ib_g8 = ib[8]
 let ib_g15 = ib[15]
-let copy_ratio_g8 = 2 * mirrored[8] / ib[8]
+let copy_ratio_g8 = 0.8 * mirrored[8] / ib[8]
 
 echo "ib_g0 = $&ib_g0"
 echo "ib_g8 = $&ib_g8"

@@ -12,9 +12,9 @@ from siaq.testbench import HIERARCHY, ROOT, deck
 
 POINTS = [(0, 0), (10, 10), (-10, -10), (10, -10)]
 
-# Switches, dumps and code inverters work in triode or off. The loop sink Ms is an
-# actuator that enters triode at full input by design.
-SKIP = (".xbuf_", ".xinv_", ".xsteer", ".xdump", ".xsign_", ".xms.")
+# Switches, dumps and code inverters work in triode or off. The bottom device of the
+# squarer's self-cascode reference (Mrb) works in triode by design.
+SKIP = (".xbuf_", ".xinv_", ".xsteer", ".xdump", ".xsign_", ".xmrb.")
 BATCH = 5
 
 
@@ -28,6 +28,7 @@ def main():
     spice = NgSpice()
     spice.load_lines(deck("SIAQ headroom", vdd))
     worst = None
+    worst_squarer = None
     for ix, iy in POINTS:
         spice.alter("iix", ix * 1e-6, "dc")
         spice.alter("iiy", iy * 1e-6, "dc")
@@ -50,10 +51,15 @@ def main():
         margin, path = least_margin(values)
         if worst is None or margin < worst[0]:
             worst = (margin, path, ix, iy)
+        margin, path = least_margin({key: value for key, value in values.items() if ".xsq" in key})
+        if worst_squarer is None or margin < worst_squarer[0]:
+            worst_squarer = (margin, path, ix, iy)
 
     margin, path, ix, iy = worst
     print(f"headroom_mv = {margin * 1000:.1f}")
     print(f"# worst device {path} at ix = {ix} uA, iy = {iy} uA")
+    margin, path, ix, iy = worst_squarer
+    print(f"# worst squarer device {path}, {margin * 1000:.1f} mV at ix = {ix} uA, iy = {iy} uA")
 
 
 if __name__ == "__main__":

@@ -17,11 +17,11 @@ cix src ix 200f
 iiy src iy dc 0
 riy src iy 1meg
 ciy src iy 200f
-* static codes at the nominal trim from benches/nominal_trim.json, G = 8, OS = 0
-vg0 g0 0 dc 0
-vg1 g1 0 dc 0
-vg2 g2 0 dc 0
-vg3 g3 0 dc {vdd}
+* static codes at the nominal trim from benches/nominal_trim.json, G = 7, OS = 0
+vg0 g0 0 dc {vdd}
+vg1 g1 0 dc {vdd}
+vg2 g2 0 dc {vdd}
+vg3 g3 0 dc 0
 vos0 os0 0 dc 0
 vos1 os1 0 dc 0
 vos2 os2 0 dc 0

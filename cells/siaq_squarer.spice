@@ -1,49 +1,71 @@
-* SIAQ current squarer: regulated input and alternating translinear loop
-.subckt siaq_squarer VDD VSS IN OUT LOOP PB PBIAS BRA BRB BSB
+* SIAQ current squarer: regulated input and matched alternating translinear loop
+.subckt siaq_squarer VDD VSS IN OUT LOOP IF PB VCB PBIAS BRA BRB BSB
 
-* input amplifier, common source on the input node
+* input amplifier
 * Ma sets the input level at its VGS, equal to the splitter diodes at the same density (gm/ID = 9)
 XMa BRA IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 10 uA load, L=2 for gain near 40 (gm/ID = 8)
+* 10 uA load, L = 2 for a gain near 40 (gm/ID = 8)
 XMpa BRA PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
-* dominant pole of the input loop
 XCa BRA VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* cascode between input and loop node, carries 10 to 50 uA (gm/ID = 21 at 30 uA)
+* input cascode, 5 to 26 uA (gm/ID = 21 at 17 uA)
 XMcg LOOP BRB IN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * translinear loop, VGS1 + VGS2 = VGS3 + VGS4
-* M1 runs near 0.65 V overdrive (gm/ID = 2.7) and M2 near threshold (gm/ID = 20),
-* so X clears the X sink at full input
-XM1 G1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* M2 only adds a constant to the loop, but must stay out of weak inversion,
-* because its body effect has to cancel that of M3 while X moves
-XM2 G2 G2 X VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* M3, M3o and M4 match, about 0.35 V overdrive at IB = 12.5 uA (gm/ID = 5, inversion coefficient above 12)
-XM3 LOOP G1 X VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=2 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XM3o OUT G1 X VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=2 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XM4 P4 G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=2 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* Five identical devices at 0.15 V overdrive (gm/ID = 10), where the law study gives the
+* flattest shape. 52 um^2 each holds the output copy to 0.09 uA of sigma.
+* M1 and M4 share S0, M2 and M3 share X, so body effect cancels within each side.
+XM1 G1 G1 S0 VSS sky130_fd_pr__nfet_01v8_lvt w=9.75 l=3 nf=1 ad=2.83 as=2.83 pd=20.1 ps=20.1
+XM2 G2 G2 X VSS sky130_fd_pr__nfet_01v8_lvt w=9.75 l=3 nf=1 ad=2.83 as=2.83 pd=20.1 ps=20.1
+XM3 LOOP G1 X VSS sky130_fd_pr__nfet_01v8_lvt w=9.75 l=3 nf=1 ad=2.83 as=2.83 pd=20.1 ps=20.1
+XM4 IF G2 S0 VSS sky130_fd_pr__nfet_01v8_lvt w=9.75 l=3 nf=1 ad=2.83 as=2.83 pd=20.1 ps=20.1
+XM3o OUT G1 X VSS sky130_fd_pr__nfet_01v8_lvt w=9.75 l=3 nf=1 ad=2.83 as=2.83 pd=20.1 ps=20.1
 
-* Ib returned to the loop node, so Ia - Ib = u there (gm/ID = 6)
-XMp4 P4 P4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp4c LOOP P4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Ib return, folded through nfets
+* IF brings 30 uA, M4 takes Ib, and the rest is copied out of the input node, so that
+* Ia - Ib = u at the loop node and the copy doubles as the cascode's standing current.
+* Strong inversion (gm/ID = 7 at 17 uA) keeps IF high enough for M4 at 125 C.
+XNq IF IF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XNqc IN IF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* loop sink, regular VT so the loop node sits above the input node (gm/ID = 7.6 at zero input)
-* Its gate BSB is the translinear loop break point, tied to LOOP in siaq_top.
-XMs X BSB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 20 uA more through Ms, so LOOP stays clear of IN when Ia is small and the corner is hot
-XMx X PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.6 ps=64.6
-* dominant pole of the translinear loop
-XCl LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* loop sink behind a follower
+* The follower drops LOOP by one VGS, so the loop node clears the input cascode while
+* the lvt sink stays in moderate inversion with a small VDsat at X.
+* Its gate BSB is the translinear loop's break point, tied to LOOP in siaq_top.
+XMsf VDD BSB SG VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=1 ad=46.4 as=46.4 pd=320.6 ps=320.6
+XNsf SG SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XNsb SB SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPsb SB PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs X SG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* Leak into LOOP, returned from IN so that Ia - Ib = u holds
+* The short pfet gives LOOP a real output conductance. Without it the drain conductance
+* of M3 closes a positive local loop through X and Ib at negative input, and the loop
+* gain changes sign below 100 kHz.
+XPl LOOP PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNl IN SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.75 l=1 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
+XCl LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
-* IB1 and IB2, two gain-DAC units each (gm/ID = 6)
-XMb1a G1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb1b G1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb2a G2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb2b G2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ground-side node, flipped voltage follower
+XMf FD FV S0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMfb S0 FD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XPf FD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* S0 copies the drain of a self-cascode, a triode bottom device under a copy of Mf,
+* so it follows the VDsat that the loop sink needs at X.
+XMrt FV FV FR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMrb FR FV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPr FV PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* wire loads
-Cwx X VSS 5f
-Cwg1 G1 VSS 5f
-Cwg2 G2 VSS 5f
+* IB into M1 and M2, five gain-DAC units each, cascoded
+XMb1a C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMb1b C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMb1c C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMb1d C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMb1e C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMb1k G1 VCB C1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMb2a C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMb2b C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMb2c C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMb2d C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMb2e C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.6 ps=24.6
+XMb2k G2 VCB C2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 .ends siaq_squarer

@@ -21,11 +21,13 @@ SWITCH = (1.0, 0.5)
 SIGN_SWITCH = (2.0, 0.5)
 INVERTER_N = (0.5, 0.5)
 INVERTER_P = (1.0, 0.5)
-BIAS_LOAD = (2.0, 2.0)
+BIAS_LOAD = (12.0, 2.5)
+BIAS_CASCODE = (6.4, 0.5)
+CASCODE_BIAS = (1.0, 4.0)
 
 # fine units per gain bit, and the fine units always on in the fixed branch
 GAIN_BITS = [1, 2, 4, 8]
-FIXED_FINE = 2
+FIXED_FINE = 6
 
 
 def fmt(value):
@@ -57,7 +59,7 @@ def header(name):
 def gain_dac():
     lines = header("siaq_gain_dac")
     lines += [
-        ".subckt siaq_gain_dac VDD VSS IREF G0 G1 G2 G3 PB",
+        ".subckt siaq_gain_dac VDD VSS IREF G0 G1 G2 G3 PB VCB",
         "",
         "* reference diode, 10 coarse units at 1 uA each",
         "* A coarse unit is 2/8 at gm/ID about 10 (VGS 0.67 to 0.76 V over the",
@@ -108,7 +110,7 @@ def gain_dac():
         device("CASCODE_HIGH", "cascode", "cascode", "cascode_low", "VSS", NFET_LVT, CASCODE_UNIT),
     ]
 
-    lines += ["", "* fixed branch, fine part, 0.2 uA into PB"]
+    lines += ["", f"* fixed branch, fine part, {FIXED_FINE * 0.1:g} uA into PB"]
     for index in range(FIXED_FINE):
         lines.append(device(f"FIXED_FINE{index + 1}", "PB", "fine", "VSS", "VSS", NFET, FINE_UNIT))
 
@@ -142,12 +144,21 @@ def gain_dac():
 
     lines += [
         "",
-        "* squarer bias diode, four units of 2/2 at 2.5 uA each",
-        "* The squarers each copy two of these units from PB, so the diode must",
-        "* keep exactly this unit size.",
+        "* squarer bias diode, four units of 12/2.5 at 2.5 uA each under a cascode",
+        "* The squarers copy five of these units into each IB through the same",
+        "* cascode bias, so the diode must keep exactly this unit size.",
     ]
     for index in range(4):
-        lines.append(device(f"BIAS{index + 1}", "PB", "PB", "VDD", "VDD", PFET_LVT, BIAS_LOAD))
+        lines.append(device(f"BIAS{index + 1}", "bias_source", "PB", "VDD", "VDD", PFET_LVT, BIAS_LOAD))
+    lines.append(device("BIAS_CASCODE", "PB", "VCB", "bias_source", "VDD", PFET_LVT, BIAS_CASCODE))
+    lines += [
+        "",
+        "* cascode bias of the IB copies, a narrow diode at 1 uA",
+        "* It tracks the units' VSG plus about 0.1 V, so that unit and cascode both",
+        "* stay saturated with the squarer diodes near 1.1 V at 1.62 V and 125 C.",
+        device("CASCODE_BIAS_FEED", "VCB", "IREF", "VSS", "VSS", NFET, GAIN_UNIT),
+        device("CASCODE_BIAS", "VCB", "VCB", "VDD", "VDD", PFET_LVT, CASCODE_BIAS),
+    ]
 
     lines += ["", ".ends siaq_gain_dac", ""]
     return lines
