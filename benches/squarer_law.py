@@ -16,8 +16,8 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/comb
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 IB = 12.5e-6
-LENGTH = 4.0
-WIDTHS = [float(w) for w in os.environ.get("LAW_WIDTHS", "1.5 2 3 4 6 8 12 16 24").split()]
+LENGTH = 3.0
+WIDTHS = [float(w) for w in os.environ.get("LAW_WIDTHS", "1.2 1.5 2.25 3 4.5 6 9.75 12 18").split()]
 
 CORNERS = {
     "tt": ("tt", 27),

@@ -37,12 +37,6 @@ XNsf SG SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=
 XNsb SB SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPsb SB PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs X SG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* Leak into LOOP, returned from IN so that Ia - Ib = u holds
-* The short pfet gives LOOP a real output conductance. Without it the drain conductance
-* of M3 closes a positive local loop through X and Ib at negative input, and the loop
-* gain changes sign below 100 kHz.
-XPl LOOP PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNl IN SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.75 l=1 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
 XCl LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 * ground-side node, flipped voltage follower
