@@ -27,11 +27,11 @@ XDAC vdd_dac vss iref g0 g1 g2 g3 pb vcb siaq_gain_dac
 * squarer bias copies, five unit pfets under a cascode each, drains held at 1.0 V
 VCOPY copy 0 1.0
 .subckt squarer_copy VDD PB VCB D
-XA S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XB S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XC S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XD S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XE S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XA S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XB S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XD S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XE S PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XK D VCB S VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 .ends squarer_copy
 VC1 copy copy1 0

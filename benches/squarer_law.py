@@ -167,7 +167,7 @@ def main():
             c20 = coefficient(inputs, output, 20)
             if typical is None:
                 typical = c20
-            print(f"{width:5.1f} {results['tt'][0][k]:7.3f} {corner:>8} {overdrive[k]:6.3f} "
+            print(f"{width:5.2f} {results['tt'][0][k]:7.3f} {corner:>8} {overdrive[k]:6.3f} "
                   f"{zero / IB:7.4f} {c10:7.4f} {c20:7.4f} {100 * (c20 / typical - 1):+6.1f}% "
                   f"{shape(inputs, output):6.3f}")
     return 0

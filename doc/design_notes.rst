@@ -150,6 +150,407 @@ respectively. Against a 10 uA full scale these are not negligible. At
 L = 2 um the leakage drops to 0.002 uA/um (9 nA for W = 4 um), so pfet_01v8_lvt
 devices that must turn off should be 2 um long or longer.
 
+Law coefficient over inversion level
+------------------------------------
+
+The gain of SIAQ is the curvature of the squarer's law, so we measured it on
+a matched loop alone before sizing the squarer. ``make law`` runs
+``benches/squarer_law.py``, which writes one plain ngspice deck per corner with
+nine loops side by side. Each loop has five identical nfet_01v8_lvt devices at
+L = 3 um, ideal 12.5 uA sources into M1 and M2, the ground-side node held at
+0.25 V, the drains held near their levels in the squarer (0.9 V, 0.6 V and
+0.9 V), and Ia - Ib = u closed by an ideal high-gain sink at X. The width sets
+the overdrive at IB, from 0.11 to 0.51 V at tt. For each level and corner the
+bench prints I0/IB at u = 0, the coefficient
+
+    c = (O(+u) + O(-u) - 2 O(0)) O(0) / u^2
+
+at u = 10 and 20 uA (0.125 for the square law), and the shape, which is the
+largest residual of the multiplier grid that four such squarers would give
+after a bilinear fit, in %FS.
+
+.. list-table:: Law coefficient of the matched loop, nfet_01v8_lvt L = 3 um, IB = 12.5 uA (``make law``)
+   :header-rows: 1
+
+   * - W (um)
+     - Vov at IB (V)
+     - Corner
+     - I0/IB
+     - c at 10 uA
+     - c at 20 uA
+     - c at 20 uA against tt
+     - Shape (%FS)
+   * - 1.20
+     - 0.511
+     - tt
+     - 0.9270
+     - 0.0668
+     - 0.0792
+     - +0.0%
+     - 5.185
+   * - 1.20
+     - 0.431
+     - ss_cold
+     - 0.9550
+     - 0.0820
+     - 0.0901
+     - +13.7%
+     - 3.033
+   * - 1.20
+     - 0.660
+     - ss_hot
+     - 0.8465
+     - 0.0561
+     - 0.0816
+     - +3.1%
+     - 14.813
+   * - 1.20
+     - 0.407
+     - ff_cold
+     - 0.9620
+     - 0.0902
+     - 0.0070
+     - -91.2%
+     - 66.833
+   * - 1.20
+     - 0.624
+     - ff_hot
+     - 0.8665
+     - 0.0591
+     - 0.0782
+     - -1.2%
+     - 10.316
+   * - 1.5
+     - 0.447
+     - tt
+     - 0.9504
+     - 0.0770
+     - 0.0869
+     - +0.0%
+     - 3.798
+   * - 1.5
+     - 0.374
+     - ss_cold
+     - 0.9667
+     - 0.0981
+     - 0.1015
+     - +16.8%
+     - 1.393
+   * - 1.5
+     - 0.578
+     - ss_hot
+     - 0.8897
+     - 0.0597
+     - 0.0753
+     - -13.4%
+     - 30.171
+   * - 1.5
+     - 0.357
+     - ff_cold
+     - 0.9709
+     - 0.1041
+     - 0.1063
+     - +22.2%
+     - 0.939
+   * - 1.5
+     - 0.552
+     - ff_hot
+     - 0.9036
+     - 0.0622
+     - 0.0762
+     - -12.3%
+     - 6.604
+   * - 2.25
+     - 0.354
+     - tt
+     - 0.9726
+     - 0.1017
+     - 0.1049
+     - +0.0%
+     - 1.299
+   * - 2.25
+     - 0.293
+     - ss_cold
+     - 0.9760
+     - 0.1166
+     - 0.1173
+     - +11.8%
+     - 0.315
+   * - 2.25
+     - 0.458
+     - ss_hot
+     - 0.9443
+     - 0.0692
+     - 0.0810
+     - -22.7%
+     - 4.750
+   * - 2.25
+     - 0.283
+     - ff_cold
+     - 0.9785
+     - 0.1190
+     - 0.1196
+     - +14.0%
+     - 0.265
+   * - 2.25
+     - 0.444
+     - ff_hot
+     - 0.9509
+     - 0.0725
+     - 0.0836
+     - -20.3%
+     - 4.374
+   * - 3.0
+     - 0.301
+     - tt
+     - 0.9792
+     - 0.1146
+     - 0.1158
+     - +0.0%
+     - 0.517
+   * - 3.0
+     - 0.247
+     - ss_cold
+     - 0.9788
+     - 0.1226
+     - 0.1236
+     - +6.8%
+     - 0.363
+   * - 3.0
+     - 0.391
+     - ss_hot
+     - 0.9657
+     - 0.0833
+     - 0.0915
+     - -20.9%
+     - 3.165
+   * - 3.0
+     - 0.241
+     - ff_cold
+     - 0.9812
+     - 0.1242
+     - 0.1251
+     - +8.1%
+     - 0.321
+   * - 3.0
+     - 0.381
+     - ff_hot
+     - 0.9695
+     - 0.0867
+     - 0.0941
+     - -18.7%
+     - 2.851
+   * - 4.5
+     - 0.241
+     - tt
+     - 0.9848
+     - 0.1255
+     - 0.1266
+     - +0.0%
+     - 0.392
+   * - 4.5
+     - 0.194
+     - ss_cold
+     - 0.9814
+     - 0.1296
+     - 0.1305
+     - +3.1%
+     - 0.317
+   * - 4.5
+     - 0.316
+     - ss_hot
+     - 0.9823
+     - 0.1072
+     - 0.1102
+     - -12.9%
+     - 1.243
+   * - 4.5
+     - 0.191
+     - ff_cold
+     - 0.9840
+     - 0.1310
+     - 0.1317
+     - +4.0%
+     - 0.253
+   * - 4.5
+     - 0.310
+     - ff_hot
+     - 0.9846
+     - 0.1093
+     - 0.1121
+     - -11.5%
+     - 1.128
+   * - 6.0
+     - 0.206
+     - tt
+     - 0.9868
+     - 0.1309
+     - 0.1318
+     - +0.0%
+     - 0.301
+   * - 6.0
+     - 0.165
+     - ss_cold
+     - 0.9830
+     - 0.1351
+     - 0.1355
+     - +2.8%
+     - 0.126
+   * - 6.0
+     - 0.271
+     - ss_hot
+     - 0.9864
+     - 0.1180
+     - 0.1204
+     - -8.7%
+     - 0.875
+   * - 6.0
+     - 0.163
+     - ff_cold
+     - 0.9856
+     - 0.1363
+     - 0.1365
+     - +3.6%
+     - 0.061
+   * - 6.0
+     - 0.267
+     - ff_hot
+     - 0.9885
+     - 0.1193
+     - 0.1216
+     - -7.8%
+     - 0.836
+   * - 9.75
+     - 0.156
+     - tt
+     - 0.9890
+     - 0.1418
+     - 0.1414
+     - +0.0%
+     - 0.193
+   * - 9.75
+     - 0.124
+     - ss_cold
+     - 0.9843
+     - 0.1463
+     - 0.1452
+     - +2.7%
+     - 0.446
+   * - 9.75
+     - 0.209
+     - ss_hot
+     - 0.9899
+     - 0.1319
+     - 0.1332
+     - -5.8%
+     - 0.437
+   * - 9.75
+     - 0.123
+     - ff_cold
+     - 0.9872
+     - 0.1473
+     - 0.1460
+     - +3.3%
+     - 0.501
+   * - 9.75
+     - 0.206
+     - ff_hot
+     - 0.9921
+     - 0.1330
+     - 0.1342
+     - -5.1%
+     - 0.376
+   * - 12.0
+     - 0.138
+     - tt
+     - 0.9897
+     - 0.1474
+     - 0.1461
+     - +0.0%
+     - 0.515
+   * - 12.0
+     - 0.109
+     - ss_cold
+     - 0.9845
+     - 0.1520
+     - 0.1499
+     - +2.6%
+     - 0.788
+   * - 12.0
+     - 0.186
+     - ss_hot
+     - 0.9912
+     - 0.1391
+     - 0.1393
+     - -4.6%
+     - 0.043
+   * - 12.0
+     - 0.108
+     - ff_cold
+     - 0.9876
+     - 0.1529
+     - 0.1507
+     - +3.1%
+     - 0.836
+   * - 12.0
+     - 0.184
+     - ff_hot
+     - 0.9936
+     - 0.1401
+     - 0.1402
+     - -4.1%
+     - 0.019
+   * - 18.0
+     - 0.106
+     - tt
+     - 0.9911
+     - 0.1592
+     - 0.1558
+     - +0.0%
+     - 1.263
+   * - 18.0
+     - 0.083
+     - ss_cold
+     - 0.9849
+     - 0.1640
+     - 0.1597
+     - +2.5%
+     - 1.586
+   * - 18.0
+     - 0.148
+     - ss_hot
+     - 0.9934
+     - 0.1536
+     - 0.1513
+     - -2.9%
+     - 0.864
+   * - 18.0
+     - 0.082
+     - ff_cold
+     - 0.9885
+     - 0.1647
+     - 0.1603
+     - +2.9%
+     - 1.614
+   * - 18.0
+     - 0.146
+     - ff_hot
+     - 0.9960
+     - 0.1545
+     - 0.1520
+     - -2.4%
+     - 0.915
+
+No level holds c within 1.5 % of its typical value at every corner. Strong
+inversion (0.3 V and more) loses 19 to 23 % at 125 C to mobility degradation,
+and the weakest level still moves by -2.9 to +2.9 %, while its shape, at 0.9
+to 1.6 %FS, is three times the budget. The level with the flattest shape is
+W = 9.75 um (0.16 V at tt), where the shape stays within 0.50 %FS and c moves
+by -5.8 to +3.3 %. The squarer is sized there, and the drift of c has to be
+taken out by the gain servo of the plan. The servo is not built yet, so with
+the codes held from typical the gain follows c over the corners (see the
+results below).
+
 The macro as built
 ------------------
 
@@ -165,18 +566,247 @@ Squarer
 Each squarer has two loops. The input loop is a regulated cascode: the
 common-source amplifier Ma senses the input node IN and drives the gate of the
 cascode Mcg, whose source is IN and whose drain is the loop node LOOP. IN sits
-at the VGS of Ma (about 0.64 V), and LOOP at the VGS of the loop sink Ms (0.7
-to 1.0 V). A 30 uA sink at IN keeps Mcg conducting for every input
-(10 to 50 uA), and a matched 30 uA source returns that standing current at
-LOOP, so the translinear loop sees the bipolar remainder u.
+at the VGS of Ma (about 0.645 V at tt), the same density as the splitter
+diodes, so the splitter's copies see the diode VDS.
 
-The translinear loop is an alternating loop, VGS1 + VGS2 = VGS3 + VGS4. M1 and
-M4 have their sources at ground, M2 and M3 share the node X, so the body
-effect of M3 is cancelled by that of M2. Ms sinks whatever current X needs, and
-its gate is driven by LOOP, where Ia (M3), Ib (mirrored by Mp4 and Mp4c) and the
-input meet. The loop therefore settles at Ia - Ib = u. M3o copies Ia to the
-output mirror. With IB of 5 uA into M1 and M2 the pair sum is
-2 IBeff + u^2 / (8 IBeff) with IBeff near 12.5 uA.
+The translinear loop is an alternating loop of five identical nfet_01v8_lvt
+devices (W = 9.75 um, L = 3 um), VGS1 + VGS2 = VGS3 + VGS4. M1 and M4 share the
+ground-side node S0, and M2 and M3 share X, so each side of the loop sees the
+same body effect. IB (12.5 uA) flows into the diodes M1 and M2, so at u = 0
+both Ia (M3) and Ib (M4) equal IB whatever the device law is. S0 is held near
+0.25 V by a flipped voltage follower, which gives X room for its sink. The
+follower's gate comes from a self-cascode (Mrt over the triode device Mrb), so
+S0 moves with the VDsat that the sink needs.
+
+Ia - Ib = u is closed at LOOP without a pfet in the signal path. IF brings a
+30 uA source from the bias array, M4 takes Ib from it, and the nfet_01v8
+mirror Nq/Nqc sinks the rest, 30 uA - Ib, from IN. That sink is also the
+cascode's standing current (5 to 28 uA), so IN needs no separate sink. A
+second 30 uA source from the bias array feeds LOOP, which gives
+
+    ISP = (I_F - Ib - u) + Ia, so Ia - Ib = u when ISP = I_F.
+
+LOOP drives the loop sink Ms through the source follower Msf. The follower's
+VGS lifts LOOP far enough above IN for Mcg at every corner, while Ms, a wide
+lvt device in weak inversion, needs little VDsat at X. The output copy M3o
+shares gate and source with M3 and sinks O = Ia = IB + u/2 + u^2/(16 IB) from
+OUT. Taking O from M3 and not from M4 matters: M4's drain (IF) moves by 0.28 V
+over the input range, while LOOP moves by about 60 mV, so a copy of M4 read
+its own drain-voltage error as curvature (see the failures below).
+
+Every IB copy is five gain-DAC units (24/5 pfet_01v8_lvt) under a cascode. The
+cascode gate VCB comes from the gain DAC, a narrow pfet diode at 1 uA that
+tracks the units' VSG plus about 0.1 V. The bias array's VCP left the IB
+cascodes in triode at ss_hot, where the diodes M1 and M2 reach 1.1 V.
+
+.. list-table:: siaq_squarer ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - IN
+     - input
+     - 0.60 to 0.69 V
+     - u, positive into the pin
+   * - OUT
+     - output
+     - 0.7 V to VDD - 0.3 V
+     - O = Ia, sunk from the pin
+   * - LOOP
+     - input
+     - 0.75 to 1.20 V
+     - 30 uA sourced into the pin (ISP), also the translinear loop's break point
+   * - IF
+     - input
+     - 0.70 to 1.02 V
+     - 30 uA sourced into the pin, the Ib fold
+   * - PB
+     - input
+     - gain DAC diode
+     - gate of the IB units
+   * - VCB
+     - input
+     - gain DAC
+     - cascode gate of the IB units
+   * - PBIAS
+     - input
+     - bias array
+     - pfet unit gate, 10 uA for 16/2
+   * - BRA, BRB
+     - break pair
+     -
+     - input loop, Ma's output and Mcg's gate, joined in siaq_top
+   * - BSB
+     - break pair
+     -
+     - follower gate, joined to LOOP in siaq_top
+
+The two 30 uA sources must match, since their difference adds to u. The one at
+LOOP is uncascoded on purpose. The drain conductance of M3 couples LOOP to X,
+and at u = -20 uA, where Ib and gm4 are large, that coupling gives LOOP a
+negative output conductance. The loop then still settles, but its loop gain
+changes sign below 100 kHz and the phase margin can not be read. The
+uncascoded source outweighs it and saturates with LOOP at 1.2 V and 1.62 V.
+
+Squarer results
+~~~~~~~~~~~~~~~
+
+Every figure below is from the schematic (kit junction areas, no wire loads in
+the core), at the nominal codes G = 7 and OS = 0 written by ``make trim``. The
+macro figures come from ``signoff sim signoff/siaq.toml BENCH --corner CORNER``
+at each of the five corners. The block figures come from a plain ngspice deck
+of one squarer with ideal bench sources for IB's reference, the two 30 uA
+sources and u, and with OUT held at 0.85 V (0.7 V for the saturation check).
+
+.. list-table:: Squarer figures
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - input loop phase margin (deg), least of four, u = -20, 0, 20 uA
+     - macro, loop
+     - 68.8
+     - 70.1
+     - 70.7
+     - 67.2
+     - 69.1
+   * - translinear loop phase margin (deg)
+     - macro, loop
+     - 59.2
+     - 61.0
+     - 63.1
+     - 56.8
+     - 58.8
+   * - input impedance, DC to 1 MHz (ohm)
+     - macro, zin
+     - 107
+     - 153
+     - 189
+     - 71
+     - 123
+   * - least VDS - VDsat of a squarer device (mV), four input points
+     - macro, headroom
+     - 90.5
+     - 71.8
+     - 81.6
+     - 94.3
+     - 62.6
+   * - law coefficient c at 20 uA
+     - block
+     - 0.142
+     - 0.142
+     - 0.136
+     - 0.145
+     - 0.137
+   * - shape of one squarer's O(u) (%FS)
+     - block
+     - 0.27
+     - 0.35
+     - 0.31
+     - 0.37
+     - 0.28
+   * - own supply current at u = -20 and 20 uA (uA)
+     - block
+     - 57
+     - 60
+     -
+     -
+     - 56
+   * - multiplier error with codes from tt (%FS)
+     - macro, error_held
+     - 0.66
+     - 5.91
+     - 17.2
+     - 0.90
+     - 9.83
+   * - gain error (%)
+     - macro, error_held
+     - 0.64
+     - 3.87
+     - 6.03
+     - 0.98
+     - 8.32
+   * - shape after a bilinear fit (%FS)
+     - macro, error_held
+     - 0.42
+     - 1.45
+     - 9.91
+     - 0.38
+     - 0.27
+   * - bandwidth from iy (MHz)
+     - macro, bw
+     - 14.2
+     - 14.4
+     - 9.05
+     -
+     - 13.7
+
+The own supply current leaves out the output copy and the two 30 uA sources
+of the bias array. With OUT at 0.7 V the output copy keeps 177 mV or more above
+VDsat at every corner. The block's least margin, leaving out Mrb, which works
+in triode by design, is 52 mV (Mcg at ff_hot and u = -20 uA). The supply
+current of the macro at tt is 1.013 mA (idd), above the 0.9 mA limit.
+
+The macro's shape at ss_cold and its error at ss_hot are not the squarer's.
+One squarer's O(u) holds its shape within 0.37 %FS at every corner, and at
+ss_hot the output mirror's pfet source leaves saturation (the headroom bench
+names XPoc1 at -251 mV), as the first cut already showed. The bandwidth at
+ss_hot misses the 10 MHz row. Its limit is the translinear loop's crossover
+(near 15 MHz at ss_hot with 6 pF at LOOP), which the phase margin holds there.
+
+Squarer mismatch budget
+~~~~~~~~~~~~~~~~~~~~~~~
+
+IOUT = 2.5 (O1 + O2 - O3 - O4), so an independent error of sigma s in each O
+gives 5 s at IOUT. The lines below use the kit's Pelgrom constants (A_VT near
+5.5 mV um for nfet_01v8_lvt, 3.4 for nfet_01v8, 13.9 for pfet_01v8_lvt) and
+the gm/ID of each device at u = 0.
+
+.. list-table:: Offset sigma of one squarer
+   :header-rows: 1
+
+   * - Source
+     - Devices
+     - sigma of O (uA)
+     - sigma at IOUT (uA)
+   * - output copy against M3
+     - M3o, M3, 29 um^2, gm/ID = 10
+     - 0.127
+     - 0.64
+   * - loop sum of four VT
+     - M1 to M4, 29 um^2, gm/ID = 10
+     - 0.090
+     - 0.45
+   * - Ib fold ratio, times 17.5 uA, halved
+     - Nq, Nqc, 5 um^2, gm/ID = 7
+     - 0.093
+     - 0.47
+   * - two IB copies, halved each
+     - 5 units 24/5, 600 um^2, gm/ID = 10
+     - 0.050
+     - 0.25
+   * - squarer total
+     -
+     - 0.189
+     - 0.94
+
+The squarer's share misses its 0.4 uA allowance by more than twice. Every
+large term is a device that carries signal, and area there lowers the poles
+inside the translinear loop, which are what limits its phase margin (see the
+attempts below). The IB copies carry no signal and were made four times larger
+for that reason. The two 30 uA sources (ISP and I_F) belong to the bias
+array's line of standing currents.
 
 Splitter and bias
 ~~~~~~~~~~~~~~~~~
@@ -186,8 +816,10 @@ input. Their nfet copies sink 20 + ix and 20 + iy, and a pfet_01v8 mirror with
 lvt cascodes turns one copy of each into sources. Each squarer input gets the
 net current u_k directly: squarer 1 takes both pfet copies less 40 uA, squarer
 2 takes 40 uA less both nfet copies, squarers 3 and 4 take one pfet copy less
-one nfet copy. Every bias current, sink or source, is a copy of one cascoded
-pfet_01v8_lvt unit, so the fixed parts cancel at every squarer input.
+one nfet copy. Every bias current, sink or source, is a copy of one
+pfet_01v8_lvt unit, so the fixed parts cancel at every squarer input. Each
+squarer gets two 30 uA sources, one into LOOP (uncascoded) and one into IF
+(cascoded).
 
 Output mirror and trim
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -204,7 +836,8 @@ mirror that carries the pair sums. The nfet cascodes of the diode and of the
 output are gain-boosted by a weakly inverted common-source stage each, which
 holds their mirror devices at the same VDS near 0.3 V.
 
-The gain DAC scales the IB of all four squarers by 0.92 + 0.01 G. The offset DAC
+The gain DAC scales the IB of all four squarers by 0.92 + 0.01 G, and also
+makes the IB cascode gate VCB. The offset DAC
 sinks 20 nA units from SUMP or SUMN, which is 50 nA at IOUT.
 
 Design failures and their fixes
@@ -288,19 +921,76 @@ Supply current counted the bench
     the IBIAS source and the load bias. Fix: the macro has its own supply branch
     (vidd) in every bench.
 
+Loop sink of regular VT
+    The first matched loop drove an nfet_01v8 sink straight from LOOP. The sink
+    carries 2 Ia + IB, 17 to 62 uA, and one square-law VGS could not both lift
+    LOOP above IN for Mcg at 22 uA and keep its VDsat under X at 62 uA. The
+    block bench at ss_hot gave -12 to 15 mV of margin on Ms at u = +20 uA and
+    47 mV on Mcg at u = -20 uA. Fix: a source follower from LOOP and a wide lvt
+    sink in weak inversion.
+
+Wider input amplifier
+    Widening Ma to lower IN, which would have given Mcg room, also lowered the
+    splitter's output nodes, and the headroom bench put the splitter's nfet
+    copies at 11 mV at tt. Fix: Ma stays at 4/2, level with the splitter diodes.
+
+IB cascodes at slow and hot
+    With the bias array's VCP (0.55 V at ss_hot) on the IB cascodes, they were
+    110 to 230 mV into triode at ss_hot, where M1 and M2 sit at 1.0 to 1.1 V.
+    Fix: the gain DAC makes its own cascode gate VCB from a 1/4 pfet diode at
+    1 uA, and the IB units run at gm/ID = 10. The block bench then gives 71 mV
+    or more on every IB device at the five corners.
+
+Output copy on M4
+    With O taken from a copy of M4 (at S0, which halves the sink current) the
+    block bench gave a shape of 1.6 %FS at ss_hot and 2.0 %FS at ff_hot, against
+    0.14 to 0.19 %FS for Ib itself. M4's drain, the fold node IF, moves by
+    0.28 V over the input, and the copy's ratio moved by -0.6 to +1.3 %. Fix:
+    O is taken from M3, whose drain LOOP moves by 60 mV, which gives 0.27 to
+    0.36 %FS at every corner.
+
+Translinear loop with the lvt sink
+    The weakly inverted sink raised the loop's transconductance about fourfold,
+    and with 1.5 pF at LOOP the loop bench gave -31 degrees at tt (crossover
+    45 MHz). Loop devices at L = 4 put a pole near 25 MHz at X when Ia is
+    4.6 uA, and 4 pF at LOOP still left 12 degrees. Fix: loop devices at L = 3,
+    the follower at 8 uA and 6 pF at LOOP (four 27.5 um MIM squares), which give
+    55 degrees or more at every corner (results below).
+
+Loop gain sign at full negative input
+    At u = -20 uA the loop bench stopped with a loop gain of the wrong sign
+    below 100 kHz, although a transient step settled cleanly. With the follower
+    gate held, M3's drain conductance moves X, and through M2 and M4 it moves
+    Ib by gm4/gm3 times more, which gives LOOP a negative output conductance
+    once the cascoded source at LOOP no longer outweighs it. Cascoding M3 and its
+    copy from G1 left M3 in triode and did not change the sign. A 2.8 uA leak
+    pfet at LOOP fixed the sign but added 22 % of current mismatch. Fix: the
+    30 uA source at LOOP is left uncascoded in the bias array. That also keeps it
+    saturated at ss_cold, where the follower lifts LOOP to 1.2 V.
+
+Gain drift without the servo
+    With the codes held from typical, the gain follows the law coefficient over
+    the corners, about +4 % at ss_cold and -6 to -9 % at 125 C. This is what the
+    law study predicts, and the gain servo of the plan is what removes it.
+
 Open design problems
 --------------------
 
-The corner runs of ``signoff run signoff/siaq.toml`` (schematic, the run named in
-the README) show these problems, which this first cut does not solve.
+The corner runs of the benches (schematic, runs named in the squarer results)
+show these problems, which this revision does not solve.
 
-* Gain drift. With the codes held from typical the gain is 4.7 % high at
-  ss_cold, 11.5 % high at ff_cold and 13 to 17 % low at 125 C. A standalone
-  squarer with ideal bias currents shows the same drift, about 20 % from -40 C
-  to 125 C, even with every loop device of one geometry and a small input, so
-  it is the departure of the lvt devices from the square law at these inversion
-  levels and not a headroom effect. The plan's replica squarer, which servos IB
-  against IBIAS, is the next step.
+* Gain drift. With the codes held from typical the gain is 3.9 % high at
+  ss_cold and 6 to 8 % low at 125 C. The law study shows that no inversion
+  level of the matched loop holds its coefficient within 1.5 %, so the gain
+  servo of the plan (a replica squarer at u_ref = 20 uA whose excess is held at
+  I_x = 4 uA) is the next step. It needs u_ref and I_x from the bias array.
+* Squarer mismatch. The budget above gives 0.94 uA of offset sigma at IOUT
+  from the squarers alone, against 0.4 uA. A trial of two samples at ss_cold
+  gave untrimmed offsets of -2.95 and +3.44 uA for the whole macro.
+* Bandwidth at ss_hot. 9.05 MHz against 10 MHz, set by the translinear loop's
+  crossover.
+* Supply current. 1.013 mA at tt against 0.9 mA. The squarers take 57 uA each
+  and their two 30 uA sources 60 uA each.
 * Output impedance. See the three attempts above. The pfet source at IOUT needs
   gain boosting that works at 1.62 V and 1.2 V out.
 * Mismatch. Trimmed samples at slow process lose their offset trim range, and

@@ -21,7 +21,7 @@ SWITCH = (1.0, 0.5)
 SIGN_SWITCH = (2.0, 0.5)
 INVERTER_N = (0.5, 0.5)
 INVERTER_P = (1.0, 0.5)
-BIAS_LOAD = (12.0, 2.5)
+BIAS_LOAD = (24.0, 5.0)
 BIAS_CASCODE = (6.4, 0.5)
 CASCODE_BIAS = (1.0, 4.0)
 
@@ -144,7 +144,7 @@ def gain_dac():
 
     lines += [
         "",
-        "* squarer bias diode, four units of 12/2.5 at 2.5 uA each under a cascode",
+        "* squarer bias diode, four units of 24/5 at 2.5 uA each under a cascode",
         "* The squarers copy five of these units into each IB through the same",
         "* cascode bias, so the diode must keep exactly this unit size.",
     ]
