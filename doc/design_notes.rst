@@ -687,21 +687,21 @@ sources and u, and with OUT held at 0.85 V (0.7 V for the saturation check).
      - 61.0
      - 63.1
      - 56.8
-     - 58.8
+     - 58.7
    * - input impedance, DC to 1 MHz (ohm)
      - macro, zin
      - 107
      - 153
      - 189
      - 71
-     - 123
+     - 124
    * - least VDS - VDsat of a squarer device (mV), four input points
      - macro, headroom
-     - 90.5
-     - 71.8
-     - 81.6
+     - 90.3
+     - 71.7
+     - 81.4
      - 94.3
-     - 62.6
+     - 62.8
    * - law coefficient c at 20 uA
      - block
      - 0.142
@@ -725,43 +725,54 @@ sources and u, and with OUT held at 0.85 V (0.7 V for the saturation check).
      - 56
    * - multiplier error with codes from tt (%FS)
      - macro, error_held
-     - 0.66
-     - 5.91
-     - 17.2
-     - 0.90
-     - 9.83
+     - 0.53
+     - 5.78
+     - 17.3
+     - 0.75
+     - 9.99
    * - gain error (%)
      - macro, error_held
-     - 0.64
-     - 3.87
-     - 6.03
-     - 0.98
-     - 8.32
+     - 0.50
+     - 3.74
+     - 6.15
+     - 0.81
+     - 8.48
    * - shape after a bilinear fit (%FS)
      - macro, error_held
-     - 0.42
+     - 0.41
      - 1.45
-     - 9.91
+     - 9.87
      - 0.38
      - 0.27
    * - bandwidth from iy (MHz)
      - macro, bw
      - 14.2
      - 14.4
-     - 9.05
-     -
+     - 9.06
+     - 19.0
      - 13.7
+   * - start-up, settling after a 5 us supply ramp (us)
+     - macro, startup
+     - 0.44
+     - 1.13
+     - no value
+     - 0.12
+     - no value
 
 The own supply current leaves out the output copy and the two 30 uA sources
 of the bias array. With OUT at 0.7 V the output copy keeps 177 mV or more above
 VDsat at every corner. The block's least margin, leaving out Mrb, which works
 in triode by design, is 52 mV (Mcg at ff_hot and u = -20 uA). The supply
-current of the macro at tt is 1.013 mA (idd), above the 0.9 mA limit.
+current of the macro at tt is 1.013 mA (idd), above the 0.9 mA limit. At
+ss_hot and ff_hot the start-up bench gives no value, because the settled output
+at 10 uA (8.3 and 9.2 uA) misses the product by more than 5 %FS, which is the
+gain drift again.
 
-The macro's shape at ss_cold and its error at ss_hot are not the squarer's.
-One squarer's O(u) holds its shape within 0.37 %FS at every corner, and at
-ss_hot the output mirror's pfet source leaves saturation (the headroom bench
-names XPoc1 at -251 mV), as the first cut already showed. The bandwidth at
+As far as the block runs tell, the macro's shape at ss_cold and its error at
+ss_hot come from outside the squarer. One squarer's O(u) holds its shape within
+0.37 %FS at every corner, and at ss_hot the output mirror's pfet source leaves
+saturation (the headroom bench names XPoc1 at -250 mV), as the first cut
+already showed. The bandwidth at
 ss_hot misses the 10 MHz row. Its limit is the translinear loop's crossover
 (near 15 MHz at ss_hot with 6 pF at LOOP), which the phase margin holds there.
 
@@ -968,6 +979,12 @@ Loop gain sign at full negative input
     30 uA source at LOOP is left uncascoded in the bias array. That also keeps it
     saturated at ss_cold, where the follower lifts LOOP to 1.2 V.
 
+Gain DAC cascode stack at slow and cold
+    With the IB units moved to gm/ID = 10, the headroom bench at ss_cold named
+    the gain DAC's FLIP_CASCODE, 22 mV into triode above its cascode stack.
+    Fix: the flip pfets are 16/8 instead of 4/8, in weak inversion. The bench
+    then names FIXED_CASCODE, 6 mV short at ss_cold, where PB is too low for it.
+
 Gain drift without the servo
     With the codes held from typical, the gain follows the law coefficient over
     the corners, about +4 % at ss_cold and -6 to -9 % at 125 C. This is what the
@@ -979,15 +996,15 @@ Open design problems
 The corner runs of the benches (schematic, runs named in the squarer results)
 show these problems, which this revision does not solve.
 
-* Gain drift. With the codes held from typical the gain is 3.9 % high at
-  ss_cold and 6 to 8 % low at 125 C. The law study shows that no inversion
+* Gain drift. With the codes held from typical the gain is 3.7 % high at
+  ss_cold and 6 to 8.5 % low at 125 C. The law study shows that no inversion
   level of the matched loop holds its coefficient within 1.5 %, so the gain
   servo of the plan (a replica squarer at u_ref = 20 uA whose excess is held at
   I_x = 4 uA) is the next step. It needs u_ref and I_x from the bias array.
 * Squarer mismatch. The budget above gives 0.94 uA of offset sigma at IOUT
   from the squarers alone, against 0.4 uA. A trial of two samples at ss_cold
   gave untrimmed offsets of -2.95 and +3.44 uA for the whole macro.
-* Bandwidth at ss_hot. 9.05 MHz against 10 MHz, set by the translinear loop's
+* Bandwidth at ss_hot. 9.06 MHz against 10 MHz, set by the translinear loop's
   crossover.
 * Supply current. 1.013 mA at tt against 0.9 mA. The squarers take 57 uA each
   and their two 30 uA sources 60 uA each.

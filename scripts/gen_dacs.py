@@ -13,7 +13,7 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 # device sizes, (w, l) in um
 GAIN_UNIT = (2.0, 8.0)
 FINE_UNIT = (2.0, 16.0)
-FLIP = (4.0, 8.0)
+FLIP = (16.0, 8.0)
 CASCODE_UNIT = (2.0, 1.0)
 OFFSET_UNIT = (1.0, 16.0)
 
@@ -89,8 +89,8 @@ def gain_dac():
         "* models a stack of ten came out 11 % light. The 100 nA fine unit gets",
         "* its own diode instead. An error in this path scales every bit alike,",
         "* so the code stays monotonic.",
-        "* The flip pfets are 4/8 lvt at 1 uA, VSG 0.77 V at tt and 0.92 V at ss",
-        "* -40 C.",
+        "* The flip pfets are 16/8 lvt at 1 uA, in weak inversion, so that",
+        "* FLIP_CASCODE stays saturated above the cascode stack at ss -40 C.",
         device("FEED", "flip", "IREF", "VSS", "VSS", NFET, GAIN_UNIT),
         device("FLIP_DIODE", "flip", "flip", "VDD", "VDD", PFET_LVT, FLIP),
         device("FLIP_COPY", "fine", "flip", "VDD", "VDD", PFET_LVT, FLIP),
@@ -103,8 +103,6 @@ def gain_dac():
     lines += [
         "",
         "* cascode bias, a coarse unit under a cascode unit, both as diodes at 1 uA",
-        "* FLIP_CASCODE runs out of headroom first, at ss -40 C, where the cascode",
-        "* is not needed.",
         device("FLIP_CASCODE", "cascode", "flip", "VDD", "VDD", PFET_LVT, FLIP),
         device("CASCODE_LOW", "cascode_low", "cascode_low", "VSS", "VSS", NFET, GAIN_UNIT),
         device("CASCODE_HIGH", "cascode", "cascode", "cascode_low", "VSS", NFET_LVT, CASCODE_UNIT),

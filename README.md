@@ -80,7 +80,7 @@ The sign-off run also plants one circuit fault (tests/faults/squarer_copy_width.
 
 The two trim DACs also have block benches, benches/dac_gain.sp and benches/dac_offset.sp, plain ngspice decks run by hand from the repository root (`ngspice -b benches/dac_gain.sp`). They are not part of the sign-off run.
 
-Other targets: `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make decks` writes the bench decks from `benches/gen_decks.py`.
+Other targets: `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make decks` writes the bench decks from `benches/gen_decks.py`, and `make law` prints the law coefficient of the squarer's matched loop over inversion level at the five corners.
 
 ## Tools
 
