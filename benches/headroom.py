@@ -15,8 +15,9 @@ POINTS = [(0, 0), (10, 10), (-10, -10), (10, -10)]
 # every DAC bit set, so each trim unit and switch carries current
 FULL_CODES = (15, 63)
 
-# Switches, dumps and code inverters work in triode or off by design.
-SKIP = (".xbuf_", ".xinv_", ".xsteer", ".xdump", ".xsign_")
+# Switches, dumps and code inverters work in triode or off by design, and so does the
+# bottom device of each squarer's self-cascode reference (Mrb).
+SKIP = (".xbuf_", ".xinv_", ".xsteer", ".xdump", ".xsign_", ".xmrb.")
 BATCH = 5
 TARGET = 0.05
 

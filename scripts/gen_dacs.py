@@ -13,7 +13,7 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 # device sizes, (w, l) in um
 GAIN_UNIT = (2.0, 8.0)
 FINE_UNIT = (2.0, 16.0)
-FLIP = (4.0, 8.0)
+FLIP = (16.0, 8.0)
 CASCODE_UNIT = (2.0, 1.0)
 OFFSET_UNIT = (1.0, 16.0)
 
@@ -21,11 +21,13 @@ SWITCH = (1.0, 0.5)
 SIGN_SWITCH = (2.0, 0.5)
 INVERTER_N = (0.5, 0.5)
 INVERTER_P = (1.0, 0.5)
-BIAS_LOAD = (2.0, 2.0)
+BIAS_LOAD = (24.0, 5.0)
+BIAS_CASCODE = (6.4, 0.5)
+CASCODE_BIAS = (1.0, 4.0)
 
 # fine units per gain bit, and the fine units always on in the fixed branch
 GAIN_BITS = [1, 2, 4, 8]
-FIXED_FINE = 2
+FIXED_FINE = 13
 
 
 def fmt(value):
@@ -57,7 +59,7 @@ def header(name):
 def gain_dac():
     lines = header("siaq_gain_dac")
     lines += [
-        ".subckt siaq_gain_dac VDD VSS IREF G0 G1 G2 G3 PB",
+        ".subckt siaq_gain_dac VDD VSS IREF G0 G1 G2 G3 PB VCB",
         "",
         "* reference diode, 10 coarse units at 1 uA each",
         "* A coarse unit is 2/8 at gm/ID about 10 (VGS 0.67 to 0.76 V over the",
@@ -87,8 +89,8 @@ def gain_dac():
         "* models a stack of ten came out 11 % light. The 100 nA fine unit gets",
         "* its own diode instead. An error in this path scales every bit alike,",
         "* so the code stays monotonic.",
-        "* The flip pfets are 4/8 lvt at 1 uA, VSG 0.77 V at tt and 0.92 V at ss",
-        "* -40 C.",
+        "* The flip pfets are 16/8 lvt at 1 uA, in weak inversion, so that",
+        "* FLIP_CASCODE stays saturated above the cascode stack at ss -40 C.",
         device("FEED", "flip", "IREF", "VSS", "VSS", NFET, GAIN_UNIT),
         device("FLIP_DIODE", "flip", "flip", "VDD", "VDD", PFET_LVT, FLIP),
         device("FLIP_COPY", "fine", "flip", "VDD", "VDD", PFET_LVT, FLIP),
@@ -101,14 +103,12 @@ def gain_dac():
     lines += [
         "",
         "* cascode bias, a coarse unit under a cascode unit, both as diodes at 1 uA",
-        "* FLIP_CASCODE runs out of headroom first, at ss -40 C, where the cascode",
-        "* is not needed.",
         device("FLIP_CASCODE", "cascode", "flip", "VDD", "VDD", PFET_LVT, FLIP),
         device("CASCODE_LOW", "cascode_low", "cascode_low", "VSS", "VSS", NFET, GAIN_UNIT),
         device("CASCODE_HIGH", "cascode", "cascode", "cascode_low", "VSS", NFET_LVT, CASCODE_UNIT),
     ]
 
-    lines += ["", "* fixed branch, fine part, 0.2 uA into PB"]
+    lines += ["", f"* fixed branch, fine part, {FIXED_FINE * 0.1:g} uA into PB"]
     for index in range(FIXED_FINE):
         lines.append(device(f"FIXED_FINE{index + 1}", "PB", "fine", "VSS", "VSS", NFET, FINE_UNIT))
 
@@ -142,12 +142,21 @@ def gain_dac():
 
     lines += [
         "",
-        "* squarer bias diode, four units of 2/2 at 2.5 uA each",
-        "* The squarers each copy two of these units from PB, so the diode must",
-        "* keep exactly this unit size.",
+        "* squarer bias diode, four units of 24/5 at 2.5 uA each under a cascode",
+        "* The squarers copy five of these units into each IB through the same",
+        "* cascode bias, so the diode must keep exactly this unit size.",
     ]
     for index in range(4):
-        lines.append(device(f"BIAS{index + 1}", "PB", "PB", "VDD", "VDD", PFET_LVT, BIAS_LOAD))
+        lines.append(device(f"BIAS{index + 1}", "bias_source", "PB", "VDD", "VDD", PFET_LVT, BIAS_LOAD))
+    lines.append(device("BIAS_CASCODE", "PB", "VCB", "bias_source", "VDD", PFET_LVT, BIAS_CASCODE))
+    lines += [
+        "",
+        "* cascode bias of the IB copies, a narrow diode at 1 uA",
+        "* It tracks the units' VSG plus about 0.1 V, so that unit and cascode both",
+        "* stay saturated with the squarer diodes near 1.1 V at 1.62 V and 125 C.",
+        device("CASCODE_BIAS_FEED", "VCB", "IREF", "VSS", "VSS", NFET, GAIN_UNIT),
+        device("CASCODE_BIAS", "VCB", "VCB", "VDD", "VDD", PFET_LVT, CASCODE_BIAS),
+    ]
 
     lines += ["", ".ends siaq_gain_dac", ""]
     return lines

@@ -555,7 +555,7 @@ def build(netlist_dir):
         for column in sorted(range(1, 10000), key=lambda column: abs(column - middle)):
             x = column * TRUNK_PITCH
             clear = all(high + 1000 < y0 or low - 1000 > y1 for y0, y1 in taken[column])
-            clear &= all(x + TRUNK // 2 + 400 < x0 or x - TRUNK // 2 - 400 > x1 or high < y0 or low > y1
+            clear &= all(x + TRUNK // 2 + 400 < x0 or x - TRUNK // 2 - 400 > x1 or high + 400 < y0 or low - 400 > y1
                          for x0, y0, x1, y1 in obstacles)
             if clear:
                 taken[column].append((low, high))
