@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from siaq.headroom import least_margin, transistors
+from siaq.headroom import least_margin, saturated
 from siaq.spice import NgSpice
 from siaq.testbench import HIERARCHY, ROOT, corner, deck, nominal_codes
 
@@ -15,9 +15,9 @@ POINTS = [(0, 0), (10, 10), (-10, -10), (10, -10)]
 # every DAC bit set, so each trim unit and switch carries current
 FULL_CODES = (15, 63)
 
-# Switches, dumps and code inverters work in triode or off by design, and so does the
-# bottom device of each squarer's self-cascode reference (Mrb).
-SKIP = (".xbuf_", ".xinv_", ".xsteer", ".xdump", ".xsign_", ".xmrb.")
+# Switches, dumps and code inverters work in triode or off by design. The bottom devices
+# of self-cascodes are found by their wiring, so they are left out of an extracted core too.
+SKIP = (".xbuf_", ".xinv_", ".xsteer", ".xdump", ".xsign_")
 BATCH = 5
 TARGET = 0.05
 
@@ -53,8 +53,7 @@ def main():
     vdd = corner().vdd
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     text += "\n".join((ROOT / name).read_text() for name in HIERARCHY)
-    paths = [path for path, _kind in transistors(text, "siaq_top", "xdut")
-             if not any(word in path for word in SKIP)]
+    paths = [path for path in saturated(text, "siaq_top", "xdut") if not any(word in path for word in SKIP)]
 
     spice = NgSpice()
     spice.load_lines(deck("SIAQ headroom"))

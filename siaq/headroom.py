@@ -13,6 +13,19 @@ def transistors(text, top, prefix):
     return [(device.path, device.kind) for device in flatten(text, top, prefix) if device.drain != device.source]
 
 
+def saturated(text, top, prefix):
+    """Paths of the transistors below `top` that must stay saturated.
+
+    Left out: a layout's dummies (drain and source on one net), and the bottom device
+    of a self-cascode, which works in triode by design. That one is found by its
+    wiring: another device with the same gate has its source on this one's drain.
+    """
+    devices = [device for device in flatten(text, top, prefix) if device.drain != device.source]
+    bottoms = {device.path for device in devices
+               if any(other.gate == device.gate and other.source == device.drain for other in devices)}
+    return [device.path for device in devices if device.path not in bottoms]
+
+
 def least_margin(values, skip=()):
     """Smallest VDS - VDsat over the devices, leaving out paths that contain any of `skip`.
 

@@ -1,6 +1,6 @@
 import pytest
 
-from siaq.headroom import NetlistError, least_margin, subcircuits, transistors
+from siaq.headroom import NetlistError, least_margin, saturated, subcircuits, transistors
 from siaq.netlist import flatten
 
 NETLIST = """* two levels
@@ -87,3 +87,20 @@ def test_flatten_resolves_nets_through_ports():
 def test_flatten_refuses_wrong_node_count():
     with pytest.raises(NetlistError):
         flatten(NETLIST, "top", "xdut", ["vddm"])
+
+
+SELF_CASCODE = """* a self-cascode under a diode, and a plain mirror
+.subckt top VDD VSS
+XMt FV FV FR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+XMb FR FV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4
+XMd A A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XMc B A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+XMy VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+.ends top
+"""
+
+
+def test_saturated_leaves_out_self_cascode_bottoms_and_dummies():
+    paths = saturated(SELF_CASCODE, "top", "xdut")
+    assert paths == ["m.xdut.xmt.msky130_fd_pr__nfet_01v8_lvt", "m.xdut.xmd.msky130_fd_pr__nfet_01v8",
+                     "m.xdut.xmc.msky130_fd_pr__nfet_01v8"]
