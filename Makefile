@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIGS := signoff/siaq.toml signoff/core.toml
 
-.PHONY: all deps gmid pelgrom budget law trim demo crossings layout test signoff check clean
+.PHONY: all deps gmid pelgrom budget supply law trim demo crossings layout test signoff check clean
 
 all: deps layout
 
@@ -33,6 +33,10 @@ budget: deps
 # the blocks' shortest benches at the supply and passive crossings, outside CI
 crossings: deps
 	$(PYTHON) scripts/crossings.py
+
+# supply current path by path at ix = iy = 10 uA, at tt
+supply: deps
+	$(PYTHON) scripts/supply_paths.py
 
 # law coefficient of the squarer's matched loop over inversion level, at the five corners
 law: deps
