@@ -7,10 +7,14 @@
 
 xdut vddm 0 ibias ix iy iout g0 g1 g2 g3 os0 os1 os2 os3 os4 os5 siaq_top
 
+* pulls the gain servo's integrator to either end of its range during the ramp
+isv 0 xdut.sv dc 0 pwl(0 0 40u 0)
+
 .control
 * A run settles when the output stays within 1 %FS (100 nA) of its final value. The final
 * value must agree with the operating point within 100 nA, and at the nominal codes it
-* must also lie within 5 %FS (500 nA) of the product.
+* must also lie within 5 %FS (500 nA) of the product. At the nominal codes the ramp is
+* repeated with the servo's integrator held at each end of its range until the supply is up.
 setplot const
 let worst = 0
 let bad = 0
@@ -18,9 +22,20 @@ let current = 0
 let expected = 0
 compose level values 0 10u
 
-foreach codes nominal full
-  strcmp other $codes "nominal"
-  if $other <> 0
+foreach codes nominal servo_floor servo_top full
+  strcmp other $codes "full"
+  strcmp floor $codes "servo_floor"
+  strcmp top $codes "servo_top"
+  if $floor = 0
+    * 4 uA into the integrator keeps IB at its floor
+    alter @isv[pwl] = [ 0 4u 5u 4u 5.1u 0 40u 0 ]
+  end
+  if $top = 0
+    * 4 uA out of the integrator drives IB to the top of its range
+    alter @isv[pwl] = [ 0 -4u 5u -4u 5.1u 0 40u 0 ]
+  end
+  if $other = 0
+    alter @isv[pwl] = [ 0 0 40u 0 ]
     * every DAC bit set
     alterparam g0=1
     alterparam g1=1
@@ -48,7 +63,7 @@ foreach codes nominal full
     if abs(final - expected) > 100n
       let const.bad = 1
     end
-    if $other = 0
+    if $other <> 0
       if abs(final - current) > 500n
         let const.bad = 1
       end

@@ -1,6 +1,6 @@
 * SIAQ bias array: offsets, complements, standing currents and cascode biases from IBIAS
 .subckt siaq_bias VDD VSS IBIAS PBIAS VCP VCPO VCNO I20X I20Y I40N I40P
-+ IF1 IF2 IF3 IF4 ISP1 ISP2 ISP3 ISP4 IGAIN IOFS
++ IF1 IF2 IF3 IF4 ISP1 ISP2 ISP3 ISP4 IGAIN IOFS UREF IFLOOR ITAIL
 
 * IBIAS diode and its copies, nfet_01v8_lvt 4/2 at 10 uA (gm/ID = 9)
 XNr IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -126,4 +126,14 @@ XPgk IGAIN VCP CG VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 
 
 * offset DAC reference, about 620 nA, long to hold the ratio
 XPo IOFS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2.65 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gain servo references
+* u_ref / 2 of the fifth-current replica, one unit that the servo divides by five
+XPu CU PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XPuk UREF VCP CU VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* IB floor, 6 uA into the servo's PB diode, and the 2 uA tail of its steering pair
+* Both are left uncascoded, because PB falls to 0.37 V at ss_cold. Their drain error
+* only moves the servo's operating point.
+XNfl IFLOOR NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=9.6 l=4 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XNtl ITAIL NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 .ends siaq_bias

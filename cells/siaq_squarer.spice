@@ -1,5 +1,5 @@
 * SIAQ current squarer: regulated input and matched alternating translinear loop
-.subckt siaq_squarer VDD VSS IN OUT LOOP IF PB VCB PBIAS BRA BRB BSB
+.subckt siaq_squarer VDD VSS IN OUT LOOP IF PB VCB PBIAS BRA BRB BSB FV
 
 * input amplifier
 * Ma sets the input level at its VGS, equal to the splitter diodes at the same density (gm/ID = 9)
@@ -46,30 +46,24 @@ XClb LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XClc LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCld LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
-* ground-side node, flipped voltage follower
+* ground-side node, flipped voltage follower from the servo's FV reference
 * Mf runs at 5 uA in weak inversion, Mfb sinks IB + Ib + 5 uA (22 to 42 uA).
 XMf FD FV S0 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMfb S0 FD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XPf FD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* S0 copies the drain of a self-cascode, a triode bottom device under a copy of Mf,
-* so it follows the VDsat that the loop sink needs at X.
-XMrt FV FV FR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMrb FR FV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XPr FV PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-
-* IB into M1 and M2, five gain-DAC units each, cascoded
-* A unit is 24/5 at 2.5 uA (gm/ID = 10), so each IB has 600 um^2 and 0.6 % of sigma.
+* IB into M1 and M2, five servo units each, cascoded
+* A unit is pfet_01v8 15/4 at 2.5 uA (gm/ID = 12), so each IB has 300 um^2 and 0.4 % of sigma.
 * VCB holds the units near VDsat + 0.1 V, which leaves the cascode room at 1.62 V and 125 C.
-XMb1a C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMb1b C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMb1c C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMb1d C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMb1e C1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMb1a C1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMb1b C1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMb1c C1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMb1d C1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMb1e C1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMb1k G1 VCB C1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMb2a C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMb2b C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMb2c C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMb2d C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMb2e C2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMb2a C2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMb2b C2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMb2c C2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMb2d C2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMb2e C2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMb2k G2 VCB C2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 .ends siaq_squarer

@@ -21,13 +21,11 @@ SWITCH = (1.0, 0.5)
 SIGN_SWITCH = (2.0, 0.5)
 INVERTER_N = (0.5, 0.5)
 INVERTER_P = (1.0, 0.5)
-BIAS_LOAD = (24.0, 5.0)
-BIAS_CASCODE = (6.4, 0.5)
 CASCODE_BIAS = (1.0, 4.0)
 
 # fine units per gain bit, and the fine units always on in the fixed branch
 GAIN_BITS = [1, 2, 4, 8]
-FIXED_FINE = 13
+FIXED_FINE = 2
 
 
 def fmt(value):
@@ -59,7 +57,9 @@ def header(name):
 def gain_dac():
     lines = header("siaq_gain_dac")
     lines += [
-        ".subckt siaq_gain_dac VDD VSS IREF G0 G1 G2 G3 PB VCB",
+        ".subckt siaq_gain_dac VDD VSS IREF G0 G1 G2 G3 IXR VCB",
+        "",
+        "* I_x = 10 uA (0.92 + 0.01 G), sunk from the gain servo's I_x diode",
         "",
         "* reference diode, 10 coarse units at 1 uA each",
         "* A coarse unit is 2/8 at gm/ID about 10 (VGS 0.67 to 0.76 V over the",
@@ -68,18 +68,16 @@ def gain_dac():
     for index in range(10):
         lines.append(device(f"REF{index + 1}", "IREF", "IREF", "VSS", "VSS", NFET, GAIN_UNIT))
 
-    lines += ["", "* fixed branch, 9 coarse units into PB through a cascode"]
+    lines += ["", "* fixed branch, 9 coarse units into IXR through a cascode"]
     for index in range(9):
         lines.append(device(f"FIXED{index + 1}", "fixed", "IREF", "VSS", "VSS", NFET, GAIN_UNIT))
     lines += [
-        "* A coarse unit gains about 2.4 %/V of drain voltage, and PB sits 0.3 V",
-        "* above IREF at tt, which alone put IB 0.8 % high. The cascode holds the",
-        "* fixed drains at the IREF voltage. It is nine 2/1 lvt cascode units in",
-        "* one device, 1 uA a unit, the same density as its replica below.",
-        "* At ss -40 C PB is too low for it to saturate, but there the drain",
-        "* voltages already agree.",
+        "* A coarse unit gains about 2.4 %/V of drain voltage, and IXR sits well",
+        "* above IREF. The cascode holds the fixed drains at the IREF voltage. It is",
+        "* nine 2/1 lvt cascode units in one device, the same density as its",
+        "* replica below.",
     ]
-    lines.append(device("FIXED_CASCODE", "PB", "cascode", "fixed", "VSS", NFET_LVT,
+    lines.append(device("FIXED_CASCODE", "IXR", "cascode", "fixed", "VSS", NFET_LVT,
                         (9 * CASCODE_UNIT[0], CASCODE_UNIT[1])))
 
     lines += [
@@ -108,9 +106,9 @@ def gain_dac():
         device("CASCODE_HIGH", "cascode", "cascode", "cascode_low", "VSS", NFET_LVT, CASCODE_UNIT),
     ]
 
-    lines += ["", f"* fixed branch, fine part, {FIXED_FINE * 0.1:g} uA into PB"]
+    lines += ["", f"* fixed branch, fine part, {FIXED_FINE * 100:g} nA into IXR"]
     for index in range(FIXED_FINE):
-        lines.append(device(f"FIXED_FINE{index + 1}", "PB", "fine", "VSS", "VSS", NFET, FINE_UNIT))
+        lines.append(device(f"FIXED_FINE{index + 1}", "IXR", "fine", "VSS", "VSS", NFET, FINE_UNIT))
 
     for bit, count in enumerate(GAIN_BITS):
         units = f"{count} fine units" if count > 1 else "one fine unit"
@@ -123,12 +121,11 @@ def gain_dac():
         "",
         "* steering pairs",
         "* Switches are 1/0.5 with the gate at VDD when on. Into the dump they",
-        "* saturate and hold the tail at VDD-VGS. Into PB the tail stays within",
-        "* 80 mV of PB, so it never drops below 0.68 V and the fine units stay",
-        "* saturated either way.",
+        "* saturate and hold the tail at VDD-VGS. Into IXR the tail stays within",
+        "* a few tens of mV of IXR, so the fine units stay saturated either way.",
     ]
     for bit in range(4):
-        lines.append(device(f"STEER{bit}", "PB", f"bit{bit}", f"tail{bit}", "VSS", NFET, SWITCH))
+        lines.append(device(f"STEER{bit}", "IXR", f"bit{bit}", f"tail{bit}", "VSS", NFET, SWITCH))
         lines.append(device(f"DUMP{bit}", "VDD", f"bit{bit}_n", f"tail{bit}", "VSS", NFET, SWITCH))
 
     lines += [
@@ -142,18 +139,9 @@ def gain_dac():
 
     lines += [
         "",
-        "* squarer bias diode, four units of 24/5 at 2.5 uA each under a cascode",
-        "* The squarers copy five of these units into each IB through the same",
-        "* cascode bias, so the diode must keep exactly this unit size.",
-    ]
-    for index in range(4):
-        lines.append(device(f"BIAS{index + 1}", "bias_source", "PB", "VDD", "VDD", PFET_LVT, BIAS_LOAD))
-    lines.append(device("BIAS_CASCODE", "PB", "VCB", "bias_source", "VDD", PFET_LVT, BIAS_CASCODE))
-    lines += [
-        "",
-        "* cascode bias of the IB copies, a narrow diode at 1 uA",
-        "* It tracks the units' VSG plus about 0.1 V, so that unit and cascode both",
-        "* stay saturated with the squarer diodes near 1.1 V at 1.62 V and 125 C.",
+        "* cascode bias of the IB units, a long lvt diode at 1 uA",
+        "* It sits about 0.1 V above the cascodes' own VSG, so that unit and cascode",
+        "* both stay saturated with the squarer diodes near 1.1 V at 1.62 V and 125 C.",
         device("CASCODE_BIAS_FEED", "VCB", "IREF", "VSS", "VSS", NFET, GAIN_UNIT),
         device("CASCODE_BIAS", "VCB", "VCB", "VDD", "VDD", PFET_LVT, CASCODE_BIAS),
     ]

@@ -10,7 +10,8 @@ TESTBENCH = ROOT / "benches" / "testbench.spice"
 CODES = ROOT / "benches" / "trim_codes.spice"
 # siaq_core comes with the sign-off netlist, extracted from its layout
 HIERARCHY = ["cells/siaq_body.spice", "cells/siaq_top.spice"]
-CELLS = ["siaq_bias", "siaq_splitter", "siaq_core", "siaq_squarer", "siaq_outmirror", "siaq_gain_dac", "siaq_offset_dac"]
+CELLS = ["siaq_bias", "siaq_splitter", "siaq_core", "siaq_squarer", "siaq_gain_servo", "siaq_outmirror", "siaq_gain_dac",
+         "siaq_offset_dac"]
 
 DUT = "xdut vddm 0 ibias ix iy iout g0 g1 g2 g3 os0 os1 os2 os3 os4 os5 siaq_top"
 GAIN_BITS = 4
