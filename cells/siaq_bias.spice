@@ -87,18 +87,18 @@ XNc1dk I40N VCNO DC1D VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=
 * standing-current sources at the squarer loop nodes, 3 units each
 * Left uncascoded, so that their output conductance gives each squarer's loop node a
 * positive resistance, and they stay saturated with the loop node at 1.2 V and 1.62 V.
-XPs1a ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs1b ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs1c ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs2a ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs2b ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs2c ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs3a ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs3b ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs3c ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs4a ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs4b ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPs4c ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XPs1a ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs1b ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs1c ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs2a ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs2b ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs2c ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs3a ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs3b ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs3c ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs4a ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs4b ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+XPs4c ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
 
 * input offsets, 2 units a pin
 XPx1 CX1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6

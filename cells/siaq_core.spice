@@ -14,7 +14,7 @@ Xsq3 VDD VSS IN3 SUMN LOOP3 IF3 PB VCB PBIAS BRA3 BRB3 BSB3 FV siaq_squarer
 Xsq4 VDD VSS IN4 SUMN LOOP4 IF4 PB VCB PBIAS BRA4 BRB4 BSB4 FV siaq_squarer
 
 * gain servo, sets PB for every IB and the shared flipped-follower reference FV
-Xservo VDD VSS PB VCB PBIAS FV IXR UREF RLA RLB SVA SVB TAIL siaq_gain_servo
+Xservo VDD VSS PB VCB PBIAS FV IXR UREF RLA RLB SVA SVB TAIL VCNO siaq_gain_servo
 
 Xout VDD VSS SUMP SUMN IOUT VCPO VCNO PBIAS VCP BOA BOB BDA BDB siaq_outmirror
 .ends siaq_core

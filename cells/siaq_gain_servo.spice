@@ -1,5 +1,5 @@
 * SIAQ gain servo: replica squarer at a fifth of the current, integrator setting IB
-.subckt siaq_gain_servo VDD VSS PB VCB PBIAS FV IXR UREF RLA RLB SVA SVB TAIL
+.subckt siaq_gain_servo VDD VSS PB VCB PBIAS FV IXR UREF RLA RLB SVA SVB TAIL VCNO
 
 * IB reference diode, four squarer IB units under the same cascode
 * The bias array sinks a 6 uA floor from PB and the servo adds 0 to 8 uA, so every
@@ -38,47 +38,60 @@ XPbb RCb PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.
 XPbbk SVA VCB RCb VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * I_x / 2 into RLA and SVA, a 25th each of the gain DAC's I_x (10 uA at code 8)
-XPx1 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx2 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx3 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx4 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx5 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx6 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx7 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx8 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx9 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx10 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx11 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx12 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx13 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx14 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx15 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx16 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx17 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx18 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx19 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx20 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx21 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx22 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx23 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx24 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx25 IXR IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPxa RLA IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPxb SVA IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Diode and copies sit under cascodes from VCB, so that all of them see the same VSD
+* whatever RLA and SVA do over the corners.
+XPx1 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx2 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx3 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx4 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx5 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx6 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx7 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx8 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx9 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx10 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx11 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx12 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx13 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx14 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx15 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx16 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx17 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx18 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx19 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx20 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx21 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx22 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx23 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx24 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPx25 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPxk IXR VCB CX VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XPxa CXA IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPxak RLA VCB CXA VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPxb CXB IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPxbk SVA VCB CXB VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * u_ref / 2, one bias unit divided by five identical sinks
 * Every replica current is then an exact ratio of the bias unit, since the gain goes
 * with I_x / u_ref^2 and a separate geometry would drift by a percent over the corners.
-XNua UREF UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNub UREF UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNuc UREF UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNud UREF UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNue UREF UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNucb SVA UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNuca UD UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* turned around into RLA
-XPud UD UD VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPua RLA UD VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Diode and copies are cascoded from the bias array's VCNO, so they share one VDS.
+XNua DU UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNub DU UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNuc DU UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNud DU UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNue DU UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNuk UREF VCNO DU VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNucb DUB UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNucbk SVA VCNO DUB VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XNuca DUA UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNucak UD VCNO DUA VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* turned around into RLA, cascoded from VCB like the IB units
+* At ss_cold UD falls to 0.35 V and leaves Nucak in triode, but Nuca's VDS then stays
+* within a few tens of mV of the diode's.
+XPud CUD UD VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPudk UD VCB CUD VDD sky130_fd_pr__pfet_01v8_lvt w=1.28 l=0.5 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+XPua CUA UD VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPuak RLA VCB CUA VDD sky130_fd_pr__pfet_01v8_lvt w=1.28 l=0.5 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 
 * replica loop sink behind a follower, as in the squarer at a fifth of the current
 * RLB is the follower gate, joined to RLA in siaq_top.
