@@ -87,6 +87,8 @@ XNc1dk I40N VCNO DC1D VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=
 * standing-current sources at the squarer loop nodes, 3 units each
 * Left uncascoded, so that their output conductance gives each squarer's loop node a
 * positive resistance, and they stay saturated with the loop node at 1.2 V and 1.62 V.
+* They are L = 2 because at L = 4 the servo's IB of 14 uA turned the loop gain around at
+* u = -20 uA. W = 26.5 matches them to the 60/4 fold units at tt.
 XPs1a ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
 XPs1b ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
 XPs1c ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
