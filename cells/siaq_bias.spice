@@ -49,30 +49,32 @@ XNbbk NB2 VCNO DBB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.1
 
 * fold sources of the squarers' Ib return, 3 units each, cascoded
 * Each must match its squarer's loop-node source, because their difference adds to u.
-XPf1a CF1A PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf1ak IF1 VCP CF1A VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf1b CF1B PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf1bk IF1 VCP CF1B VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf1c CF1C PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf1ck IF1 VCP CF1C VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf2a CF2A PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf2ak IF2 VCP CF2A VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf2b CF2B PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf2bk IF2 VCP CF2B VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf2c CF2C PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf2ck IF2 VCP CF2C VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf3a CF3A PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf3ak IF3 VCP CF3A VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf3b CF3B PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf3bk IF3 VCP CF3B VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf3c CF3C PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf3ck IF3 VCP CF3C VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf4a CF4A PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf4ak IF4 VCP CF4A VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf4b CF4B PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf4bk IF4 VCP CF4B VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPf4c CF4C PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPf4ck IF4 VCP CF4C VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* A unit is 1.1 bias units (33 uA a squarer), because the servo raises IB to 14.4 uA at
+* ss_cold and the input cascode must keep about 5 uA at u = +20 uA for its impedance.
+XPf1a CF1A PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf1ak IF1 VCP CF1A VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf1b CF1B PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf1bk IF1 VCP CF1B VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf1c CF1C PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf1ck IF1 VCP CF1C VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf2a CF2A PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf2ak IF2 VCP CF2A VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf2b CF2B PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf2bk IF2 VCP CF2B VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf2c CF2C PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf2ck IF2 VCP CF2C VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf3a CF3A PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf3ak IF3 VCP CF3A VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf3b CF3B PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf3bk IF3 VCP CF3B VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf3c CF3C PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf3ck IF3 VCP CF3C VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf4a CF4A PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf4ak IF4 VCP CF4A VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf4b CF4B PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf4bk IF4 VCP CF4B VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XPf4c CF4C PH VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=4 nf=1 ad=19.14 as=19.14 pd=132.6 ps=132.6
+XPf4ck IF4 VCP CF4C VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.5 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * 40 uA complement sink at squarer 1, 4 units
 XNc1a DC1A NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -88,19 +90,19 @@ XNc1dk I40N VCNO DC1D VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=
 * Left uncascoded, so that their output conductance gives each squarer's loop node a
 * positive resistance, and they stay saturated with the loop node at 1.2 V and 1.62 V.
 * They are L = 2 because at L = 4 the servo's IB of 14 uA turned the loop gain around at
-* u = -20 uA. W = 26.5 matches them to the 60/4 fold units at tt.
-XPs1a ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs1b ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs1c ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs2a ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs2b ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs2c ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs3a ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs3b ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs3c ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs4a ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs4b ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
-XPs4c ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=26.5 l=2 nf=1 ad=7.685 as=7.685 pd=53.58 ps=53.58
+* u = -20 uA. W = 29.15 matches them to the 66/4 fold units at tt.
+XPs1a ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs1b ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs1c ISP1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs2a ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs2b ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs2c ISP2 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs3a ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs3b ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs3c ISP3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs4a ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs4b ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
+XPs4c ISP4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=29.15 l=2 nf=1 ad=8.454 as=8.454 pd=58.88 ps=58.88
 
 * input offsets, 2 units a pin
 XPx1 CX1 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6

@@ -113,8 +113,10 @@ XMfr RFD FV RS0 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 XMfbr RS0 RFD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPfr RFD PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* integrator, 2.3 pF at SVA
-XCi SVA VSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+* integrator, 0.75 pF at SVA
+* Small, because near the top of the servo range the replica error is only about 0.2 uA,
+* and the integrator must slew from the rail within a few microseconds of power-up.
+XCi SVA VSS sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 
 * servo part of IB, a 2 uA tail steered against the replica's G1
 * SVB is the steering gate, joined to SVA in siaq_top. A high SVA means too much IB,

@@ -40,11 +40,12 @@ XNsf SG SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=
 XNsb SB SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPsb SB PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs X SG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* dominant pole of the translinear loop, 6 pF, crossover near 20 MHz
+* dominant pole of the translinear loop, 7.5 pF, crossover near 16 MHz
 XCla LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XClb LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XClc LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 XCld LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+XCle LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
 * ground-side node, flipped voltage follower from the servo's FV reference
 * Mf runs at 5 uA in weak inversion, Mfb sinks IB + Ib + 5 uA (22 to 42 uA).
