@@ -1,6 +1,6 @@
 * SIAQ bias array: offsets, complements, standing currents and cascode biases from IBIAS
 .subckt siaq_bias VDD VSS IBIAS PBIAS VCP VCPO VCNO I20X I20Y I40N I40P
-+ IF1 IF2 IF3 IF4 ISP1 ISP2 ISP3 ISP4 IGAIN IOFS
++ IF1 IF2 IF3 IF4 ISP1 ISP2 ISP3 ISP4 IGAIN IOFS VCNS
 
 * IBIAS diode and its copies, nfet_01v8_lvt 4/2 at 10 uA (gm/ID = 9)
 XNr IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -8,8 +8,8 @@ XNp1 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.1
 XNp2 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNh1 PH IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNh2 PH IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNv1 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNv2 VCPO IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNv1 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNv2 VCPO IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * lvt pfet reference for the blocks' own loads, 16/2 at 10 uA (gm/ID = 8)
 * A plain diode, so it stays saturated at ff_hot where VSG is near 0.3 V.
@@ -21,31 +21,50 @@ XPr2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.
 XPh1 PH PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XPh2 PH PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
-* pfet cascode biases, a cascode replica above 35 kohm at 10 uA
-* Every cascoded pfet unit then sits at VSD = 0.35 V at every corner, VDsat + 0.1 V or more.
-XRp VDD RP VSS sky130_fd_pr__res_high_po_0p35 l=34
-XPvc VCP VCP RP VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRpo VDD RPO VSS sky130_fd_pr__res_high_po_0p35 l=34
-XPvco VCPO VCPO RPO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* pfet cascode bias, a cascode replica at 5 uA above 51 kohm
+* The lvt diode runs at the cascodes' density, so every cascoded pfet unit sits at
+* VSD = 0.26 V, its VDsat plus 0.1 to 0.13 V over the corners, which leaves its
+* cascode room at the squarers' fold nodes near 1.0 V at ss_hot.
+XRp VDD RP VSS sky130_fd_pr__res_high_po_0p35 l=50
+XPvc VCP VCP RP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* nfet cascode bias, a cascode replica above 33 kohm at 10 uA, so every unit sits at 0.33 V
-* The splitter copies carry up to 30 uA at 2.5 uA/um and need 0.25 V of VDsat at ff_hot.
-XPv3 CV3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPv3k VCNO VCP CV3 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNvc VCNO VCNO RN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRn RN VSS VSS sky130_fd_pr__res_high_po_0p35 l=32
+* output mirror's pfet cascode bias, the same replica at 0.35 V
+XRpo VDD RPO VSS sky130_fd_pr__res_high_po_0p35 l=68
+XPvco VCPO VCPO RPO VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* nfet_01v8 reference of the sinks, a low-voltage cascode diode fed by pfet units
-* 16/4 at 10 uA (gm/ID = 13, 11 at ff_hot), 64 um^2 for about 0.55 % a unit (A_VT of a pair 5.0 mV um).
-* Two units on each side, since the complement at squarer 1 takes this error whole.
+* output mirror's nfet cascode bias, a cascode replica at 5 uA above 65 kohm (0.33 V)
+XPv3 CV3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XPv3k VCNO VCP CV3 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNvc VCNO VCNO RN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRn RN VSS VSS sky130_fd_pr__res_high_po_0p35 l=64
+
+* nfet cascode bias of the splitter and the complement sink, a self-biased replica at 5 uA
+* The lvt diode runs at the cascodes' density (0.5 uA/um, L = 1), and the nfet_01v8 below it takes its
+* drain voltage from the same gate, so the bottom devices sit at the VGS difference of
+* the two types, VDsat plus 0.11 to 0.13 V over the corners. A resistor does not track,
+* and at ff_hot it left the splitter copies 59 mV above VDsat at 30 uA.
+XPv4 CV4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XPv4k VCNS VCP CV4 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNvs VCNS VCNS RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNvb RS VCNS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias decoupling
+* The signal currents of the splitter's cascodes couple into VCP and VCNS through
+* their gates, and the replicas alone hold these nodes only at about 0.1 mS.
+XCvcp VCP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCvcns VCNS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* nfet_01v8 reference of the complement sink, a low-voltage cascode diode fed by two units
+* 96/6 at 10 uA (gm/ID = 16), 576 um^2 for about 0.24 % a unit (A_VT of a pair 5.0 mV um).
+* The complement at squarer 1 takes this error whole.
 XPna CNA PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XPnak NB2 VCP CNA VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPnb CNB PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XPnbk NB2 VCP CNB VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNba DBA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNbak NB2 VCNO DBA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNbb DBB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNbbk NB2 VCNO DBB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNba DBA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=6 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XNbak NB2 VCNS DBA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNbb DBB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=6 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XNbbk NB2 VCNS DBB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * fold sources of the squarers' Ib return, 3 units each, cascoded
 * Each must match its squarer's loop-node source, because their difference adds to u.
@@ -75,14 +94,14 @@ XPf4c CF4C PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=1
 XPf4ck IF4 VCP CF4C VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * 40 uA complement sink at squarer 1, 4 units
-XNc1a DC1A NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNc1ak I40N VCNO DC1A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNc1b DC1B NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNc1bk I40N VCNO DC1B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNc1c DC1C NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNc1ck I40N VCNO DC1C VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNc1d DC1D NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNc1dk I40N VCNO DC1D VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNc1a DC1A NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=6 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XNc1ak I40N VCNS DC1A VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNc1b DC1B NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=6 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XNc1bk I40N VCNS DC1B VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNc1c DC1C NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=6 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XNc1ck I40N VCNS DC1C VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNc1d DC1D NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=6 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XNc1dk I40N VCNS DC1D VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * standing-current sources at the squarer loop nodes, 3 units each
 * Left uncascoded, so that their output conductance gives each squarer's loop node a

@@ -4,12 +4,12 @@
 + BOA BOB BDA BDB
 
 Xbias VDD VSS IBIAS PBIAS VCP VCPO VCNO IX IY S1 S2
-+ IF1 IF2 IF3 IF4 LOOP1 LOOP2 LOOP3 LOOP4 IGAIN IOFS siaq_bias
++ IF1 IF2 IF3 IF4 LOOP1 LOOP2 LOOP3 LOOP4 IGAIN IOFS VCNS siaq_bias
 
-Xsplit VDD VSS IX IY S1 S2 S3 S4 VCP VCNO siaq_splitter
+Xsplit VDD VSS IX IY S1 S2 S3 S4 VCP VCNS siaq_splitter
 
 Xcore VDD VSS S1 S2 S3 S4 LOOP1 LOOP2 LOOP3 LOOP4 IF1 IF2 IF3 IF4 PB VCB PBIAS
-+ IOUT SUMP SUMN VCPO VCNO VCP BRA1 BRB1 BRA2 BRB2 BRA3 BRB3 BRA4 BRB4 BSB1 BSB2 BSB3 BSB4
++ IOUT SUMP SUMN VCPO VCNO VCPO BRA1 BRB1 BRA2 BRB2 BRA3 BRB3 BRA4 BRB4 BSB1 BSB2 BSB3 BSB4
 + BOA BOB BDA BDB siaq_core
 
 Xgain VDD VSS IGAIN G0 G1 G2 G3 PB VCB siaq_gain_dac

@@ -1,46 +1,73 @@
 * SIAQ input splitter: (20 uA + ix) and (20 uA + iy), copied to the four squarer inputs
 .subckt siaq_splitter VDD VSS IX IY S1 S2 S3 S4 VCP VCN
 
-* input diodes, 20 uA from the bias array plus the input current
-* 8/2 at 20 uA (gm/ID = 9) holds the pins at 0.65 V at tt. Low-voltage cascodes keep
-* every copy at the diode VDS while the squarer inputs move. They run at 2.5 uA/um, the
-* density of the bias array's cascode replica, so the copies sit at its 0.33 V.
-XMxd DXD IX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMxdk IX VCN DXD VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMyd DYD IY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMydk IY VCN DYD VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* input diodes, 20 uA from the bias array plus the input current, two units each
+* A unit is nfet_01v8 12/1.65 at 10 uA (gm/ID = 13). It holds the pins at 0.65 V at tt
+* with 0.13 to 0.16 V of VDsat at full input, where an lvt diode at that level needs
+* 0.2 to 0.25 V. VCN puts every bottom device near VDsat + 0.12 V, so the copies'
+* cascodes still saturate with the squarer inputs down to 0.32 to 0.39 V.
+* Every ratio below is made of whole units, each with its own cascode, because
+* the kit's models are binned by width: a 12 um feed against a 24 um copy was 0.6 % low.
+XMxda DXDA IX VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMxdak IX VCN DXDA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMxdb DXDB IX VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMxdbk IX VCN DXDB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMyda DYDA IY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMydak IY VCN DYDA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMydb DYDB IY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMydbk IY VCN DYDB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * nfet copies of 20 + ix and 20 + iy
-XMxn2 DXN2 IX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMxn2k S2 VCN DXN2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMxn4 DXN4 IX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMxn4k S4 VCN DXN4 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMxnp DXNP IX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMxnpk GPX VCN DXNP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMyn2 DYN2 IY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMyn2k S2 VCN DYN2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMyn3 DYN3 IY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMyn3k S3 VCN DYN3 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMynp DYNP IY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMynpk GPY VCN DYNP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMxn2a DXN2A IX VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMxn2ak S2 VCN DXN2A VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMxn2b DXN2B IX VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMxn2bk S2 VCN DXN2B VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMxn4a DXN4A IX VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMxn4ak S4 VCN DXN4A VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMxn4b DXN4B IX VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMxn4bk S4 VCN DXN4B VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMyn2a DYN2A IY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMyn2ak S2 VCN DYN2A VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMyn2b DYN2B IY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMyn2bk S2 VCN DYN2B VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMyn3a DYN3A IY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMyn3ak S3 VCN DYN3A VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMyn3b DYN3B IY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMyn3bk S3 VCN DYN3B VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* pfet_01v8 mirrors with low-voltage cascodes, 90/0.5 at 20 uA (gm/ID = 17)
-* Short and wide for the least VSG, so the mirror input stays at 0.45 V or more at
-* ss_cold, where its cascoded nfet feed needs 0.4 V. The lvt cascodes keep VCP well
-* above ground at 1.62 V.
-XPxm SXM GPX VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
-XPxc GPX VCP SXM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XPxm1 SX1 GPX VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
-XPxc1 S1 VCP SX1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XPxm3 SX3 GPX VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
-XPxc3 S3 VCP SX3 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* one-unit feeds of the pfet mirrors
+* Their error moves both pfet copies of one input alike, and so cancels between the
+* squarer pairs, which lets the mirrors run their inputs at half the current.
+XMxnpa DXNPA IX VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMxnpak GPX VCN DXNPA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMynpa DYNPA IY VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMynpak GPY VCN DYNPA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-XPym SYM GPY VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
-XPyc GPY VCP SYM VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XPym1 SY1 GPY VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
-XPyc1 S1 VCP SY1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XPym4 SY4 GPY VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.5 nf=1 ad=26.1 as=26.1 pd=180.6 ps=180.6
-XPyc4 S4 VCP SY4 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* pfet_01v8 mirrors, one unit in, two units out each
+* A unit is 28/0.7 at 10 uA (gm/ID = 14), the least VSG that still leaves GPX 0.4 V
+* above ground at ss_cold for the nfet feed. Its area is what the gate net can carry
+* with its pole near 40 MHz at ss_hot.
+XPxma SXMA GPX VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPxmak GPX VCP SXMA VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPxm1a SX1A GPX VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPxm1ak S1 VCP SX1A VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPxm1b SX1B GPX VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPxm1bk S1 VCP SX1B VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPxm3a SX3A GPX VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPxm3ak S3 VCP SX3A VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPxm3b SX3B GPX VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPxm3bk S3 VCP SX3B VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+XPyma SYMA GPY VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPymak GPY VCP SYMA VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPym1a SY1A GPY VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPym1ak S1 VCP SY1A VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPym1b SY1B GPY VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPym1bk S1 VCP SY1B VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPym4a SY4A GPY VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPym4ak S4 VCP SY4A VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPym4b SY4B GPY VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPym4bk S4 VCP SY4B VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire loads, the copies run to four squarers
 Cwgx GPX VSS 10f
