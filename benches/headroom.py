@@ -1,4 +1,4 @@
-"""Least VDS - VDsat over the transistors that must stay saturated, at four input points."""
+"""Least VDS - VDsat over the transistors that must stay saturated, at five input points."""
 
 import os
 import sys
@@ -10,7 +10,8 @@ from siaq.headroom import least_margin, saturated
 from siaq.spice import NgSpice
 from siaq.testbench import HIERARCHY, ROOT, corner, deck, nominal_codes
 
-POINTS = [(0, 0), (10, 10), (-10, -10), (10, -10)]
+# (10, -10) and (-10, 10) put full and least current on opposite splitter copies
+POINTS = [(0, 0), (10, 10), (-10, -10), (10, -10), (-10, 10)]
 
 # every DAC bit set, so each trim unit and switch carries current
 FULL_CODES = (15, 63)
@@ -49,6 +50,12 @@ def margins(spice, paths):
     return values
 
 
+def block(path):
+    """Block of a device path, e.g. xsplit or xcore.xsq2."""
+    parts = path.split(".")[2:-2]
+    return ".".join(part for part in parts if part != "xbody") or "top"
+
+
 def main():
     vdd = corner().vdd
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -59,6 +66,7 @@ def main():
     spice.load_lines(deck("SIAQ headroom"))
     worst = None
     short = {}
+    least = {}
     for codes in (nominal_codes(), FULL_CODES):
         set_codes(spice, vdd, *codes)
         for ix, iy in POINTS:
@@ -70,12 +78,19 @@ def main():
             if worst is None or margin < worst[0]:
                 worst = (margin, path, ix, iy, codes)
             for device, (vds, vdsat) in values.items():
+                name = block(device)
+                if name not in least or vds - vdsat < least[name][0]:
+                    least[name] = (vds - vdsat, device, ix, iy, codes)
                 if vds - vdsat < min(TARGET, short.get(device, TARGET)):
                     short[device] = vds - vdsat
 
     margin, path, ix, iy, codes = worst
     print(f"headroom_mv = {margin * 1000:.1f}")
     print(f"# worst device {path} at ix = {ix} uA, iy = {iy} uA, G = {codes[0]}, OS = {codes[1]}")
+    for name in sorted(least):
+        value, device, ix, iy, codes = least[name]
+        print(f"# least in {name}: {value * 1000:.1f} mV, {device.split('.')[-2]} at ({ix}, {iy}) uA, "
+              f"G = {codes[0]}, OS = {codes[1]}")
     for device in sorted(short, key=short.get):
         print(f"# under {TARGET * 1000:.0f} mV: {device} {short[device] * 1000:.1f}")
 

@@ -9,7 +9,7 @@ XNp2 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.1
 XNh1 PH IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNh2 PH IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNv1 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNv2 VCPO IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNv2 VCPO IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * lvt pfet reference for the blocks' own loads, 16/2 at 10 uA (gm/ID = 8)
 * A plain diode, so it stays saturated at ff_hot where VSG is near 0.3 V.
@@ -28,9 +28,10 @@ XPh2 PH PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.
 XRp VDD RP VSS sky130_fd_pr__res_high_po_0p35 l=50
 XPvc VCP VCP RP VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* output mirror's pfet cascode bias, the same replica at 0.35 V
-XRpo VDD RPO VSS sky130_fd_pr__res_high_po_0p35 l=68
-XPvco VCPO VCPO RPO VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* output mirror's pfet cascode biases, the same replica at 10 uA above 35 kohm (0.35 V)
+* The output mirror's shape depends on this level, so its devices are left as they were.
+XRpo VDD RPO VSS sky130_fd_pr__res_high_po_0p35 l=34
+XPvco VCPO VCPO RPO VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output mirror's nfet cascode bias, a cascode replica at 5 uA above 65 kohm (0.33 V)
 XPv3 CV3 PH VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58

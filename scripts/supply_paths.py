@@ -68,6 +68,15 @@ def main():
     print("group current_ua")
     for name, current in sorted(paths.items(), key=lambda item: -item[1]):
         print(f"{name} {current * 1e6:.1f}")
+
+    blocks = defaultdict(float)
+    for name, current in paths.items():
+        blocks[name.rsplit(".", 1)[0]] += current
+    print()
+    print("block current_ua")
+    for name, current in sorted(blocks.items(), key=lambda item: -item[1]):
+        print(f"{name} {current * 1e6:.1f}")
+    print()
     print(f"sum_of_paths {counted * 1e6:.1f}")
     print(f"supply {total * 1e6:.1f}")
     if abs(counted - total) > AGREEMENT * total:
