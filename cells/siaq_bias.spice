@@ -40,10 +40,10 @@ XNvc VCNO VCNO RN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58
 XRn RN VSS VSS sky130_fd_pr__res_high_po_0p35 l=64
 
 * nfet cascode bias of the splitter and the complement sink, a self-biased replica at 5 uA
-* The lvt diode runs at the cascodes' density (0.5 uA/um, L = 1), and the nfet_01v8 below it takes its
-* drain voltage from the same gate, so the bottom devices sit at the VGS difference of
-* the two types, VDsat plus 0.11 to 0.13 V over the corners. A resistor does not track,
-* and at ff_hot it left the splitter copies 59 mV above VDsat at 30 uA.
+* The lvt diode runs at the cascodes' density (0.5 uA/um, L = 1), and the nfet_01v8
+* below it takes its drain voltage from the same gate, so the bottom devices sit at the
+* VGS difference of the two types, 0.09 to 0.13 V above VDsat over the corners and the input range. A
+* resistor does not track, and at ff_hot it left the splitter copies 59 mV above VDsat.
 XPv4 CV4 PH VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XPv4k VCNS VCP CV4 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNvs VCNS VCNS RS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -4,8 +4,8 @@
 * input diodes, 20 uA from the bias array plus the input current, two units each
 * A unit is nfet_01v8 12/1.65 at 10 uA (gm/ID = 13). It holds the pins at 0.65 V at tt
 * with 0.13 to 0.16 V of VDsat at full input, where an lvt diode at that level needs
-* 0.2 to 0.25 V. VCN puts every bottom device near VDsat + 0.12 V, so the copies'
-* cascodes still saturate with the squarer inputs down to 0.32 to 0.39 V.
+* 0.2 to 0.25 V. VCN puts every bottom device 0.09 to 0.13 V above VDsat, so every
+* copy keeps 50 mV of margin with the squarer inputs down to 0.36 V (cold) to 0.45 V (hot).
 * Every ratio below is made of whole units, each with its own cascode, because
 * the kit's models are binned by width: a 12 um feed against a 24 um copy was 0.6 % low.
 XMxda DXDA IX VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1.65 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
