@@ -9,10 +9,15 @@ VDD vdd 0 1.8
 VDAC vdd_dac vdd 0
 VSS vss 0 0
 
-* 640 nA reference (20 nA units) with a finite source impedance
-IREF vdd iref_src 640n
-RREF vdd iref_src 10meg
-VREF iref_src iref 0
+* 550 nA reference sunk from IREF (about 21 nA units) with a finite source impedance
+IREF iref_src 0 550n
+RREF iref_src 0 10meg
+VREF iref iref_src 0
+
+* cascode bias, a replica above 35 kohm at 10 uA as in the bias array
+RCP vdd rcp 35k
+XPCP vcp vcp rcp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+ICP vcp 0 10u
 
 * offset code, OS5 is the sign
 VOS0 os0 0 0
@@ -22,11 +27,11 @@ VOS3 os3 0 0
 VOS4 os4 0 0
 VOS5 os5 0 0
 
-XDAC vdd_dac vss iref os0 os1 os2 os3 os4 os5 sump_dac sumn_dac siaq_offset_dac
+XDAC vdd_dac vss iref vcp os0 os1 os2 os3 os4 os5 sump_dac sumn_dac siaq_offset_dac
 
 * output mirror inputs
-* The 10 uA sinks stand in for the multiplier current that shares the
-* mirror diodes, so SUMP and SUMN sit where they will in the macro.
+* The 10 uA sinks stand in for the multiplier current, so SUMP and SUMN
+* sit near 1.2 V as they do behind the common-gate devices in the macro.
 XLOADP sump sump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLOADN sumn sumn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 IBIASP sump 0 10u
@@ -74,24 +79,24 @@ while code < 64
   alter vos5 dc = $&v5
 
   op
-  let into_p[code] = 1e9 * i(vmp)
-  let into_n[code] = 1e9 * i(vmn)
+  let into_p[code] = -1e9 * i(vmp)
+  let into_n[code] = -1e9 * i(vmn)
   let idd[code] = -1e9 * i(vdac)
   if code = 31
     let iref_na[0] = 1e9 * i(vref)
-    let v_sump_fs[0] = v(sump)
+    let v_sumn_fs[0] = v(sumn)
   end
   if code = 63
-    let v_sumn_fs[0] = v(sumn)
+    let v_sump_fs[0] = v(sump)
   end
   let code = code + 1
 end
 
-* OS5 = 0 sinks from SUMP (codes 0 to 31), OS5 = 1 from SUMN (32 to 63)
-let selected_p = into_p[0,31]
-let selected_n = into_n[32,63]
-let unselected_p = into_p[32,63]
-let unselected_n = into_n[0,31]
+* OS5 = 0 sources into SUMN (codes 0 to 31), OS5 = 1 into SUMP (32 to 63)
+let selected_n = into_n[0,31]
+let selected_p = into_p[32,63]
+let unselected_n = into_n[32,63]
+let unselected_p = into_p[0,31]
 let steps_p = selected_p[1,31] - selected_p[0,30]
 let steps_n = selected_n[1,31] - selected_n[0,30]
 
@@ -114,7 +119,7 @@ if step_min_na > 0
   let monotonic = 1
 end
 * the same figures against the reference that actually arrives
-let lsb_na = iref_na / 32
+let lsb_na = iref_na / 26
 let step_min_lsb = step_min_na / lsb_na
 let step_max_lsb = step_max_na / lsb_na
 let full_scale_error_pct = 100 * (full_scale_na / (31 * lsb_na) - 1)

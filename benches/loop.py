@@ -19,11 +19,11 @@ POINTS = [(0, 0), (10, 10), (-10, -10), (10, -10)]
 # loop: (driver pin, load pin) of each break pair, in siaq_body's port order
 INPUT_LOOPS = {f"input{k}": (f"bra{k}", f"brb{k}") for k in range(1, 5)}
 TRANSLINEAR_LOOPS = {f"translinear{k}": (f"loop{k}", f"bsb{k}") for k in range(1, 5)}
-BOOST_LOOPS = {"boost_out": ("boa", "bob"), "boost_dif": ("bda", "bdb")}
+BOOST_LOOPS = {"boost_out": ("boa", "bob"), "boost_dif": ("bda", "bdb"), "boost_source": ("bpa", "bpb")}
 LOOPS = {**INPUT_LOOPS, **TRANSLINEAR_LOOPS, **BOOST_LOOPS}
 
 BODY_PINS = ("bra1 brb1 bra2 brb2 bra3 brb3 bra4 brb4 loop1 loop2 loop3 loop4 bsb1 bsb2 bsb3 bsb4 "
-             "boa bob bda bdb")
+             "boa bob bda bdb bpa bpb")
 DUT = ("xdut vddm 0 ibias ix iy iout g0 g1 g2 g3 os0 os1 os2 os3 os4 os5 " + BODY_PINS + " siaq_body")
 
 

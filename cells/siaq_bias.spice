@@ -124,6 +124,4 @@ XPc2dk I40P VCP CC2D VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2
 XPg CG PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XPgk IGAIN VCP CG VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* offset DAC reference, about 620 nA, long to hold the ratio
-XPo IOFS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2.65 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends siaq_bias

@@ -16,6 +16,7 @@ FINE_UNIT = (2.0, 16.0)
 FLIP = (16.0, 8.0)
 CASCODE_UNIT = (2.0, 1.0)
 OFFSET_UNIT = (1.0, 16.0)
+OFFSET_CASCODE = (1.0, 1.0)
 
 SWITCH = (1.0, 0.5)
 SIGN_SWITCH = (2.0, 0.5)
@@ -28,6 +29,10 @@ CASCODE_BIAS = (1.0, 4.0)
 # fine units per gain bit, and the fine units always on in the fixed branch
 GAIN_BITS = [1, 2, 4, 8]
 FIXED_FINE = 13
+
+# offset units in the reference diode: 550 nA from the output mirror over 26 units is
+# 21 nA, which the output gain of 2.5 makes 53 nA at IOUT
+OFFSET_REFERENCE_UNITS = 26
 
 
 def fmt(value):
@@ -165,42 +170,46 @@ def gain_dac():
 def offset_dac():
     lines = header("siaq_offset_dac")
     lines += [
-        ".subckt siaq_offset_dac VDD VSS IREF OS0 OS1 OS2 OS3 OS4 OS5 SUMP SUMN",
+        ".subckt siaq_offset_dac VDD VSS IREF VCP OS0 OS1 OS2 OS3 OS4 OS5 SUMP SUMN",
         "",
-        "* reference diode, 32 units at 20 nA each from the 640 nA reference",
-        "* Each unit sink is 1/16 in weak inversion (gm/ID about 20, VGS 0.49 to",
-        "* 0.64 V). The 16 um length buys matching area at this low current.",
-        "* Drain conductance is still about 6 %/V, so with SUMP well above IREF",
-        "* full scale reads 2 to 3 % high at tt and ff. Steps stay within 5 %.",
+        f"* reference diode, {OFFSET_REFERENCE_UNITS} cascoded units at about 21 nA each",
+        "* IREF is sunk by one unit of the output mirror's reference, so the step is a",
+        "* ratio of identical devices to the currents it trims. Every unit group has a",
+        "* cascode on VCP of one 1/1 device per unit, so the units all sit near 0.55 V.",
     ]
-    for index in range(32):
-        lines.append(device(f"REF{index + 1}", "IREF", "IREF", "VSS", "VSS", NFET, OFFSET_UNIT))
+    for index in range(OFFSET_REFERENCE_UNITS):
+        lines.append(device(f"REF{index + 1}", "ref", "IREF", "VDD", "VDD", PFET, OFFSET_UNIT))
+    lines.append(device("REFK", "IREF", "VCP", "ref", "VDD", PFET_LVT,
+                        (OFFSET_CASCODE[0] * OFFSET_REFERENCE_UNITS, OFFSET_CASCODE[1])))
 
     for bit in range(5):
         count = 2 ** bit
-        units = f"{count} units in parallel" if count > 1 else "one unit"
-        lines += ["", f"* bit {bit}, {units}, {20 * count} nA"]
+        units = f"{count} units" if count > 1 else "one unit"
+        lines += ["", f"* bit {bit}, {units}"]
         for index in range(count):
-            lines.append(device(f"BIT{bit}_{index + 1}", f"tail{bit}", "IREF", "VSS", "VSS",
-                                NFET, OFFSET_UNIT))
+            lines.append(device(f"BIT{bit}_{index + 1}", f"unit{bit}", "IREF", "VDD", "VDD",
+                                PFET, OFFSET_UNIT))
+        lines.append(device(f"BIT{bit}K", f"tail{bit}", "VCP", f"unit{bit}", "VDD", PFET_LVT,
+                            (OFFSET_CASCODE[0] * count, OFFSET_CASCODE[1])))
 
     lines += [
         "",
         "* magnitude steering",
-        "* A bit that is on joins the shared node sum, a bit that is off goes to",
-        "* the VDD dump. The 1/0.5 switches have at least 0.9 V of gate drive.",
+        "* A bit that is on joins the shared node sum, a bit that is off is dumped to VSS.",
+        "* The switches are lvt, since SUMP and SUMN sit near 1 V, where a pfet_01v8 with",
+        "* its gate at VSS barely conducts at ss_cold.",
     ]
     for bit in range(5):
-        lines.append(device(f"STEER{bit}", "sum", f"bit{bit}", f"tail{bit}", "VSS", NFET, SWITCH))
-        lines.append(device(f"DUMP{bit}", "VDD", f"bit{bit}_n", f"tail{bit}", "VSS", NFET, SWITCH))
+        lines.append(device(f"STEER{bit}", "sum", f"bit{bit}_n", f"tail{bit}", "VDD", PFET_LVT, SWITCH))
+        lines.append(device(f"DUMP{bit}", "VSS", f"bit{bit}", f"tail{bit}", "VDD", PFET_LVT, SWITCH))
 
     lines += [
         "",
         "* sign steering",
-        "* One shared pair routes the whole magnitude to SUMP or SUMN. It is 2/0.5",
-        "* because it carries up to 620 nA while SUMP sits as low as 0.7 V.",
-        device("SIGN_P", "SUMP", "sign_n", "sum", "VSS", NFET, SIGN_SWITCH),
-        device("SIGN_N", "SUMN", "sign", "sum", "VSS", NFET, SIGN_SWITCH),
+        "* Current into SUMN raises IOUT and current into SUMP lowers it, so OS5 = 1",
+        "* routes the magnitude to SUMP.",
+        device("SIGN_P", "SUMP", "sign_n", "sum", "VDD", PFET_LVT, SIGN_SWITCH),
+        device("SIGN_N", "SUMN", "sign", "sum", "VDD", PFET_LVT, SIGN_SWITCH),
         "",
         "* code decode",
         "* Long-channel inverters keep off-state leakage low at 125 C.",
