@@ -9,15 +9,10 @@ VDD vdd 0 1.8
 VDAC vdd_dac vdd 0
 VSS vss 0 0
 
-* 550 nA reference sunk from IREF (about 21 nA units) with a finite source impedance
-IREF iref_src 0 550n
+* 275 nA reference sunk from IREF (about 21 nA units) with a finite source impedance
+IREF iref_src 0 275n
 RREF iref_src 0 10meg
 VREF iref iref_src 0
-
-* cascode bias, a replica above 35 kohm at 10 uA as in the bias array
-RCP vdd rcp 35k
-XPCP vcp vcp rcp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-ICP vcp 0 10u
 
 * offset code, OS5 is the sign
 VOS0 os0 0 0
@@ -27,7 +22,7 @@ VOS3 os3 0 0
 VOS4 os4 0 0
 VOS5 os5 0 0
 
-XDAC vdd_dac vss iref vcp os0 os1 os2 os3 os4 os5 sump_dac sumn_dac siaq_offset_dac
+XDAC vdd_dac vss iref os0 os1 os2 os3 os4 os5 sump_dac sumn_dac siaq_offset_dac
 
 * output mirror inputs
 * The 10 uA sinks stand in for the multiplier current, so SUMP and SUMN
@@ -119,7 +114,7 @@ if step_min_na > 0
   let monotonic = 1
 end
 * the same figures against the reference that actually arrives
-let lsb_na = iref_na / 26
+let lsb_na = iref_na / 13
 let step_min_lsb = step_min_na / lsb_na
 let step_max_lsb = step_max_na / lsb_na
 let full_scale_error_pct = 100 * (full_scale_na / (31 * lsb_na) - 1)

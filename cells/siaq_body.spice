@@ -13,5 +13,5 @@ Xcore VDD VSS S1 S2 S3 S4 LOOP1 LOOP2 LOOP3 LOOP4 IF1 IF2 IF3 IF4 PB VCB PBIAS
 + BOA BOB BDA BDB BPA BPB OFS siaq_core
 
 Xgain VDD VSS IGAIN G0 G1 G2 G3 PB VCB siaq_gain_dac
-Xofs VDD VSS OFS VCP OS0 OS1 OS2 OS3 OS4 OS5 SUMP SUMN siaq_offset_dac
+Xofs VDD VSS OFS OS0 OS1 OS2 OS3 OS4 OS5 SUMP SUMN siaq_offset_dac
 .ends siaq_body

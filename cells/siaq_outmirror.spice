@@ -1,17 +1,17 @@
 * SIAQ output mirror: IOUT = 2.5 (SUMP - SUMN), difference first, then the gain
 .subckt siaq_outmirror VDD VSS SUMP SUMN IOUT VCNO PBIAS VCP BOA BOB BDA BDB BPA BPB OFS
 
-* local reference, 2.5 uA into five nfet units
-* Every other current of the block is a copy of one NR unit, so it tracks PBIAS.
-XPr CR PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPrk NR VCP CR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNr1 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNr2 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNr3 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNr4 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNr5 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* local reference, 1.4 uA into five nfet units
+* Every other current of the block is a copy of NR, so it tracks PBIAS.
+XPr CR PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.9 l=2 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XPrk NR VCP CR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNr1 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNr2 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNr3 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNr4 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNr5 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* fold gate, a pfet_01v8 unit at 2.5 uA (gm/ID = 10)
+* fold gate, a pfet_01v8 unit at 2.7 uA (gm/ID = 8 to 11, VDsat 0.15 to 0.2 V)
 XNd1 PD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNd2 PD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNd3 PD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,9 +19,9 @@ XNd4 PD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 XNd5 PD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPd PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* fold sources, 14 units of 128 um^2 into each sum node
-* They carry no signal, so their area buys matching only. 35 uA covers the pair sum
-* at full scale with the gain code at 15.
+* fold sources, 13 units of 128 um^2 into each sum node, cascoded on VCP
+* They carry no signal, so their area buys matching only. 35 uA still covers the pair
+* sum at full scale with the gain code at 15, by about 0.6 uA.
 XPp1 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp2 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp3 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -35,8 +35,7 @@ XPp10 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.
 XPp11 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp12 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp13 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPp14 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPpk SUMP VCP CP VDD sky130_fd_pr__pfet_01v8_lvt w=35 l=0.5 nf=1 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XPpk SUMP VCP CP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XPn1 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn2 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn3 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -50,25 +49,25 @@ XPn10 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.
 XPn11 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn12 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn13 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPn14 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPnk SUMN VCP CN VDD sky130_fd_pr__pfet_01v8_lvt w=35 l=0.5 nf=1 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XPnk SUMN VCP CN VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * common-gate devices, gate on PD
-* Their VSG less that of the fold unit leaves 0.3 to 0.5 V across each fold cascode.
-XPgp DIF PD SUMP VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPgn F PD SUMN VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The fold unit's VSG less theirs puts the sum nodes 0.6 to 0.8 V below VDD, which
+* leaves each fold cascode 0.25 V or more and needs no bias branch of its own.
+XPgp DIF PD SUMP VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XPgn F PD SUMN VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* fold diode and its copy, the SUMN excess subtracted at DIF
-XNf1 FS F VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNf2 FS F VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fold diode and its copy, the SUMN excess subtracted at DIF (3 to 9 uA)
+XNf1 FS F VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNf2 FS F VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNfk F VCNO FS VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-XNc1 FC F VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNc2 FC F VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNc1 FC F VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNc2 FC F VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNck DIF VCNO FC VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
-* weak-inversion pfet units, 40/4 at 2.5 uA (gm/ID = 15 to 19, VDsat 0.08 to 0.11 V)
-* VCW comes from a strongly inverted lvt diode, so each unit keeps VSD near 0.2 V and
-* its cascode the rest of the 0.42 V left at IOUT = 1.2 V and VDD = 1.62 V.
+* weak-inversion pfet units, 40/4 at 2.75 uA (gm/ID = 12 to 19, VDsat 0.08 to 0.11 V)
+* VCW comes from a strongly inverted lvt diode, so each unit keeps VSD near 0.17 to
+* 0.25 V and its cascode the rest of the 0.42 V left at IOUT = 1.2 V and VDD = 1.62 V.
 XPw CW PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPwk PW VCW CW VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNw1 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -76,8 +75,8 @@ XNw2 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 XNw3 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNw4 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNw5 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPv VCW VCW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNv VCW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPv VCW VCW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNv VCW NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * standing current, 2 units into SUMP
 XPs1 CS PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -92,20 +91,21 @@ XPo4 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.5
 XPo5 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XPok IOUT BPB CO VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
-* difference diode, 2 units, and its 2.5x copy at IOUT
-XNe1 SDD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNe2 SDD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* difference diode, 2 units, and its 2.5x copy at IOUT (1 to 10 uA in the diode)
+XNe1 SDD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNe2 SDD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNek DIF BDB SDD VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNo1 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNo2 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNo3 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNo4 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNo5 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNo1 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNo2 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNo3 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNo4 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNo5 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNok IOUT BOB SOD VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* cascode boosters, one common-source stage each
+* nfet cascode boosters, one common-source stage each at 0.16 uA
 * The stages match, so SDD and SOD sit at the same VDS. Each loop breaks between the
-* stage output (BOA, BDA) and the cascode gate (BOB, BDB).
+* stage output (BOA, BDA) and the cascode gate (BOB, BDB). Without the capacitors the
+* diode's loop oscillates, since DIF and SDD add two poles near 50 MHz.
 XNbo BOA SOD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPbo BOA PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNbd BDA SDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -127,7 +127,7 @@ XPma MP MP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 XPmb BPA MP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCbp BPA VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* offset DAC reference, one cascoded NR unit
-XNq QC NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNqk OFS VCNO QC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* offset DAC reference, one NR unit
+* Left uncascoded, since OFS sits only 0.4 V above VSS at ss_cold.
+XNq OFS NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends siaq_outmirror

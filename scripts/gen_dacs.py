@@ -16,7 +16,7 @@ FINE_UNIT = (2.0, 16.0)
 FLIP = (16.0, 8.0)
 CASCODE_UNIT = (2.0, 1.0)
 OFFSET_UNIT = (1.0, 16.0)
-OFFSET_CASCODE = (1.0, 1.0)
+OFFSET_TOP = (4.0, 1.0)
 
 SWITCH = (1.0, 0.5)
 SIGN_SWITCH = (2.0, 0.5)
@@ -30,9 +30,9 @@ CASCODE_BIAS = (1.0, 4.0)
 GAIN_BITS = [1, 2, 4, 8]
 FIXED_FINE = 13
 
-# offset units in the reference diode: 550 nA from the output mirror over 26 units is
+# offset units in the reference diode: 275 nA from the output mirror over 13 units is
 # 21 nA, which the output gain of 2.5 makes 53 nA at IOUT
-OFFSET_REFERENCE_UNITS = 26
+OFFSET_REFERENCE_UNITS = 13
 
 
 def fmt(value):
@@ -170,27 +170,27 @@ def gain_dac():
 def offset_dac():
     lines = header("siaq_offset_dac")
     lines += [
-        ".subckt siaq_offset_dac VDD VSS IREF VCP OS0 OS1 OS2 OS3 OS4 OS5 SUMP SUMN",
+        ".subckt siaq_offset_dac VDD VSS IREF OS0 OS1 OS2 OS3 OS4 OS5 SUMP SUMN",
         "",
-        f"* reference diode, {OFFSET_REFERENCE_UNITS} cascoded units at about 21 nA each",
+        f"* reference diode, {OFFSET_REFERENCE_UNITS} units at about 21 nA each",
         "* IREF is sunk by one unit of the output mirror's reference, so the step is a",
-        "* ratio of identical devices to the currents it trims. Every unit group has a",
-        "* cascode on VCP of one 1/1 device per unit, so the units all sit near 0.55 V.",
+        "* ratio of identical devices to the currents it trims. Each unit is a",
+        "* self-cascode, a wide top device over the long one on the same gate, which",
+        "* holds the bottom near 0.15 V whether the unit feeds IREF or a sum node.",
     ]
     for index in range(OFFSET_REFERENCE_UNITS):
-        lines.append(device(f"REF{index + 1}", "ref", "IREF", "VDD", "VDD", PFET, OFFSET_UNIT))
-    lines.append(device("REFK", "IREF", "VCP", "ref", "VDD", PFET_LVT,
-                        (OFFSET_CASCODE[0] * OFFSET_REFERENCE_UNITS, OFFSET_CASCODE[1])))
+        lines.append(device(f"REF{index + 1}", f"ref{index + 1}", "IREF", "VDD", "VDD", PFET, OFFSET_UNIT))
+        lines.append(device(f"REF{index + 1}T", "IREF", "IREF", f"ref{index + 1}", "VDD", PFET, OFFSET_TOP))
 
     for bit in range(5):
         count = 2 ** bit
         units = f"{count} units" if count > 1 else "one unit"
         lines += ["", f"* bit {bit}, {units}"]
         for index in range(count):
-            lines.append(device(f"BIT{bit}_{index + 1}", f"unit{bit}", "IREF", "VDD", "VDD",
+            lines.append(device(f"BIT{bit}_{index + 1}", f"unit{bit}_{index + 1}", "IREF", "VDD", "VDD",
                                 PFET, OFFSET_UNIT))
-        lines.append(device(f"BIT{bit}K", f"tail{bit}", "VCP", f"unit{bit}", "VDD", PFET_LVT,
-                            (OFFSET_CASCODE[0] * count, OFFSET_CASCODE[1])))
+            lines.append(device(f"BIT{bit}_{index + 1}T", f"tail{bit}", "IREF", f"unit{bit}_{index + 1}", "VDD",
+                                PFET, OFFSET_TOP))
 
     lines += [
         "",
