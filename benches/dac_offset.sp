@@ -9,8 +9,8 @@ VDD vdd 0 1.8
 VDAC vdd_dac vdd 0
 VSS vss 0 0
 
-* 275 nA reference sunk from IREF (about 21 nA units) with a finite source impedance
-IREF iref_src 0 275n
+* 300 nA reference sunk from IREF (about 21 nA units) with a finite source impedance
+IREF iref_src 0 300n
 RREF iref_src 0 10meg
 VREF iref iref_src 0
 
@@ -114,7 +114,7 @@ if step_min_na > 0
   let monotonic = 1
 end
 * the same figures against the reference that actually arrives
-let lsb_na = iref_na / 13
+let lsb_na = iref_na / 14
 let step_min_lsb = step_min_na / lsb_na
 let step_max_lsb = step_max_na / lsb_na
 let full_scale_error_pct = 100 * (full_scale_na / (31 * lsb_na) - 1)

@@ -3,7 +3,7 @@
 
 * local reference, 1.4 uA into five nfet units
 * Every other current of the block is a copy of NR, so it tracks PBIAS.
-XPr CR PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.9 l=2 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XPr CR PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPrk NR VCP CR VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNr1 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNr2 NR NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -68,13 +68,11 @@ XNck DIF VCNO FC VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.
 * weak-inversion pfet units, 40/4 at 2.75 uA (gm/ID = 12 to 19, VDsat 0.08 to 0.11 V)
 * VCW comes from a strongly inverted lvt diode, so each unit keeps VSD near 0.17 to
 * 0.25 V and its cascode the rest of the 0.42 V left at IOUT = 1.2 V and VDD = 1.62 V.
-XPw CW PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPwk PW VCW CW VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPw CW PW VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XPwk PW VCW CW VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 nf=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
 XNw1 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNw2 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNw3 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNw4 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNw5 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPv VCW VCW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNv VCW NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -122,7 +120,7 @@ XNlb VDD CS LB VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 XNsb LB NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNpa BPA LA TP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNpb MP LB TP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNpt TP NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNpt TP NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPma MP MP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPmb BPA MP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCbp BPA VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10

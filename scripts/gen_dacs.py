@@ -30,9 +30,9 @@ CASCODE_BIAS = (1.0, 4.0)
 GAIN_BITS = [1, 2, 4, 8]
 FIXED_FINE = 13
 
-# offset units in the reference diode: 275 nA from the output mirror over 13 units is
+# offset units in the reference diode: 300 nA from the output mirror over 14 units is
 # 21 nA, which the output gain of 2.5 makes 53 nA at IOUT
-OFFSET_REFERENCE_UNITS = 13
+OFFSET_REFERENCE_UNITS = 14
 
 
 def fmt(value):
