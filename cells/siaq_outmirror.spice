@@ -19,9 +19,10 @@ XNd4 PD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 XNd5 PD NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPd PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* fold sources, 13 units of 128 um^2 into each sum node, cascoded on VCP
-* They carry no signal, so their area buys matching only. 35 uA still covers the pair
-* sum at full scale with the gain code at 15, by about 0.6 uA.
+* fold sources, 14 units of 128 um^2 into each sum node, cascoded on VCP
+* They carry no signal, so their area buys matching only. 39 uA covers the pair sum at
+* full scale with the gain code at 15 by about 4 uA. With 13 units the fast corner's
+* top gain step grew to 1.38 %, as the SUMN fold starved at (10, -10).
 XPp1 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp2 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp3 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -35,6 +36,7 @@ XPp10 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.
 XPp11 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp12 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp13 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPp14 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPpk SUMP VCP CP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XPn1 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn2 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -49,6 +51,7 @@ XPn10 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.
 XPn11 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn12 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn13 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPn14 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPnk SUMN VCP CN VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * common-gate devices, gate on PD
