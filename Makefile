@@ -42,8 +42,9 @@ supply: deps
 law: deps
 	$(PYTHON) benches/squarer_law.py
 
-# nominal trim codes at typical, written to benches/trim_codes.spice
-trim: deps
+# nominal trim codes at typical on the extracted core, written to benches/trim_codes.spice
+trim: deps layout
+	signoff sim signoff/siaq.toml error_typ --corner tt
 	$(PYTHON) benches/make_trim.py
 
 # the trimmed multiplication at typical, with a plot of its error surface

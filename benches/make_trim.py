@@ -12,10 +12,18 @@ from siaq import trim
 from siaq.testbench import CODES, local_environment, write_codes
 
 
+# netlists of the last signoff run: the extracted core and the other blocks' schematics
+NETLISTS = ROOT / "build" / "signoff" / "siaq" / "netlists"
+
+
 def main():
-    local_environment(ROOT / "build" / "trim", "tt", TRIM_TEMP, TRIM_VDD)
+    # The locked rows simulate the extracted core, so the nominal codes are found on it too.
+    sources = sorted(NETLISTS.glob("*.spice"))
+    if not (NETLISTS / "siaq_core.spice").is_file():
+        sys.exit(f"make_trim: no extracted core in {NETLISTS}; run signoff sim signoff/siaq.toml error_typ --corner tt first")
+    local_environment(ROOT / "build" / "trim", "tt", TRIM_TEMP, TRIM_VDD, sources)
     found = trim.find_trim(Bench(TRIM_VDD, TRIM_TEMP).measure)
-    write_codes(found.gain_code, found.offset_code)
+    write_codes(found.gain_code, found.offset_code, source="the extracted core")
     print(f"gain code {found.gain_code}, offset code {found.offset_code} written to {CODES}")
 
 

@@ -7,8 +7,8 @@ from one supply of 1.62 to 1.98 V over -40 to 125 C. It forms the current
 reference of a power-factor-correction loop, where ix is the rectified-line
 current and iy the error-amplifier current.
 
-All figures on this page come from schematic simulations (junction areas and
-estimated wire loads, no extracted layout). The table of every specified row,
+All figures on this page come from schematic simulations with junction areas,
+unless they say otherwise. The table of every specified row,
 with the run that made it, is in the README. The rows that are missed stand in
 signoff/pending and are not repeated here.
 
@@ -47,9 +47,36 @@ Pins
      - CMOS static
      - offset code, OS[4:0] the magnitude, OS[5] = 1 negative
 
-The benches return the 1 Mohm input sources to 0.650 V, the typical level of
-the IX and IY pins. The return node in the application is not settled yet
-(see signoff/pending), and a return to VSS adds about 0.65 uA to each input.
+Each input source's current is defined at the pin's typical level, 0.65 V, and
+its 1 Mohm in parallel with 200 fF is the source's own output impedance,
+returned to that level. Every testbench does the same. The pins move with
+process, temperature and input, as below (schematic, error_held grid), and
+every 10 mV between the pin and the level at which the source current is
+defined adds 10 nA to that input. At full scale of the other input that is
+0.1 % of full scale at IOUT. A source defined at VSS loses about 0.65 uA on
+each input, which no trim removes.
+
+.. list-table:: Input pin level V_IN
+   :header-rows: 1
+
+   * - Corner
+     - At zero input (V)
+     - Over -10 to 10 uA (V)
+   * - tt, 1.8 V, 27 C
+     - 0.655
+     - 0.615 to 0.682
+   * - ss, 1.62 V, -40 C
+     - 0.707
+     - 0.671 to 0.731
+   * - ss, 1.62 V, 125 C
+     - 0.620
+     - 0.571 to 0.654
+   * - ff, 1.98 V, -40 C
+     - 0.678
+     - 0.644 to 0.701
+   * - ff, 1.98 V, 125 C
+     - 0.591
+     - 0.544 to 0.624
 
 Trim
 ----
@@ -63,8 +90,8 @@ Trim
      - Step
    * - G
      - 4, offset binary
-     - IB from 0.92 to 1.07 times IB0, so the gain moves by about +8 % to -7 %
-     - 1 % of IB0, a higher code lowers the gain
+     - I_x from 0.92 to 1.07 times its centre, so the gain moves by -8 % to +7 %
+     - 1 % of the centre, a higher code raises the gain
    * - OS
      - 5 bits and a sign
      - -1.55 to +1.55 uA at IOUT
@@ -78,10 +105,13 @@ Trim is done once, at 1.8 V and 27 C:
 2. With that gain code, set ix = iy = 0 and choose the offset code that brings
    IOUT nearest zero.
 
-The gain is monotonic in G, so siaq/trim.py finds the code by bisection and
-measures every code when the values it sees are not monotonic. At typical the
-codes come out at G = 8 and OS = 0 (benches/nominal_trim.json, from ``make
-trim``).
+siaq/trim.py finds the gain code by bisection and measures every code when
+the values it sees are not monotonic. The nominal codes at typical are written
+to benches/trim_codes.spice by ``make trim``.
+
+The gain is set by a servo, which holds the squarers' bias current IB where a
+replica squarer driven with a reference current u_ref shows an excess I_x, so
+IOUT = 4 k ix iy I_x / u_ref^2 with k = 2.5. The gain code scales I_x.
 
 Error after trim
 ----------------

@@ -575,14 +575,15 @@ ground-side node S0, and M2 and M3 share X, so each side of the loop sees the
 same body effect. IB (12.5 uA) flows into the diodes M1 and M2, so at u = 0
 both Ia (M3) and Ib (M4) equal IB whatever the device law is. S0 is held near
 0.25 V by a flipped voltage follower, which gives X room for its sink. The
-follower's gate comes from a self-cascode (Mrt over the triode device Mrb), so
-S0 moves with the VDsat that the sink needs.
+follower's gate FV comes from one self-cascode in the gain servo (Mrt over the
+triode device Mrb), shared by the four squarers and the replica, so S0 moves
+with the VDsat that the sink needs.
 
 Ia - Ib = u is closed at LOOP without a pfet in the signal path. IF brings a
-30 uA source from the bias array, M4 takes Ib from it, and the nfet_01v8
-mirror Nq/Nqc sinks the rest, 30 uA - Ib, from IN. That sink is also the
-cascode's standing current (5 to 28 uA), so IN needs no separate sink. A
-second 30 uA source from the bias array feeds LOOP, which gives
+33 uA source from the bias array, M4 takes Ib from it, and the nfet_01v8
+mirror Nq/Nqc sinks the rest, 33 uA - Ib, from IN. That sink is also the
+cascode's standing current (8 to 31 uA), so IN needs no separate sink. A
+second 33 uA source from the bias array feeds LOOP, which gives
 
     ISP = (I_F - Ib - u) + Ia, so Ia - Ib = u when ISP = I_F.
 
@@ -594,10 +595,10 @@ OUT. Taking O from M3 and not from M4 matters: M4's drain (IF) moves by 0.28 V
 over the input range, while LOOP moves by about 60 mV, so a copy of M4 read
 its own drain-voltage error as curvature (see the failures below).
 
-Every IB copy is five gain-DAC units (24/5 pfet_01v8_lvt) under a cascode. The
-cascode gate VCB comes from the gain DAC, a narrow pfet diode at 1 uA that
-tracks the units' VSG plus about 0.1 V. The bias array's VCP left the IB
-cascodes in triode at ss_hot, where the diodes M1 and M2 reach 1.1 V.
+Every IB copy is five pfet_01v8 15/4 units under a cascode, on the gate PB
+that the gain servo sets. The cascode gate VCB comes from the gain DAC, a
+narrow pfet diode at 1 uA that tracks the units' VSG plus about 0.1 V. LOOP
+carries 7.5 pF (five MIM squares), the translinear loop's dominant pole.
 
 .. list-table:: siaq_squarer ports
    :header-rows: 1
@@ -621,14 +622,14 @@ cascodes in triode at ss_hot, where the diodes M1 and M2 reach 1.1 V.
    * - LOOP
      - input
      - 0.75 to 1.20 V
-     - 30 uA sourced into the pin (ISP), also the translinear loop's break point
+     - 33 uA sourced into the pin (ISP), also the translinear loop's break point
    * - IF
      - input
      - 0.70 to 1.02 V
-     - 30 uA sourced into the pin, the Ib fold
+     - 33 uA sourced into the pin, the Ib fold
    * - PB
      - input
-     - gain DAC diode
+     - gain servo diode
      - gate of the IB units
    * - VCB
      - input
@@ -646,9 +647,15 @@ cascodes in triode at ss_hot, where the diodes M1 and M2 reach 1.1 V.
      - break pair
      -
      - follower gate, joined to LOOP in siaq_top
+   * - FV
+     - input
+     - gain servo
+     - gate of the flipped followers, from the shared self-cascode
 
-The two 30 uA sources must match, since their difference adds to u. The one at
-LOOP is uncascoded on purpose. The drain conductance of M3 couples LOOP to X,
+The two 33 uA sources must match, since their difference adds to u. The one at
+LOOP is uncascoded on purpose, and at L = 2 (29.15/2 against the fold's 66/4
+units), because at L = 4 the servo's IB of 14 uA turned the loop gain round at
+u = -20 uA. The drain conductance of M3 couples LOOP to X,
 and at u = -20 uA, where Ib and gm4 are large, that coupling gives LOOP a
 negative output conductance. The loop then still settles, but its loop gain
 changes sign below 100 kHz and the phase margin can not be read. The
@@ -776,80 +783,192 @@ already showed. The bandwidth at
 ss_hot misses the 10 MHz row. Its limit is the translinear loop's crossover
 (near 15 MHz at ss_hot with 6 pF at LOOP), which the phase margin holds there.
 
-Squarer mismatch budget
-~~~~~~~~~~~~~~~~~~~~~~~
+Mismatch budget of the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-IOUT = 2.5 (O1 + O2 - O3 - O4), so an independent error of sigma s in each O
-gives 5 s at IOUT. The lines below use the kit's Pelgrom constants (A_VT near
-5.5 mV um for nfet_01v8_lvt, 3.4 for nfet_01v8, 13.9 for pfet_01v8_lvt) and
-the gm/ID of each device at u = 0.
+The lines below are Pelgrom hand calculations with the pair constants of
+``make pelgrom`` (A_VT of a pair 5.0 mV um for nfet_01v8, 7.3 for
+nfet_01v8_lvt, 8.3 for pfet_01v8 and 14.2 for pfet_01v8_lvt) at the gm/ID of
+each device at zero input. The splitter's lines were also checked by injecting
+each device's sigma into a tt run with ideal squarers, which gave 0.86 uA
+against 0.78 uA by hand. No Monte Carlo of the whole budget was run, and
+``make budget`` was not rerun on the merged design. The offset allowance at
+IOUT is 0.75 uA, which the offset trim range needs.
 
-.. list-table:: Offset sigma of one squarer
+.. list-table:: Offset sigma at IOUT, by block
    :header-rows: 1
 
    * - Source
      - Devices
-     - sigma of O (uA)
      - sigma at IOUT (uA)
-   * - output copy against M3
-     - M3o, M3, 29 um^2, gm/ID = 10
-     - 0.127
+   * - squarer output copies against M3
+     - M3o, M3, 29 um^2
      - 0.64
-   * - loop sum of four VT
-     - M1 to M4, 29 um^2, gm/ID = 10
-     - 0.090
+   * - squarer loop sums
+     - M1 to M4, 29 um^2
      - 0.45
-   * - Ib fold ratio, times 17.5 uA, halved
-     - Nq, Nqc, 5 um^2, gm/ID = 7
-     - 0.093
+   * - squarer Ib folds
+     - Nq, Nqc, 5 um^2
      - 0.47
-   * - two IB copies, halved each
-     - 5 units 24/5, 600 um^2, gm/ID = 10
-     - 0.050
+   * - squarer IB copies
+     - 5 units pfet_01v8 15/4
+     - 0.20
+   * - squarer loop-node sources against the folds
+     - ISP units 29.15/2 against IF units 66/4
+     - 0.35
+   * - splitter pfet copies
+     - 4 x 2 units 28/0.7
+     - 0.70
+   * - splitter nfet copies
+     - 4 x 2 units 12/1.65
+     - 0.45
+   * - complement sources and sinks
+     - PH units, nfet_01v8 96/6
+     - 0.24
+   * - output mirror fold sources, SUMP against SUMN
+     - 14 + 14 pfet_01v8 16/8
+     - 0.16
+   * - output mirror nfet fold and difference ratios
+     - nfet_01v8 3/2 units
      - 0.25
-   * - squarer total
+   * - output standing current against the output source
+     - pfet_01v8 40/4, 2 against 5 units
+     - 0.10
+   * - total (root sum of squares)
      -
-     - 0.189
-     - 0.94
+     - 1.36
 
-The squarer's share misses its 0.4 uA allowance by more than twice. Every
-large term is a device that carries signal, and area there lowers the poles
-inside the translinear loop, which are what limits its phase margin (see the
-attempts below). The IB copies carry no signal and were made four times larger
-for that reason. The two 30 uA sources (ISP and I_F) belong to the bias
-array's line of standing currents.
+The offset sigma is about twice its allowance, so a slow-process sample's
+offset often lies beyond the trim range. The two largest lines are devices
+that carry signal and sit inside a pole that the bandwidth budget needs above
+40 MHz. The splitter's pfet copies, for example, would need about four times
+their area for 0.35 uA, which puts their gate net's pole near 8 MHz.
+
+The splitter's diodes and its mirror inputs also give each input an untrimmed
+offset, which shows as linear feedthrough: an error e on one input gives
+e times the other input over 10 uA at IOUT. Their sum is 0.35 uA of sigma on
+each input (pfet mirror input 0.20, pin diode 0.18, mirror feed 0.13, input
+offsets 0.06), which is 3.5 %FS at full scale. Holding it to the yield
+budget's 1.15 %FS at the worst grid point needs about 0.15 % matching on 20 uA
+at the pin, which no passive sizing reaches inside the bandwidth budget. It
+needs driven gate nets or a trim of each input's offset.
+
+The servo's replica error e moves the gain by e / I_x. At a fifth of the
+current its sigma is about 7.6 % of I_x: the four IB units of 60 um^2 give
+5.5 %, the u_ref/2 divider and flip about 4 %, the loop's VT 2.4 % and the I_x/2
+copies about 2 %. That uses most of the gain trim range of -8 to +7 %.
+
+Gain servo
+~~~~~~~~~~
+
+The law study showed that no inversion level holds the law's coefficient
+within 1.5 % over the corners, so the squarers' IB is set by a servo. A replica
+loop (four nfet_01v8_lvt 9.75/15, a fifth of the squarer's current at the same
+inversion level) is driven with u_ref and held so that its excess
+Ia + Ib - 2 IB equals I_x. The gain is then a ratio of bias-unit currents,
+IOUT = 4 k ix iy I_x / u_ref^2, and the gain DAC scales I_x.
+
+The replica's M3 drain RLA is forced to IB + u_ref/2 + I_x/2 by an X loop like
+the squarer's (a follower and a sink, 9 pF on RLA). M4's drain SVA gets
+IB + I_x/2 - u_ref/2 and a 0.75 pF integrator, which settles when the excess is
+I_x. SVA steers a 2 uA nfet pair against the replica's G1, and the steered
+current is mirrored four times into the PB diode (four pfet_01v8 15/4 units
+under VCB). The bias array sinks a fixed 6 uA floor from PB as well, so every
+IB (1.25 times the diode current) stays within 7.5 to 17.5 uA. The floor keeps
+the replica's excess above I_x at the bottom of the range, which removes the
+state with every squarer off.
+
+u_ref/2 (2 uA) is one 10 uA bias unit divided by five identical nfet_01v8 4/8
+sinks cascoded from VCNO, so that every replica current is an exact ratio of
+the bias unit. A separate 12/4 geometry drifted by 1.3 % against the unit over
+the corners, because the models are binned by width. I_x/2 comes from a
+25-unit cascoded pfet_01v8_lvt 4/16 diode that the gain DAC sinks
+10 uA (0.92 + 0.01 G) from, with one cascoded copy into RLA and one into SVA.
+
+The servo's break pair SVA/SVB and the replica's RLA/RLB come out of siaq_core
+and are joined in siaq_top, so the loop bench reads both on the drawn wiring.
+The replica loop is read with the servo opened for AC by the bench probe, since
+with the servo closed its gain turns round below the servo's crossover. The
+start-up bench also holds the integrator at each end of its range until 5 us.
 
 Splitter and bias
 ~~~~~~~~~~~~~~~~~
 
-The pins IX and IY are low-voltage cascoded nfet diodes carrying 20 uA plus the
-input. Their nfet copies sink 20 + ix and 20 + iy, and a pfet_01v8 mirror with
-lvt cascodes turns one copy of each into sources. Each squarer input gets the
-net current u_k directly: squarer 1 takes both pfet copies less 40 uA, squarer
-2 takes 40 uA less both nfet copies, squarers 3 and 4 take one pfet copy less
-one nfet copy. Every bias current, sink or source, is a copy of one
-pfet_01v8_lvt unit, so the fixed parts cancel at every squarer input. Each
-squarer gets two 30 uA sources, one into LOOP (uncascoded) and one into IF
-(cascoded).
+The pins IX and IY are low-voltage cascoded nfet_01v8 diodes carrying 20 uA plus
+the input. Every ratio in the splitter is built from identical units with a
+cascode each, because the kit's models are binned by width: a 12 um feed
+against a 24 um copy came out 0.6 % low, and a 40/80 pfet pair 0.95 % low. The
+nfet unit is 12/1.65 at 10 uA (gm/ID about 13) under an lvt 20/1 cascode on
+VCNS, the pfet unit 28/0.7 (gm/ID about 14) under an lvt 20/0.5 cascode on VCP.
+A pin diode is two units, each nfet copy two units, each pfet mirror feed one
+unit at half current and its copies two units. Squarer 1 takes both pfet copies
+less 40 uA, squarer 2 takes 40 uA less both nfet copies, squarers 3 and 4 take
+one pfet copy less one nfet copy.
+
+The bias array copies one pfet_01v8 60/4 unit (PH) for every standing current.
+VCP comes from a cascode replica at 5 uA over 50 kohm, so every cascoded PH unit
+sits at VSD = 0.26 V, its VDsat plus 0.10 to 0.13 V over the corners. VCNS, the
+nfet cascode bias of the splitter and of the complement sink, comes from a
+self-biased replica (an lvt 10/1 diode over an nfet_01v8 1/1 on the same gate),
+so the bottom devices sit 0.09 to 0.13 V above VDsat. A resistor replica there
+left the splitter's copies 59 mV above VDsat at ff_hot. The output mirror keeps
+its own level VCPO (0.35 V), which its shape depends on. The complement sink's
+reference and units are nfet_01v8 96/6 (576 um^2). VCP and VCNS are decoupled by
+2 pF each, because the splitter's signal currents couple into them through the
+cascode gates.
+
+The IX and IY pins sit at these levels over the input range (schematic, the
+error_held grid of the splitter's own run):
+
+.. list-table:: Input pin level V_IN
+   :header-rows: 1
+
+   * - Corner
+     - At zero input (V)
+     - Over -10 to 10 uA (V)
+   * - tt
+     - 0.655
+     - 0.615 to 0.682
+   * - ss_cold
+     - 0.707
+     - 0.671 to 0.731
+   * - ss_hot
+     - 0.620
+     - 0.571 to 0.654
+   * - ff_cold
+     - 0.678
+     - 0.644 to 0.701
+   * - ff_hot
+     - 0.591
+     - 0.544 to 0.624
 
 Output mirror and trim
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The output mirror takes the difference before the gain. SUMP (O1 + O2) and SUMN
-(O3 + O4) each feed a pfet_01v8_lvt diode with a low-voltage cascode. SUMN is
-copied 1:1 into the difference node DIF, and SUMP is copied 1:1 through an
-nfet mirror out of it. DIF also gets a 10 uA standing current and feeds a
-two-unit nfet diode. Five copies of that diode sink 2.5 times its current from
-IOUT, and ten long pfet units source 2.5 times the standing current into IOUT,
-so IOUT = 2.5 (SUMP - SUMN). Only the difference (at most 4 uA) reaches the
-output stacks, which carry 10 to 45 uA, far less than the 62 uA a side of a
-mirror that carries the pair sums. The nfet cascodes of the diode and of the
-output are gain-boosted by a weakly inverted common-source stage each, which
-holds their mirror devices at the same VDS near 0.3 V.
+The output mirror folds the pair sums into nfet_01v8 ratios, so no ratio that
+carries a pair sum sits on pfet_01v8_lvt. Fourteen pfet_01v8 16/8 units of about
+2.8 uA (39 uA a side), under one lvt 60/0.5 cascode on VCPO a group, feed SUMP
+and SUMN. A common-gate lvt 80/0.5 device on each sum node passes the excess
+on. SUMN's excess goes into an nfet_01v8 3/2 diode of two units, whose 1:1 copy
+subtracts it at the difference node DIF, where SUMP's excess arrives. The
+difference feeds a two-unit nfet_01v8 3/2 diode, and five units sink 2.5 times
+its current from IOUT. The standing current comes from weak-inversion
+pfet_01v8 40/4 units, two into SUMP and five at IOUT, under lvt cascodes biased
+from a strongly inverted lvt diode. The fold's sources carry no signal, so
+their mismatch is offset only.
 
-The gain DAC scales the IB of all four squarers by 0.92 + 0.01 G, and also
-makes the IB cascode gate VCB. The offset DAC
-sinks 20 nA units from SUMP or SUMN, which is 50 nA at IOUT.
+Three boosters hold the output cascodes: two matched common-source stages on
+the nfet cascodes of the diode and the output (BOA/BOB, BDA/BDB), and a
+follower, nfet pair and pfet mirror stage (BPA/BPB) that holds the output
+source's drain at the standing source's drain. Each has a 10 x 10 um MIM
+capacitor, without which the diode's loop had -17 degrees of phase margin.
+
+The offset DAC copies one nfet unit of the mirror's reference (about 0.3 uA,
+into the DAC's IREF) into 14 self-cascoded pfet_01v8 units of about 21 nA each
+(1/16 under a 4/1 top). Every bit is made of these identical units, lvt pfet
+switches steer them into SUMN, or into SUMP when OS5 = 1, and the mirror's gain
+of 2.5 makes the 50 nA step at IOUT. The codes are decoded by transistor-level
+inverters inside the DAC.
 
 Design failures and their fixes
 -------------------------------
@@ -989,6 +1108,72 @@ Gain drift without the servo
     With the codes held from typical, the gain follows the law coefficient over
     the corners, about +4 % at ss_cold and -6 to -9 % at 125 C. This is what the
     law study predicts, and the gain servo of the plan is what removes it.
+
+Servo's u_ref from a separate geometry
+    u_ref/2 first came from 12/4 pfets beside the 60/4 bias units. They drifted
+    by 1.3 % against the unit over the corners, which moved the gain by -4.0 and
+    +4.9 % at ss_cold and ff_hot. Fix: one bias unit divided by five identical
+    nfet sinks. An uncascoded pfet flip of u_ref/2 then read 1.75 % low at
+    ss_cold, about 3 % of gain, so the flip is cascoded from VCB.
+
+Translinear loop turned round with the servo's IB
+    With the servo, IB rose to about 14 uA at some corners, and at u = -20 uA
+    the loop gain changed sign again. Fix: the loop-node sources at L = 2, whose
+    lower output resistance outweighs M3's coupling, matched in width to the
+    fold units at tt. Then 55.9 degrees at tt and 54.3 at ff_cold, and a fifth
+    loop-node capacitor (7.5 pF) gave 60.8 at ff_cold.
+
+Replica loop read with the wrong sign
+    With the servo closed, the replica loop's gain turns round below the servo's
+    crossover, a nested-loop effect. Fix: the loop bench opens the servo for AC
+    while it reads the replica loop.
+
+Slow start-up from the top of the servo's range
+    With a larger integrator the servo took 12.3 us at tt, because the
+    integrator gets only about 0.2 uA near the top of its range. Fix: 0.75 pF,
+    which gives 4.8 us and 64.5 degrees at ff_hot.
+
+Input impedance at slow and cold with the servo
+    The servo lifts IB to 14.4 uA at ss_cold, which left the input cascode
+    short of current, and zin read 248 ohm. Fix: the fold and loop-node sources
+    at 1.1 units (33 uA), 135 ohm.
+
+Splitter ratios from unequal widths
+    The first reworked splitter used 12 um feeds against 24 um copies and a
+    40/80 pfet pair, which came out 0.6 and 0.95 % low because the models are
+    binned by width. The pfet path read about 1.5 % low. Fix: every ratio made of
+    whole units, each with its own cascode. The input errors fell to about 100 nA.
+
+Splitter cascode bias from a resistor
+    A resistor replica for the splitter's nfet cascodes left the copies 59 mV
+    above VDsat at ff_hot. Fix: a self-biased replica of an lvt diode over an
+    nfet_01v8 on the same gate, 89 mV there.
+
+Core shape with the lower cascode bias
+    Moving VCP down to VDsat plus 0.1 V also moved the output mirror's cascodes,
+    and the typical error rose to 1.02 %FS with a bilinear residual of 0.67 %FS.
+    Fix: the core takes the old level VCPO, 0.32 and 0.41 %FS.
+
+Output source at its knee
+    The first weak-inversion output source gave 3.6 Mohm at tt, because the
+    output units sat at VSD = 0.16 V. Longer cascodes lowered the drain swing
+    eight times but not the impedance. Fix: a booster on the pfet cascode, 364
+    Mohm at tt and 213 Mohm or more at every corner.
+
+Output boosters unstable
+    The diode booster had -17 degrees of phase margin and the output booster 38.
+    Fix: a 10 x 10 um MIM capacitor on each, about 85 degrees.
+
+Output mirror and offset DAC headroom
+    The DAC's bit cascodes on VCP were 55 mV into triode, the output and
+    difference nfets 30 mV, the fold cascode 4 mV. Fix: self-cascoded DAC units,
+    3/2 nfet units, the fold cascode widened to 60 um and the common gates to
+    80 um.
+
+Fold short of current at the top gain code
+    With 13 fold units the output mirror drew 98 uA, but the SUMN fold starved at
+    gain code 15 and the top gain step read 1.28 % at tt and 1.38 % at ff_hot.
+    Fix: 14 units, 1.18 % at ff_hot, 106.8 uA.
 
 Open design problems
 --------------------

@@ -47,10 +47,10 @@ def code_parameters(gain_code, offset_code):
     return bits
 
 
-def write_codes(gain_code, offset_code, path=CODES):
+def write_codes(gain_code, offset_code, path=CODES, source="the schematic"):
     bits = code_parameters(gain_code, offset_code)
     lines = [
-        "* SIAQ nominal trim codes, found at tt, 1.8 V and 27 C on the schematic",
+        f"* SIAQ nominal trim codes, found at tt, 1.8 V and 27 C on {source}",
         "* written by benches/make_trim.py (make trim), do not edit",
         f".param gain_code={gain_code} offset_code={offset_code}",
         ".param " + " ".join(f"{name}={value}" for name, value in bits.items()),
@@ -89,7 +89,7 @@ def deck(title, dut=DUT, extra=()):
     return lines
 
 
-def local_environment(folder, process="tt", temp=27, vdd=1.8):
+def local_environment(folder, process="tt", temp=27, vdd=1.8, sources=None):
     """Header and netlist for runs outside signoff, with the same kit library.
 
     Sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP, so the
@@ -104,6 +104,8 @@ def local_environment(folder, process="tt", temp=27, vdd=1.8):
     header = folder / "header.spice"
     header.write_text(f"* {process}\n.lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+    if sources is None:
+        sources = [ROOT / "cells" / f"{cell}.spice" for cell in CELLS]
+    netlist.write_text("\n".join(Path(source).read_text() for source in sources))
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                       SIGNOFF_CORNER=process, SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp))

@@ -5,9 +5,9 @@ SIAQ is a trimmed current-mode four-quadrant multiplier, a hard macro on the SKY
 ```
             IBIAS 10 uA
                 |
-             [bias]  every offset, standing current and cascode bias from one pfet unit
+             [bias]  every offset, standing current, u_ref and cascode bias from one pfet unit
                 |
-           [gain DAC] G[3:0]        IB = IB0 x (0.92 + 0.01 G)
+   [gain DAC] -> [gain servo]   I_x = 10 uA x (0.92 + 0.01 G), IB set so that a replica's excess is I_x
                 |
 IX --+--> [splitter] --u1 = +(ix + iy)--> [squarer 1] --O1--+
 IY --+    pfet_01v8    u2 = -(ix + iy)--> [squarer 2] --O2--+--> [output mirror] --> IOUT
@@ -16,7 +16,7 @@ IY --+    pfet_01v8    u2 = -(ix + iy)--> [squarer 2] --O2--+--> [output mirror]
                                                               [offset DAC] OS[5:0] -------+
 ```
 
-Each squarer holds its input low with a regulated cascode (a common-source amplifier drives the cascode whose source is the input) and squares the remainder in an alternating translinear loop of nfet_01v8_lvt devices. The design is described in doc/design_notes.rst, and the design review of the plan in doc/design_review.rst.
+Each squarer holds its input low with a regulated cascode (a common-source amplifier drives the cascode whose source is the input) and squares the remainder in an alternating translinear loop of five identical nfet_01v8_lvt devices. A gain servo sets the squarers' bias current from a replica loop, so the gain is a ratio of bias currents rather than the drifting coefficient of the square law. The design is described in doc/design_notes.rst, and the design review of the plan in doc/design_review.rst.
 
 ## Results
 
@@ -55,13 +55,15 @@ Made by `signoff run signoff/siaq.toml` on commit 047aee6, from the schematic ne
 | Pin | Direction | Level | Description |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply, one ground |
-| IBIAS | input | about 0.65 V | 10 µA sunk |
-| IX, IY | input | 0.65 V at typical | -10 to 10 µA, positive into the pin |
+| IBIAS | input | about 0.65 V | 10 µA sunk, from 10 MΩ ‖ 200 fF to VDD |
+| IX, IY | input | V_IN, 0.655 V at typical, 0.544 to 0.731 V over corners and input | -10 to 10 µA, positive into the pin, from 1 MΩ ‖ 200 fF returned to 0.65 V |
 | IOUT | output | 0.5 to 1.2 V | ix·iy / 10 µA, positive out of the pin |
-| G[3:0] | input | CMOS static | gain code, offset binary, a higher code lowers the gain by about 1 % a step |
+| G[3:0] | input | CMOS static | gain code, offset binary, a higher code raises the gain by about 1 % a step |
 | OS[5:0] | input | CMOS static | offset code, OS[4:0] times 50 nA at IOUT, OS[5] = 1 negative |
 
-Trim is done at 1.8 V and 27 °C. The gain code is set first, so that [IOUT(10, 10) - IOUT(10, -10)] / 20 µA is nearest 1, which cancels the offset. The offset code is then set so that IOUT(0, 0) is nearest zero. The nominal codes at typical are in benches/nominal_trim.json, written by `make trim`.
+Trim is done at 1.8 V and 27 °C. The gain code is set first, so that [IOUT(10, 10) - IOUT(10, -10)] / 20 µA is nearest 1, which cancels the offset. The offset code is then set so that IOUT(0, 0) is nearest zero. The nominal codes at typical are in benches/trim_codes.spice, written by `make trim`.
+
+The input source's current is defined at the pin's typical level, 0.65 V, and its 1 MΩ ‖ 200 fF returns there in every testbench. Each 10 mV between the pin and the level at which the user's source current is defined adds 10 nA to that input, which is 0.1 % of full scale at IOUT at full scale of the other input. A source defined at VSS loses about 0.65 µA on each input, which no trim removes. The datasheet gives V_IN at each corner.
 
 SIAQ has no clocked logic. The two codes are static pins decoded by transistor-level inverters inside the DACs, so a logic bench, the OpenROAD flow and a planted logic fault do not apply.
 
@@ -80,7 +82,7 @@ The sign-off run also plants one circuit fault (tests/faults/squarer_copy_width.
 
 The two trim DACs also have block benches, benches/dac_gain.sp and benches/dac_offset.sp, plain ngspice decks run by hand from the repository root (`ngspice -b benches/dac_gain.sp`). They are not part of the sign-off run.
 
-Other targets: `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make decks` writes the bench decks from `benches/gen_decks.py`, and `make law` prints the law coefficient of the squarer's matched loop over inversion level at the five corners.
+Other targets: `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make supply` prints the supply current path by path, `make pelgrom` and `make budget` give the Pelgrom constants and the mismatch budget, `make crossings` runs the blocks' shortest benches at the supply and passive crossings, and `make law` prints the law coefficient of the squarer's matched loop over inversion level at the five corners.
 
 ## Layout
 
