@@ -661,10 +661,12 @@ negative output conductance. The loop then still settles, but its loop gain
 changes sign below 100 kHz and the phase margin can not be read. The
 uncascoded source outweighs it and saturates with LOOP at 1.2 V and 1.62 V.
 
-Squarer results
-~~~~~~~~~~~~~~~
+Squarer results before the servo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every figure below is from the schematic (kit junction areas, no wire loads in
+The figures below were made before the gain servo, the reworked splitter and
+the new output mirror were added, and are kept for the comparison. Every figure
+below is from the schematic (kit junction areas, no wire loads in
 the core), at the nominal codes G = 7 and OS = 0 written by ``make trim``. The
 macro figures come from ``signoff sim signoff/siaq.toml BENCH --corner CORNER``
 at each of the five corners. The block figures come from a plain ngspice deck
@@ -1175,32 +1177,66 @@ Fold short of current at the top gain code
     gain code 15 and the top gain step read 1.28 % at tt and 1.38 % at ff_hot.
     Fix: 14 units, 1.18 % at ff_hot, 106.8 uA.
 
+Recorded attempts at missed rows
+--------------------------------
+
+Each attempt names the design, the run and whether it used the schematic or
+the extracted core.
+
+Multiplication error at every corner (error_corners, at most 5 %FS)
+    1. First cut, gain from the law's curvature: 24.5 %FS at ss_hot
+       (schematic, sign-off run of the first cut).
+    2. Matched loop at the flattest inversion level of the law study, no
+       servo: 17.3 %FS at ss_hot, 9.99 at ff_hot, 5.78 at ss_cold (schematic,
+       error_held at the five corners).
+    3. Gain servo with a fifth-current replica, old splitter and output
+       mirror: 5.02 %FS at ss_cold and 8.77 at ff_hot, gain -4.4 and +7.5 %
+       (schematic, error_held).
+    4. Merged design, servo, reworked splitter and output mirror, codes G = 9
+       found on the schematic: 6.59 %FS at ss_cold, 5.93 at ff_cold, 5.29 at
+       ff_hot, 2.35 at ss_hot, gain errors of 1.2 to 5.1 % (extracted core,
+       error_held in a sign-off run stopped during the mismatch samples).
+    5. The same with G = 10 found on the extracted core: 3.34 %FS at ss_hot,
+       gain error 2.83 % (extracted core, error_held); the other corners are in
+       the README's table when they have run.
+
+    The servo removes the law's drift, but the gain still moves with three
+    ratios that it does not see. The output copy M3o has its drain at SUMP
+    while M3 has its drain at LOOP, which is worth -3.9 % at ss_cold and +3.4 %
+    at ff_hot. The bias unit drifts against IBIAS by +3.7 and -2.7 %, and the
+    gain goes as I_x / u_ref^2, so as one over the unit. The I_x path (the gain
+    DAC and its copies) adds -1.8 and +1.5 %. The next step is to hold SUMP at
+    the loop node's level and to take u_ref and I_x so that the unit cancels.
+
+Gain error held from typical (squarer_gain_held, at most 2.15 %)
+    The same runs as error_corners: 15.7 % (first cut), 8.5 % (matched loop),
+    7.5 % (servo), 5.1 % (merged, extracted, G = 9). The causes are those above.
+
+Mismatch yield (mismatch_yield, at least 38 of 40 within 5 %FS)
+    1. First cut: 0 of 40 (schematic).
+    2. Matched loop and common-centroid bias array: a two-sample trial gave
+       untrimmed offsets of -2.95 and +3.44 uA, beyond the 1.55 uA range
+       (schematic).
+    3. Merged design with the servo: 0 of the first 10 samples within 5 %FS,
+       8.8 to 36.4 %FS, with the gain code at an end of its range in four of
+       them (extracted core, sign-off run stopped after 10 samples because a
+       sample took about 13 minutes).
+
+    The budget above explains it. The offset sigma at IOUT is 1.36 uA against
+    0.75 uA, the splitter's untrimmed input offsets give 3.5 %FS of
+    feedthrough sigma at full scale, and the fifth-current replica's error
+    sigma of 7.6 % of I_x uses most of the gain range. Matching inside the
+    bandwidth budget does not reach these figures by area alone. The next steps
+    are a full-current replica in the core's centroid and either driven gate
+    nets in the splitter or a trim of each input's offset.
+
 Open design problems
 --------------------
 
-The corner runs of the benches (schematic, runs named in the squarer results)
-show these problems, which this revision does not solve.
-
-* Gain drift. With the codes held from typical the gain is 3.7 % high at
-  ss_cold and 6 to 8.5 % low at 125 C. The law study shows that no inversion
-  level of the matched loop holds its coefficient within 1.5 %, so the gain
-  servo of the plan (a replica squarer at u_ref = 20 uA whose excess is held at
-  I_x = 4 uA) is the next step. It needs u_ref and I_x from the bias array.
-* Squarer mismatch. The budget above gives 0.94 uA of offset sigma at IOUT
-  from the squarers alone, against 0.4 uA. A trial of two samples at ss_cold
-  gave untrimmed offsets of -2.95 and +3.44 uA for the whole macro.
-* Bandwidth at ss_hot. 9.06 MHz against 10 MHz, set by the translinear loop's
-  crossover.
-* Supply current. 1.013 mA at tt against 0.9 mA. The squarers take 57 uA each
-  and their two 30 uA sources 60 uA each.
-* Output impedance. See the three attempts above. The pfet source at IOUT needs
-  gain boosting that works at 1.62 V and 1.2 V out.
-* Mismatch. Trimmed samples at slow process lose their offset trim range, and
-  their offset moves by up to 6 uA from 27 C to -40 C, so the offset of the
-  squarer inputs (four 30 uA standing currents and the 40 uA complements) needs
-  the common-centroid bias array, larger devices and a look at which node turns
-  mismatch into temperature drift.
-* Headroom. The low-voltage cascode on the nfet feed of the splitter's pfet_01v8
-  mirror leaves its mirror device 11 mV above VDsat at tt. Leaving that feed
-  uncascoded, as the plan has it, cost 13 % of error at tt, because its VDS then
-  differs from that of the other copies by 0.3 V.
+* Gain drift outside the servo (see error_corners above).
+* Mismatch: offset sigma 1.36 uA at IOUT against 0.75 uA, input offsets that
+  show as feedthrough, and the replica's error (see mismatch_yield above).
+* Run time. A mismatch sample on the extracted core takes about 13 minutes
+  (trim and grid), against about 40 s on the first cut's schematic, so the 40
+  samples alone need about an hour on 8 cores.
+* The supply and passive crossings have not been run on the merged design.
