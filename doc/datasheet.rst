@@ -119,8 +119,10 @@ Error after trim
 .. figure:: figures/error_surface_tt.png
 
    Error after trim over the 21 by 21 grid at tt, 1.8 V and 27 C, from the
-   schematic, written by ``scripts/demo.py --figure``. The largest error is
-   0.72 % of the 10 uA full scale. Its shape is mostly the residue of the 1 %
+   schematic of the first cut, before the gain servo, written by
+   ``scripts/demo.py --figure``. The largest error there is 0.72 % of the
+   10 uA full scale. The present design reads 0.53 % on the extracted core
+   (error_typ, README). Its shape is mostly the residue of the 1 %
    gain step, which leaves a gain error of up to 0.5 %, and a cubic bow of the
    square law at full input.
 

@@ -20,7 +20,7 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied from the last sign-off run by `scripts/results_table.py`. Its figures come from the schematic, with junction areas and estimated wire loads, and were made before the core was drawn. The figures of the extracted core that have been run so far are in the Layout section. Rows that are missed stand in signoff/pending with their reasons.
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, which was made on the first cut before the core was drawn, the gain servo added and the splitter and output mirror reworked. Its figures come from that schematic. The figures of the present design on the extracted core are in the Layout section. Rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results:begin -->
 Made by `signoff run signoff/siaq.toml` on commit 047aee6, from the schematic netlists (no layout is extracted yet). Worst is the worst corner or sample; Least and Greatest span the corners.
@@ -76,7 +76,7 @@ make demo      # trims the multiplier at typical, prints its error and plots the
 make check     # unit tests, then the whole sign-off run
 ```
 
-`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (about five minutes on 8 cores) and on signoff/core.toml (about 15 seconds). CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
+`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (over an hour on 8 cores, most of it in the 40 mismatch samples, each a trim and a grid on the extracted core) and on signoff/core.toml (about 15 seconds). CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
 
 The sign-off run also plants one circuit fault (tests/faults/squarer_copy_width.patch, an output copy drawn wider than its loop device) and checks that the typical error row catches it.
 
@@ -90,22 +90,22 @@ siaq_core is the one block that is drawn so far. `make layout` runs scripts/layo
 
 Devices are drawn in matched groups. The devices that have the same name in every squarer form one group (xsq1.xm3 to xsq4.xm3, for example). In a block that is used once, such as the output mirror, the devices of one model and size form a group. Each member is split into two units where each half stays 2 µm wide or more, and the units go in mirrored order (ABCD DCBA), so that every member has the same centroid. A shorted dummy of the unit's size sits at each end of the group, with gate, source and drain on the body net. A member that is too narrow to split is drawn as one unit, so its group is interleaved (ABCD) but not common centroid. Halves narrower than 2 µm moved the trimmed gain code of the extracted core from 8 to 12, because the models' narrow-width terms shift the loop currents. Wide devices are split into units of at most 20 µm. LVS merges the parallel units and drops the dummies.
 
-Every group has a row of its own inside a guard ring, a p-tap ring tied to VSS around nfets and an n-tap ring tied to VDD inside the n-well of pfets. Each gate, source and drain goes up on its own metal1 strap to a channel of metal2 tracks, one track a net. Two rows share a channel, the upper one drawn upside down. Metal3 trunks join the tracks of a net across channels, and the port labels sit on the trunks in the top cell. The MIM capacitors have a row of their own below the devices, so that no trunk crosses a capacitor plate, and the rows are ordered to keep the nets short. The drawing is 283 × 445 µm, because area was not a goal.
+Every group has a row of its own inside a guard ring, a p-tap ring tied to VSS around nfets and an n-tap ring tied to VDD inside the n-well of pfets. Each gate, source and drain goes up on its own metal1 strap to a channel of metal2 tracks, one track a net. Two rows share a channel, the upper one drawn upside down. Metal3 trunks join the tracks of a net across channels, and the port labels sit on the trunks in the top cell. The MIM capacitors have a row of their own below the devices, so that no trunk crosses a capacitor plate, and the rows are ordered to keep the nets short. The drawing is 970 × 1182 µm, because area was not a goal.
 
 signoff/core.toml signs off the drawing. `signoff run signoff/core.toml` checks DRC with the kit's KLayout deck and with Magic's full rules, matches the layout to the schematic, extracts it, and holds one row on the extracted core alone: benches/core_zin.sp feeds the core from kit bias diodes and bench currents and reads the largest squarer input impedance from DC to 1 MHz at u = -20, 0 and 20 µA, which must stay at or below 250 Ω at tt, ss_hot and ff_cold. It also plants a layout fault (tests/faults/ring_contact.patch, the contact between each guard ring and its body strap left out), which LVS must catch. Both configurations give siaq_core the schematic `cells/*.spice`, because cells/siaq_core.spice alone holds no squarer or output mirror. signoff/siaq.toml lists siaq_core with its layout in place of siaq_squarer and siaq_outmirror, so every locked row simulates the extracted core inside the schematics of the other blocks.
 
-The extracted core carries 3.1 pF of wiring capacitance in all, of which 27 to 46 fF sit on each of the inner nodes X, G1 and G2 of a squarer, where the schematic had estimated 5 fF. The table lists the runs made on the extracted core so far, each at one corner with `signoff sim`, against the schematic with the same benches.
+The table lists the runs of the present design on the extracted core, made with `signoff sim signoff/siaq.toml BENCH` at the rows' corners (codes G = 10, OS = 33 from `make trim`), and the core bench of signoff/core.toml on the schematic. Rows that miss are in signoff/pending. An empty cell was not run or had not finished when this table was written.
 
-| Bench | Corner | Schematic | Extracted core |
-|---|---|---|---|
-| core_zin (core alone) | tt, ss_hot, ff_cold | not run | 107.7, 196.9 and 76.2 Ω |
-| error_typ | tt | 1.15 %FS, codes G = 15, OS = 0 | 1.23 %FS, codes G = 15, OS = 0 |
-| zin | tt | 112.5 Ω | 136.2 Ω |
-| zin | ss_hot | 191.1 Ω | 226.2 Ω |
-| bw | ss_hot | 28.6 MHz | 27.6 MHz |
-| loop, translinear loop | tt | 61.6° | 41.7° |
-
-The translinear loop loses about 20° of phase margin to the wiring on X, G1 and G2, which fails its row at tt. The gain code at the end of its range and the code drift of 7 come with the present bias array and show on the schematic too. The other rows have not been run on the extracted core.
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| error_typ (%FS) | 0.53 | | | | |
+| error_held (%FS) | 0.53 | 5.62 | 3.34 | 4.74 | 6.37 |
+| gain error held (%) | 0.18 | 4.07 | 2.83 | 3.61 | 4.37 |
+| shape after a bilinear fit (%FS) | 0.27 | 0.30 | 0.15 | 0.55 | 0.18 |
+| zin (Ω) | 112.6 | 160.3 | 184.3 | | |
+| zout (MΩ) | 640 | 239 | 209 | | 193 |
+| bw (MHz) | 14.5 | 15.2 | 10.8 | 19.4 | 13.4 |
+| core_zin, core alone, schematic (Ω) | 92.7 | | | | |
 
 ## Tools
 
