@@ -44,7 +44,7 @@ law: deps
 
 # nominal trim codes at typical on the extracted core, written to benches/trim_codes.spice
 trim: deps layout
-	signoff sim signoff/siaq.toml error_typ --corner tt
+	signoff sim signoff/siaq.toml error_typ --corner tt --out build/signoff/trim
 	$(PYTHON) benches/make_trim.py
 
 # the trimmed multiplication at typical, with a plot of its error surface

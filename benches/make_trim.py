@@ -12,15 +12,15 @@ from siaq import trim
 from siaq.testbench import CODES, local_environment, write_codes
 
 
-# netlists of the last signoff run: the extracted core and the other blocks' schematics
-NETLISTS = ROOT / "build" / "signoff" / "siaq" / "netlists"
+# netlists of the error_typ run that make trim starts: the extracted core and the other blocks' schematics
+NETLISTS = ROOT / "build" / "signoff" / "trim" / "netlists"
 
 
 def main():
     # The locked rows simulate the extracted core, so the nominal codes are found on it too.
-    sources = sorted(NETLISTS.glob("*.spice"))
     if not (NETLISTS / "siaq_core.spice").is_file():
-        sys.exit(f"make_trim: no extracted core in {NETLISTS}; run signoff sim signoff/siaq.toml error_typ --corner tt first")
+        sys.exit(f"make_trim: no extracted core in {NETLISTS}; run make trim")
+    sources = sorted(NETLISTS.glob("*.spice"))
     local_environment(ROOT / "build" / "trim", "tt", TRIM_TEMP, TRIM_VDD, sources)
     found = trim.find_trim(Bench(TRIM_VDD, TRIM_TEMP).measure)
     write_codes(found.gain_code, found.offset_code, source="the extracted core")
