@@ -22,7 +22,7 @@ MISMATCH_LIMIT_PCT = 5.0
 class Bench:
     def __init__(self, vdd, temp=None):
         self.spice = NgSpice()
-        self.spice.load_lines(deck("SIAQ trim and grid"))
+        self.spice.load_settled(deck("SIAQ trim and grid"))
         self.codes = None
         self.set_conditions(vdd, temp)
 
@@ -88,7 +88,7 @@ def main():
         return
 
     bench = Bench(TRIM_VDD, TRIM_TEMP)
-    found = trim.find_trim(bench.measure)
+    found = trim.find_trim(bench.measure, start=nominal)
     bench.set_codes(found.gain_code, found.offset_code)
     if mode == "mismatch":
         bench.set_conditions(here.vdd, here.temp)

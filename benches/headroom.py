@@ -63,7 +63,7 @@ def main():
     paths = [path for path in saturated(text, "siaq_top", "xdut") if not any(word in path for word in SKIP)]
 
     spice = NgSpice()
-    spice.load_lines(deck("SIAQ headroom"))
+    spice.load_settled(deck("SIAQ headroom"))
     worst = None
     short = {}
     least = {}

@@ -82,7 +82,7 @@ def margin(spice, name):
 
 def main():
     spice = NgSpice()
-    spice.load_lines(deck("SIAQ loop gains", DUT, probes()))
+    spice.load_settled(deck("SIAQ loop gains", DUT, probes()))
     worst = {}
     for ix, iy in POINTS:
         spice.alter("iix", ix * 1e-6, "dc")

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from grid import TRIM_TEMP, TRIM_VDD, Bench
 from siaq import trim
-from siaq.testbench import CODES, local_environment, write_codes
+from siaq.testbench import CODES, local_environment, nominal_codes, write_codes
 
 
 # netlists of the error_typ run that make trim starts: the extracted core and the other blocks' schematics
@@ -22,7 +22,9 @@ def main():
         sys.exit(f"make_trim: no extracted core in {NETLISTS}; run make trim")
     sources = sorted(NETLISTS.glob("*.spice"))
     local_environment(ROOT / "build" / "trim", "tt", TRIM_TEMP, TRIM_VDD, sources)
-    found = trim.find_trim(Bench(TRIM_VDD, TRIM_TEMP).measure)
+    # the search starts from the codes on file, if any
+    start = nominal_codes() if CODES.is_file() else None
+    found = trim.find_trim(Bench(TRIM_VDD, TRIM_TEMP).measure, start=start)
     write_codes(found.gain_code, found.offset_code, source="the extracted core")
     print(f"gain code {found.gain_code}, offset code {found.offset_code} written to {CODES}")
 

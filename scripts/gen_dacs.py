@@ -26,7 +26,7 @@ CASCODE_BIAS = (1.0, 4.0)
 
 # fine units per gain bit, and the fine units always on in the fixed branch
 GAIN_BITS = [1, 2, 4, 8]
-FIXED_FINE = 2
+FIXED_FINE = 3
 
 # offset units in the reference diode: 300 nA from the output mirror over 14 units is
 # 21 nA, which the output gain of 2.5 makes 53 nA at IOUT
@@ -64,7 +64,9 @@ def gain_dac():
     lines += [
         ".subckt siaq_gain_dac VDD VSS IREF G0 G1 G2 G3 IXR VCB",
         "",
-        "* I_x = 10 uA (0.92 + 0.01 G), sunk from the gain servo's I_x diode",
+        "* I_x = 10 uA (1.08 - 0.01 G), sunk from the gain servo's I_x diode",
+        "* A bit steers its units into IXR while it is low. The gain goes with I_x, so a",
+        "* higher code lowers the gain, as a higher squarer bias would.",
         "",
         "* reference diode, 10 coarse units at 1 uA each",
         "* A coarse unit is 2/8 at gm/ID about 10 (VGS 0.67 to 0.76 V over the",
@@ -130,8 +132,8 @@ def gain_dac():
         "* a few tens of mV of IXR, so the fine units stay saturated either way.",
     ]
     for bit in range(4):
-        lines.append(device(f"STEER{bit}", "IXR", f"bit{bit}", f"tail{bit}", "VSS", NFET, SWITCH))
-        lines.append(device(f"DUMP{bit}", "VDD", f"bit{bit}_n", f"tail{bit}", "VSS", NFET, SWITCH))
+        lines.append(device(f"STEER{bit}", "IXR", f"bit{bit}_n", f"tail{bit}", "VSS", NFET, SWITCH))
+        lines.append(device(f"DUMP{bit}", "VDD", f"bit{bit}", f"tail{bit}", "VSS", NFET, SWITCH))
 
     lines += [
         "",

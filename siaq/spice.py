@@ -205,6 +205,26 @@ class NgSpice:
         status = library.dll.ngSpice_Circ(array)
         return self._collect("the deck", status)
 
+    def load_settled(self, lines):
+        """Read a deck, find its operating point once, and read it again with that point as .nodeset.
+
+        The macro's loops defeat ngspice's first Newton pass, so every cold start (an op,
+        or the first point of each row of a nested dc sweep) falls back on gmin stepping,
+        some 2,700 iterations. With every named node preset, a cold start converges in
+        a few dozen. The nodesets only seed the iteration: the solution found is the
+        circuit's own. Nodes whose names hold '#' (extracted internal nodes) are left out.
+        """
+        lines = [line.rstrip("\n") for line in lines]
+        self.load_lines(lines)
+        self.op()
+        nodesets = []
+        for name in self.vectors():
+            if "#" in name or "(" in name:
+                continue
+            nodesets.append(f".nodeset v({name})={self.value(name):.9g}")
+        self.command("remcirc")
+        return self.load_lines(lines[:-1] + nodesets + lines[-1:])
+
     def run(self, analysis):
         """Run an analysis such as `op` or `dc vin 0 1 0.1` and wait for it."""
         before = self.current_plot()

@@ -121,7 +121,7 @@ def _is_monotone(values):
     return all(step > 0 for step in steps) or all(step < 0 for step in steps)
 
 
-def nearest_code(evaluate, first, last, target, tie, preference, exhaustive=False):
+def nearest_code(evaluate, first, last, target, tie, preference, exhaustive=False, start=None):
     """Code in first..last whose value is nearest target.
 
     We take the value to be strictly monotone in the code. Both end codes
@@ -134,6 +134,11 @@ def nearest_code(evaluate, first, last, target, tie, preference, exhaustive=Fals
     Should the probed values not be monotone, every code is measured. A fold
     between codes that were never probed cannot be seen, so pass exhaustive
     where the DAC may not be monotone.
+
+    Given a start code, the search measures that code and its neighbour
+    instead of the ends, and walks by secant from there. A part near its
+    nominal code then never sees the far codes, whose operating points lie
+    far from the one the simulator starts from.
 
     evaluate(code) is called at most once per code, and tied candidates go to
     the least preference(code). Returns the code, the values measured by
@@ -157,6 +162,8 @@ def nearest_code(evaluate, first, last, target, tie, preference, exhaustive=Fals
 
     if exhaustive:
         return every_code()
+    if start is not None:
+        return _walk(value, values, every_code, pick, first, last, target, start)
 
     # direction and range from the end codes
     low_value, high_value = value(first), value(last)
@@ -201,7 +208,54 @@ def nearest_code(evaluate, first, last, target, tie, preference, exhaustive=Fals
     return pick(candidates), values, False
 
 
-def find_gain_code(measure, exhaustive=False):
+def _walk(value, values, every_code, pick, first, last, target, start):
+    start = min(max(start, first), last)
+    neighbour = start + 1 if start < last else start - 1
+    if value(start) == value(neighbour):
+        return every_code()
+    sign = 1.0 if (value(neighbour) - value(start)) * (neighbour - start) > 0 else -1.0
+
+    # side rises with the code
+    def side(code):
+        return sign * (value(code) - target)
+
+    while True:
+        exact = [code for code in values if side(code) == 0]
+        if exact:
+            candidates = exact
+            break
+        below = max((code for code in values if side(code) < 0), default=None)
+        above = min((code for code in values if side(code) > 0), default=None)
+        if below is None and first in values:
+            candidates = [first]
+            break
+        if above is None and last in values:
+            candidates = [last]
+            break
+        low = first - 1 if below is None else below
+        high = last + 1 if above is None else above
+        if low >= high:
+            return every_code()
+        if high - low == 1:
+            candidates = [low, high]
+            break
+
+        # secant through the two codes nearest the crossing, else bisection
+        nearest = sorted(values, key=lambda code: abs(side(code)))[:2]
+        slope = (side(nearest[1]) - side(nearest[0])) / (nearest[1] - nearest[0])
+        if slope > 0:
+            guess = nearest[0] + round(-side(nearest[0]) / slope)
+        else:
+            guess = (low + high) // 2
+        guess = min(max(guess, low + 1, first), high - 1, last)
+        value(guess)
+
+    if not _is_monotone(values):
+        return every_code()
+    return pick(candidates), values, False
+
+
+def find_gain_code(measure, exhaustive=False, start=None):
     """Gain code whose gain is nearest 1 with the offset code at zero.
 
     The gain is [IOUT(10u,10u) - IOUT(10u,-10u)]/20uA, in which the offset
@@ -217,11 +271,12 @@ def find_gain_code(measure, exhaustive=False):
         GAIN_TIE,
         lambda gain_code: gain_code,
         exhaustive,
+        start,
     )
     return code, dict(sorted(gains.items())), everything
 
 
-def find_offset_code(measure, gain_code, exhaustive=False):
+def find_offset_code(measure, gain_code, exhaustive=False, start=None):
     """Offset code that brings IOUT(0,0) nearest zero at the given gain code.
 
     Returns the 6-bit code and IOUT(0,0) for every code measured, keyed by
@@ -237,11 +292,12 @@ def find_offset_code(measure, gain_code, exhaustive=False):
         OFFSET_TIE,
         lambda steps: (abs(steps), steps < 0),
         exhaustive,
+        None if start is None else code_to_steps(start),
     )
     return steps_to_code(steps), dict(sorted(residuals.items())), everything
 
 
-def find_trim(measure, exhaustive=False):
+def find_trim(measure, exhaustive=False, start=None):
     """Trim codes for one part, gain first and offset second.
 
     measure(gain_code, offset_code, ix, iy) returns IOUT in amperes with the
@@ -249,11 +305,14 @@ def find_trim(measure, exhaustive=False):
     offset code at zero we take the gain code whose gain is nearest 1, and
     with that gain code the offset code that brings IOUT(0,0) nearest zero.
     With exhaustive set every code is measured (32 + 63 calls instead of
-    about a dozen).
+    about a dozen). A start of (gain code, offset code), such as the nominal
+    codes, starts both searches there instead of at the range ends.
     """
     counted = _CountingMeasure(measure)
-    gain_code, gains, gain_everything = find_gain_code(counted, exhaustive)
-    offset_code, residuals, offset_everything = find_offset_code(counted, gain_code, exhaustive)
+    gain_start, offset_start = (None, None) if start is None else start
+    gain_code, gains, gain_everything = find_gain_code(counted, exhaustive, gain_start)
+    offset_code, residuals, offset_everything = find_offset_code(counted, gain_code, exhaustive,
+                                                                 offset_start)
     return TrimResult(
         gain_code=gain_code,
         offset_code=offset_code,

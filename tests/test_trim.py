@@ -247,6 +247,40 @@ def test_trim_matches_full_scan(k0, offset):
     assert not result.exhaustive
 
 
+@pytest.mark.parametrize("start", [(0, 31), (7, 0), (8, 33), (15, 63), (15, 0)])
+@pytest.mark.parametrize("k0", [0.80, 0.92, 0.9449, 1.0123, 1.07, 1.3])
+@pytest.mark.parametrize("offset", [-3e-6, -1.55e-6, -437 * NA, 0.0, 61 * NA, 1.55e-6])
+def test_trim_from_a_start_matches_full_scan(k0, offset, start):
+    model = Multiplier(k0=k0, offset=offset)
+    result = find_trim(model, start=start)
+    gain_code = best_gain_code(Multiplier(k0=k0, offset=offset))
+    assert result.gain_code == gain_code
+    assert result.offset_code == best_offset_code(Multiplier(k0=k0, offset=offset), gain_code)
+    assert result.calls == len(model.calls) <= CALL_LIMIT
+    assert not result.exhaustive
+
+
+def test_trim_from_the_nominal_codes_stays_near_them():
+    model = Multiplier(k0=bias_ratio(9) * 1.001, offset=-120 * NA)
+    result = find_trim(model, start=(8, 33))
+    assert (result.gain_code, result.offset_code) == (9, 34)
+    assert {call[0] for call in model.calls} <= {7, 8, 9, 10}
+    assert {code_to_steps(call[1]) for call in model.calls} <= {0, -1, -2, -3}
+
+
+@pytest.mark.parametrize("start", [0, 5, 15])
+def test_gain_from_a_start_rising_with_code(start):
+    gains = [0.93 + 0.01 * code for code in range(16)]
+    assert find_gain_code(Multiplier(None, 0.0, gains=gains), start=start)[0] == 7
+
+
+def test_fold_from_a_start_falls_back_to_full_scan():
+    gains = [1.083 - 0.01 * code for code in range(16)]
+    gains[8] = 1.2
+    found, measured, everything = find_gain_code(Multiplier(None, 0.0, gains=gains), start=7)
+    assert everything and len(measured) == 16 and found == 9
+
+
 def test_full_scan_agrees_and_costs_more():
     model = Multiplier(k0=1.0123, offset=-437 * NA)
     quick = find_trim(model)
