@@ -12,22 +12,46 @@ import numpy as np
 
 from siaq import error, trim
 from siaq.spice import NgSpice
-from siaq.testbench import corner, deck, nominal_codes
+from siaq.testbench import CODE_NODES, corner, deck, nominal_codes
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 MISMATCH_LIMIT_PCT = 5.0
 
 
+# The grid is swept as one serpentine path, ix up one row and down the next, so
+# that every point starts from its neighbour. A nested dc sweep starts each row
+# from scratch, which on this circuit means gmin stepping 21 times.
+STEPS = np.arange(-10, 11)
+PATH_IY = np.repeat(STEPS, 21)
+PATH_IX = np.concatenate([STEPS if row % 2 == 0 else STEPS[::-1] for row in range(21)])
+
+
+def path_sources():
+    """Input sources that follow v(path): off at -1 V, grid point k at k volts."""
+    lines = ["* serpentine grid path", "vpath path 0 dc -1"]
+    for name, node, values in (("bix", "ix", PATH_IX), ("biy", "iy", PATH_IY)):
+        points = ["-1,0"] + [f"{index},{value}e-6" for index, value in enumerate(values)]
+        lines.append(f"{name} src {node} i=pwl(v(path),")
+        lines += ["+ " + ", ".join(points[start:start + 12]) + ("," if start + 12 < len(points) else ")")
+                  for start in range(0, len(points), 12)]
+    return lines
+
+
 class Bench:
     def __init__(self, vdd, temp=None):
         self.spice = NgSpice()
-        self.spice.load_settled(deck("SIAQ trim and grid"))
+        # settled at the condition the bench starts in, which is the trim's in most modes
+        commands = [f"alter vdd dc = {float(vdd)!r}"]
+        if temp is not None:
+            commands.append(f"option temp={temp}")
+        self.spice.load_settled(deck("SIAQ trim and grid", extra=path_sources()), commands, CODE_NODES)
         self.codes = None
         self.set_conditions(vdd, temp)
 
     def set_conditions(self, vdd, temp=None):
         self.vdd = vdd
+        self.known = {}
         self.spice.alter("vdd", float(vdd), "dc")
         if temp is not None:
             self.spice.command(f"option temp={temp}")
@@ -42,22 +66,42 @@ class Bench:
         self.codes = (gain_code, offset_code)
 
     def measure(self, gain_code, offset_code, ix, iy):
+        key = (gain_code, offset_code, ix, iy)
+        if key in self.known:
+            return self.known[key]
         self.set_codes(gain_code, offset_code)
         self.spice.alter("iix", float(ix), "dc")
+        self.spice.alter("iiy", 0.0, "dc")
+        if ix == trim.FULL_SCALE and abs(iy) == trim.FULL_SCALE:
+            # both gain points in one sweep, so that a code costs one cold start
+            self.spice.dc("iiy", trim.FULL_SCALE, -trim.FULL_SCALE, -trim.FULL_SCALE / 10)
+            iout = self.spice.vector("i(vmeas)")
+            swept = self.spice.vector("i-sweep")
+            if abs(swept[0] - trim.FULL_SCALE) > 1e-12 or abs(swept[-1] + trim.FULL_SCALE) > 1e-12:
+                raise RuntimeError(f"gain sweep ran from {swept[0]} to {swept[-1]} A")
+            self.known[(gain_code, offset_code, ix, trim.FULL_SCALE)] = float(iout[0])
+            self.known[(gain_code, offset_code, ix, -trim.FULL_SCALE)] = float(iout[-1])
+            return self.known[key]
         self.spice.alter("iiy", float(iy), "dc")
         self.spice.op()
         return self.spice.value("i(vmeas)")
 
     def grid(self):
         """Error and fit of the grid, and the least and greatest voltage of the IOUT and input pins."""
-        self.spice.dc("iix", -10e-6, 10e-6, 1e-6, "iiy", -10e-6, 10e-6, 1e-6)
-        ix = np.tile(np.arange(-10, 11) * 1e-6, 21)
-        iy = np.repeat(np.arange(-10, 11) * 1e-6, 21)
+        self.spice.alter("iix", 0.0, "dc")
+        self.spice.alter("iiy", 0.0, "dc")
+        self.spice.dc("vpath", 0, len(PATH_IX) - 1, 1)
+        ix = PATH_IX * 1e-6
+        iy = PATH_IY * 1e-6
         iout = self.spice.vector("i(vmeas)")
         pins = {name: self.spice.vector(f"v({name})") for name in ("iout", "ix", "iy")}
         inputs = np.concatenate([pins["ix"], pins["iy"]])
         levels = {"vout_min_v": pins["iout"].min(), "vout_max_v": pins["iout"].max(),
                   "vin_min_v": inputs.min(), "vin_max_v": inputs.max()}
+        path = self.spice.vector("v(path)")
+        if path.size != ix.size or np.any(np.abs(path - np.arange(ix.size)) > 1e-9):
+            raise RuntimeError(f"grid sweep gave {path.size} points off its path")
+        self.spice.alter("vpath", -1.0, "dc")
         return error.multiplication_error(ix, iy, iout), error.fit_gain_offset(ix, iy, iout), levels
 
 

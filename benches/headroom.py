@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from siaq.headroom import least_margin, saturated
 from siaq.spice import NgSpice
-from siaq.testbench import HIERARCHY, ROOT, corner, deck, nominal_codes
+from siaq.testbench import CODE_NODES, HIERARCHY, ROOT, corner, deck, nominal_codes
 
 # (10, -10) and (-10, 10) put full and least current on opposite splitter copies
 POINTS = [(0, 0), (10, 10), (-10, -10), (10, -10), (-10, 10)]
@@ -63,7 +63,7 @@ def main():
     paths = [path for path in saturated(text, "siaq_top", "xdut") if not any(word in path for word in SKIP)]
 
     spice = NgSpice()
-    spice.load_settled(deck("SIAQ headroom"))
+    spice.load_settled(deck("SIAQ headroom"), skip=CODE_NODES)
     worst = None
     short = {}
     least = {}

@@ -90,8 +90,8 @@ Trim
      - Step
    * - G
      - 4, offset binary
-     - I_x from 0.92 to 1.07 times its centre, so the gain moves by -8 % to +7 %
-     - 1 % of the centre, a higher code raises the gain
+     - I_x from 1.08 to 0.93 times its centre, as the squarer bias would move by -8 % to +7 %
+     - 1 % of the centre, a higher code lowers the gain
    * - OS
      - 5 bits and a sign
      - -1.55 to +1.55 uA at IOUT
@@ -105,9 +105,11 @@ Trim is done once, at 1.8 V and 27 C:
 2. With that gain code, set ix = iy = 0 and choose the offset code that brings
    IOUT nearest zero.
 
-siaq/trim.py finds the gain code by bisection and measures every code when
-the values it sees are not monotonic. The nominal codes at typical are written
-to benches/trim_codes.spice by ``make trim``.
+siaq/trim.py starts both searches from the nominal codes and walks by secant
+to the pair of codes that straddles the target, and it measures every code when
+the values it sees are not monotonic. The nominal codes at typical (G = 6,
+OS = 33 on the extracted core) are written to benches/trim_codes.spice by
+``make trim``.
 
 The gain is set by a servo, which holds the squarers' bias current IB where a
 replica squarer driven with a reference current u_ref shows an excess I_x, so

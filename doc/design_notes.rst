@@ -885,7 +885,7 @@ sinks cascoded from VCNO, so that every replica current is an exact ratio of
 the bias unit. A separate 12/4 geometry drifted by 1.3 % against the unit over
 the corners, because the models are binned by width. I_x/2 comes from a
 25-unit cascoded pfet_01v8_lvt 4/16 diode that the gain DAC sinks
-10 uA (0.92 + 0.01 G) from, with one cascoded copy into RLA and one into SVA.
+10 uA (1.08 - 0.01 G) from, with one cascoded copy into RLA and one into SVA.
 
 The servo's break pair SVA/SVB and the replica's RLA/RLB come out of siaq_core
 and are joined in siaq_top, so the loop bench reads both on the drawn wiring.

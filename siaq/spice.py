@@ -205,7 +205,7 @@ class NgSpice:
         status = library.dll.ngSpice_Circ(array)
         return self._collect("the deck", status)
 
-    def load_settled(self, lines):
+    def load_settled(self, lines, commands=(), skip=None):
         """Read a deck, find its operating point once, and read it again with that point as .nodeset.
 
         The macro's loops defeat ngspice's first Newton pass, so every cold start (an op,
@@ -213,13 +213,17 @@ class NgSpice:
         some 2,700 iterations. With every named node preset, a cold start converges in
         a few dozen. The nodesets only seed the iteration: the solution found is the
         circuit's own. Nodes whose names hold '#' (extracted internal nodes) are left out.
+        The commands (alter, option) set the condition that the point is found at, and
+        nodes whose names match the skip pattern get no nodeset.
         """
         lines = [line.rstrip("\n") for line in lines]
         self.load_lines(lines)
+        for command in commands:
+            self.command(command)
         self.op()
         nodesets = []
         for name in self.vectors():
-            if "#" in name or "(" in name:
+            if "#" in name or "(" in name or (skip is not None and skip.search(name)):
                 continue
             nodesets.append(f".nodeset v({name})={self.value(name):.9g}")
         self.command("remcirc")

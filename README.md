@@ -7,7 +7,7 @@ SIAQ is a trimmed current-mode four-quadrant multiplier, a hard macro on the SKY
                 |
              [bias]  every offset, standing current, u_ref and cascode bias from one pfet unit
                 |
-   [gain DAC] -> [gain servo]   I_x = 10 uA x (0.92 + 0.01 G), IB set so that a replica's excess is I_x
+   [gain DAC] -> [gain servo]   I_x = 10 uA x (1.08 - 0.01 G), IB set so that a replica's excess is I_x
                 |
 IX --+--> [splitter] --u1 = +(ix + iy)--> [squarer 1] --O1--+
 IY --+    pfet_01v8    u2 = -(ix + iy)--> [squarer 2] --O2--+--> [output mirror] --> IOUT
@@ -58,7 +58,7 @@ Made by `signoff run signoff/siaq.toml` on commit 047aee6, from the schematic ne
 | IBIAS | input | about 0.65 V | 10 µA sunk, from 10 MΩ ‖ 200 fF to VDD |
 | IX, IY | input | V_IN, 0.655 V at typical, 0.544 to 0.731 V over corners and input | -10 to 10 µA, positive into the pin, from 1 MΩ ‖ 200 fF returned to 0.65 V |
 | IOUT | output | 0.5 to 1.2 V | ix·iy / 10 µA, positive out of the pin |
-| G[3:0] | input | CMOS static | gain code, offset binary, a higher code raises the gain by about 1 % a step |
+| G[3:0] | input | CMOS static | gain code, offset binary, a higher code lowers the gain by about 1 % a step |
 | OS[5:0] | input | CMOS static | offset code, OS[4:0] times 50 nA at IOUT, OS[5] = 1 negative |
 
 Trim is done at 1.8 V and 27 °C. The gain code is set first, so that [IOUT(10, 10) - IOUT(10, -10)] / 20 µA is nearest 1, which cancels the offset. The offset code is then set so that IOUT(0, 0) is nearest zero. The nominal codes at typical are in benches/trim_codes.spice, written by `make trim`.
