@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from siaq import loopgain
 from siaq.spice import NgSpice
-from siaq.testbench import CODE_NODES, deck
+from siaq.testbench import deck
 
 # each squarer sees u = -20, 0 and +20 uA across these points
 POINTS = [(0, 0), (10, 10), (-10, -10), (10, -10)]
@@ -82,7 +82,7 @@ def margin(spice, name):
 
 def main():
     spice = NgSpice()
-    spice.load_settled(deck("SIAQ loop gains", DUT, probes()), skip=CODE_NODES)
+    spice.load_settled(deck("SIAQ loop gains", DUT, probes()))
     worst = {}
     for ix, iy in POINTS:
         spice.alter("iix", ix * 1e-6, "dc")

@@ -972,6 +972,84 @@ switches steer them into SUMN, or into SUMP when OS5 = 1, and the mirror's gain
 of 2.5 makes the 50 nA step at IOUT. The codes are decoded by transistor-level
 inverters inside the DAC.
 
+Supply current
+--------------
+
+The macro's own supply current at tt, 1.8 V, 27 C and ix = iy = 10 uA is
+981.7 uA (``make supply``, schematic, codes G = 6, OS = 33). The script reads
+every path that leaves VDD from the operating point and checks that the paths
+add up to the supply's own current. By block, the bias array takes 448.0 uA, the
+four squarers 220.0, the splitter 149.5, the output mirror 105.8, the servo
+52.8, the gain DAC 4.7 and the offset DAC 1.0.
+
+.. list-table:: Supply current by path (make supply, schematic, tt)
+   :header-rows: 1
+
+   * - Devices
+     - Path
+     - uA
+   * - xbias.xpf#
+     - fold sources of the squarers' Ib return, 33 uA each
+     - 131.2
+   * - xbias.xps#
+     - loop-node standing-current sources, 33 uA each
+     - 130.9
+   * - xcore.xsq#.xmb# and xmb#e
+     - squarer IB units, two IB a squarer set by the servo
+     - 109.1
+   * - xsplit.xpxm#, xpym#, xpxma, xpyma
+     - splitter pfet mirrors, input plus its 20 uA offset
+     - 149.4
+   * - xcore.xsq#.xmpa
+     - input amplifier loads, 10 uA each
+     - 41.4
+   * - xbias.xpc#
+     - 40 uA complement source at squarer 2
+     - 39.8
+   * - xcore.xout.xpn#, xpp#, xpo#
+     - output mirror fold units and output source
+     - 92.4
+   * - xcore.xsq#.xmsf
+     - loop-sink followers, 8 uA each
+     - 36.4
+   * - xcore.xsq#.xpf
+     - flipped-follower sources, 5 uA each
+     - 21.4
+   * - xbias.xpr#, xph#
+     - PBIAS and PH reference diodes, 2 units each
+     - 41.1
+   * - xbias.xpx#, xpy#
+     - 20 uA input offsets
+     - 39.8
+   * - xcore.xsq#.xpsb
+     - follower bias diodes
+     - 11.7
+   * - xbias.xpvco, xpv#
+     - cascode bias replicas
+     - 20.4
+   * - xcore.xservo.xpx#
+     - servo's I_x diode
+     - 10.2
+   * - xbias.xpna, xpnb
+     - complement sink reference
+     - 20.0
+   * - xbias.xpu, xpg
+     - u_ref and gain DAC references
+     - 20.0
+   * - 41 smaller paths
+     - servo, gain DAC, offset DAC, boosters and bias replicas, each under 9.5 uA
+     - 66.2
+
+The row holds 0.9 mA at typical, and the idd bench read 0.995 mA there on the
+extracted core before the gain DAC was turned round (the largest current over
+the input range). The servo, its references and the 33 uA fold and loop-node
+sources added about 110 uA to the design that met the row. Halving the
+reference diodes of PBIAS, PH, the complement sink and VCPO would save about 35
+uA (an estimate from the table, not run). The rest sits in the fold and
+loop-node sources, which must leave the input cascode about 5 uA at u = 20 uA
+with the servo's largest IB (14.4 uA at ss_cold). They can only come down if
+they follow IB, which is not built.
+
 Design failures and their fixes
 -------------------------------
 
@@ -1177,6 +1255,38 @@ Fold short of current at the top gain code
     gain code 15 and the top gain step read 1.28 % at tt and 1.38 % at ff_hot.
     Fix: 14 units, 1.18 % at ff_hot, 106.8 uA.
 
+Gain code reversed by the servo
+    With the servo the gain goes with I_x, so the gain DAC, which had raised IB
+    with the code, now raised the gain with it, and gain_step_low read -1.22 to
+    -1.14 % at the three trim corners. Fix: the DAC steers a bit into I_x while
+    the bit is low, I_x = 10 uA (1.08 - 0.01 G), and the nominal gain code moves
+    from 10 to 6 (``make trim`` on the extracted core).
+
+Bench run time on the extracted core
+    The loop bench passed signoff's 30-minute limit at every corner, and a
+    mismatch sample took about 13 minutes. Every cold start of the operating
+    point fails ngspice's first Newton pass on this circuit and falls back on
+    gmin stepping, about 2,700 iterations or 13 s on the extracted core. A cold
+    start comes with every op and with the first point of every row of a nested
+    dc sweep. Fix: the benches find the operating point once and read the deck
+    again with it as .nodeset (``NgSpice.load_settled``), the grid is one
+    serpentine dc sweep, both gain points of a trim code come from one sweep,
+    and the trim search walks from the nominal codes. The decode nodes of the
+    code pins get no nodeset, because a nodeset at the wrong rail after a code
+    change brought the gmin stepping back. On the extracted core the loop bench
+    then took 4.3 minutes at tt (signoff sim) and a mismatch sample about 2 minutes
+    (settling 74 s, trim 10 s, grid 41 s, run alone). The serpentine grid gave
+    the same error as the nested sweep to 1e-6 %FS at tt.
+
+Planted fault out of reach
+    The planted circuit fault widened the squarers' output copy in
+    cells/siaq_squarer.spice, but the squarers are simulated from the extracted
+    core, so the patched schematic never ran and the typical error row passed
+    (sign-off faults check). Fix: the planted fault widens one of the splitter's
+    copy units into squarer 2, a block simulated from its schematic, and the
+    typical error row reads 140 %FS with it (signoff sim error_typ at tt on a
+    patched copy).
+
 Recorded attempts at missed rows
 --------------------------------
 
@@ -1236,7 +1346,9 @@ Open design problems
 * Gain drift outside the servo (see error_corners above).
 * Mismatch: offset sigma 1.36 uA at IOUT against 0.75 uA, input offsets that
   show as feedthrough, and the replica's error (see mismatch_yield above).
-* Run time. A mismatch sample on the extracted core takes about 13 minutes
-  (trim and grid), against about 40 s on the first cut's schematic, so the 40
-  samples alone need about an hour on 8 cores.
+* Run time. A whole sign-off run of signoff/siaq.toml took 57 minutes on 8
+  cores after the bench changes above (every cold start of an operating point
+  on the extracted core still falls back on gmin stepping, while the schematic
+  now converges at once). The decks that solve many operating points (zin,
+  dac_step, startup) take 8 to 20 minutes a corner with every core busy.
 * The supply and passive crossings have not been run on the merged design.

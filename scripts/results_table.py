@@ -27,7 +27,8 @@ def main():
     text = "\n".join([
         BEGIN,
         f"Made by `signoff run signoff/siaq.toml` on commit {commit}, from the "
-        f"{' and '.join(sorted(netlists))} netlists (no layout is extracted yet). "
+        f"{' and '.join(sorted(netlists))} netlists, with siaq_core extracted from its layout "
+        "inside the schematics of the other blocks. "
         "Worst is the worst corner or sample; Least and Greatest span the corners.",
         "",
         *lines,

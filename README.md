@@ -78,7 +78,7 @@ make check     # unit tests, then the whole sign-off run
 
 `make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (over an hour on 8 cores, most of it in the 40 mismatch samples, each a trim and a grid on the extracted core) and on signoff/core.toml (about 15 seconds). CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
 
-The sign-off run also plants one circuit fault (tests/faults/squarer_copy_width.patch, an output copy drawn wider than its loop device) and checks that the typical error row catches it.
+The sign-off run also plants one circuit fault (tests/faults/splitter_copy_width.patch, one of the splitter's copy units into squarer 2 drawn twice as wide) and checks that the typical error row catches it. The fault sits in the splitter because the squarers are simulated from the extracted core, which a schematic patch does not reach.
 
 The two trim DACs also have block benches, benches/dac_gain.sp and benches/dac_offset.sp, plain ngspice decks run by hand from the repository root (`ngspice -b benches/dac_gain.sp`). They are not part of the sign-off run.
 
