@@ -121,12 +121,12 @@ Error after trim
 .. figure:: figures/error_surface_tt.png
 
    Error after trim over the 21 by 21 grid at tt, 1.8 V and 27 C, from the
-   schematic of the first cut, before the gain servo, written by
-   ``scripts/demo.py --figure``. The largest error there is 0.72 % of the
-   10 uA full scale. The present design reads 0.53 % on the extracted core
-   (error_typ, README). Its shape is mostly the residue of the 1 %
-   gain step, which leaves a gain error of up to 0.5 %, and a cubic bow of the
-   square law at full input.
+   schematic of the present design (codes G = 7, OS = 33), written by
+   ``scripts/demo.py --figure``. The largest error there is 0.17 % of the
+   10 uA full scale. The extracted core reads 0.52 % (error_typ in the whole
+   sign-off run, codes G = 6, OS = 33), of which 0.27 % is left after a
+   bilinear fit. On the schematic the error is a gain residue along the
+   diagonals, below the 1 % gain step, with a small bow at full input.
 
 Operating notes
 ---------------

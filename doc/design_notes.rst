@@ -972,6 +972,61 @@ switches steer them into SUMN, or into SUMP when OS5 = 1, and the mirror's gain
 of 2.5 makes the 50 nA step at IOUT. The codes are decoded by transistor-level
 inverters inside the DAC.
 
+Loop margins on the extracted core
+----------------------------------
+
+Every loop of the macro keeps 55 degrees or more at the five corners on the
+extracted core. benches/loop.py opens each break pair of siaq_body with a
+double-injection probe and reads the least margin over u = -20, 0 and 20 uA
+at each squarer. The translinear loop is the tightest, 56.8 degrees at
+ff_hot.
+
+.. list-table:: Phase margin in degrees (loop bench, extracted core, G = 6, OS = 33)
+   :header-rows: 1
+
+   * - Corner
+     - Input
+     - Translinear
+     - Boosters
+     - Servo
+     - Replica
+     - Run
+   * - tt
+     - 63.8
+     - 58.0
+     - 85.9
+     - 69.9
+     - 60.8
+     - signoff sim
+   * - ss_cold
+     - 62.5
+     - 60.1
+     - 86.5
+     - 81.4
+     - 64.4
+     - whole run
+   * - ss_hot
+     - 65.9
+     - 60.1
+     - 86.7
+     - 62.5
+     - 62.9
+     - whole run
+   * - ff_cold
+     - 62.2
+     - 57.0
+     - 85.4
+     - 74.7
+     - 59.7
+     - signoff sim
+   * - ff_hot
+     - 64.9
+     - 56.8
+     - 85.7
+     - 63.4
+     - 58.6
+     - signoff sim
+
 Supply current
 --------------
 
@@ -1306,9 +1361,11 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
        found on the schematic: 6.59 %FS at ss_cold, 5.93 at ff_cold, 5.29 at
        ff_hot, 2.35 at ss_hot, gain errors of 1.2 to 5.1 % (extracted core,
        error_held in a sign-off run stopped during the mismatch samples).
-    5. The same with G = 10 found on the extracted core: 3.34 %FS at ss_hot,
-       gain error 2.83 % (extracted core, error_held); the other corners are in
-       the README's table when they have run.
+    5. The same with G = 10 found on the extracted core: 5.62 %FS at
+       ss_cold, 3.34 at ss_hot, 4.74 at ff_cold and 6.37 at ff_hot, gain
+       errors of 2.8 to 4.4 % (extracted core, error_held). With the gain DAC
+       turned round, G = 6 gives the same I_x and the same figures to the
+       second decimal, 6.38 %FS at ff_hot (whole sign-off run).
 
     The servo removes the law's drift, but the gain still moves with three
     ratios that it does not see. The output copy M3o has its drain at SUMP
@@ -1320,7 +1377,9 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
 
 Gain error held from typical (squarer_gain_held, at most 2.15 %)
     The same runs as error_corners: 15.7 % (first cut), 8.5 % (matched loop),
-    7.5 % (servo), 5.1 % (merged, extracted, G = 9). The causes are those above.
+    7.5 % (servo), 5.1 % (merged, extracted, G = 9), 4.38 % (merged,
+    extracted, G = 10 and again G = 6 with the DAC turned round). The causes
+    are those above.
 
 Mismatch yield (mismatch_yield, at least 38 of 40 within 5 %FS)
     1. First cut: 0 of 40 (schematic).
@@ -1330,7 +1389,9 @@ Mismatch yield (mismatch_yield, at least 38 of 40 within 5 %FS)
     3. Merged design with the servo: 0 of the first 10 samples within 5 %FS,
        8.8 to 36.4 %FS, with the gain code at an end of its range in four of
        them (extracted core, sign-off run stopped after 10 samples because a
-       sample took about 13 minutes).
+       sample took about 13 minutes). With the faster benches the whole run
+       reached every sample, 2 of 40 within 5 %FS (whole sign-off run, same
+       design).
 
     The budget above explains it. The offset sigma at IOUT is 1.36 uA against
     0.75 uA, the splitter's untrimmed input offsets give 3.5 %FS of
@@ -1351,4 +1412,13 @@ Open design problems
   on the extracted core still falls back on gmin stepping, while the schematic
   now converges at once). The decks that solve many operating points (zin,
   dac_step, startup) take 8 to 20 minutes a corner with every core busy.
+* Headroom. At ss_cold the gain DAC's fixed-branch cascode is 79.5 mV into
+  triode, because its source sits at the IREF level while IXR comes down with
+  the I_x diode, and the core's lvt cascodes reach 46.7 mV below VDsat. At tt
+  the IB units' cascodes sit 48.6 mV above VDsat. A cascode_low diode on
+  nfet_01v8_lvt would drop the fixed drains by about 0.17 V (an estimate, not
+  run), but the core's cascodes need their own bias moved.
+* Supply current, 0.995 mA at tt (see Supply current above).
+* Start-up gives no value at ss_cold and ff_hot, where the settled output
+  misses the product by more than 5 %FS because of the gain drift.
 * The supply and passive crossings have not been run on the merged design.
