@@ -77,6 +77,11 @@ def margin(spice, name):
     frequency = spice.vector("fr")
     tv = spice.vector("tv_re") + 1j * spice.vector("tv_im")
     ti = spice.vector("ti_re") + 1j * spice.vector("ti_im")
+
+    # Every ac plot holds all node vectors of the extracted core. Kept for all
+    # 104 runs they grew a corner's process past 5 GB, and with every core busy
+    # the kernel killed it for memory.
+    spice.command(f"destroy {spice.current_plot()} {voltage_run}")
     return loopgain.phase_margin(frequency, loopgain.combine(tv, ti))
 
 

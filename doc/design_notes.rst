@@ -1333,6 +1333,15 @@ Bench run time on the extracted core
     (settling 74 s, trim 10 s, grid 41 s, run alone). The serpentine grid gave
     the same error as the nested sweep to 1e-6 %FS at tt.
 
+Loop bench killed for memory
+    In the whole runs the loop bench exited with signal 9 at three corners,
+    then at tt and ss_hot, after 15 to 30 minutes. The kernel had killed it for
+    memory: it kept all 104 ac plots, each with every node of the extracted
+    core, and grew past 5 GB a corner while the mismatch samples filled the
+    other cores. Fix: each margin destroys its two plots, and a corner now
+    peaks at 1.0 GB (signoff sim loop at tt, same margins). The fix came after
+    the last whole run, so that run's phase-margin rows read not measured.
+
 Planted fault out of reach
     The planted circuit fault widened the squarers' output copy in
     cells/siaq_squarer.spice, but the squarers are simulated from the extracted
@@ -1407,8 +1416,8 @@ Open design problems
 * Gain drift outside the servo (see error_corners above).
 * Mismatch: offset sigma 1.36 uA at IOUT against 0.75 uA, input offsets that
   show as feedthrough, and the replica's error (see mismatch_yield above).
-* Run time. A whole sign-off run of signoff/siaq.toml took 57 minutes on 8
-  cores after the bench changes above (every cold start of an operating point
+* Run time. A whole sign-off run of signoff/siaq.toml took 54 minutes on 8
+  cores after the bench changes above, and the CI run 62 minutes in all (every cold start of an operating point
   on the extracted core still falls back on gmin stepping, while the schematic
   now converges at once). The decks that solve many operating points (zin,
   dac_step, startup) take 8 to 20 minutes a corner with every core busy.

@@ -20,34 +20,41 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied by `scripts/results_table.py` from the last whole sign-off run, which was made on the first cut before the core was drawn, the gain servo added and the splitter and output mirror reworked. Its figures come from that schematic. The figures of the present design on the extracted core are in the Layout section. Rows that are missed stand in signoff/pending with their reasons.
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit bb54540 on a clean clone. siaq_core is simulated there from its extracted layout, and the other blocks from their schematics. In that run the loop bench was killed for memory at tt and ss_hot, so the phase-margin rows read "not measured". The loop bench was then mended (it freed none of its 104 ac plots) and run alone on the extracted core at every corner, where every loop keeps 56.8 degrees or more (doc/design_notes.rst, Loop margins on the extracted core). Rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results:begin -->
-Made by `signoff run signoff/siaq.toml` on commit 047aee6, from the schematic netlists (no layout is extracted yet). Worst is the worst corner or sample; Least and Greatest span the corners.
+Made by `signoff run signoff/siaq.toml` on commit bb54540, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Multiplication error after trim, ix and iy over -10 to 10 uA, typical corner (transistors, extracted core) | at most 1.5 | 0.7247 | %FS | tt | 0.7247 | 0.7247 | met on the schematic |
-| Multiplication error at every corner with the trim codes found at typical (transistors) | at most 5 | 24.487 | %FS | ss_hot | 0.7247 | 24.487 | missed on the schematic |
-| Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40) | at least 0.95 | 0 |  | ss_cold, mean of 40 samples | 0 | 0 | missed on the schematic |
-| Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) | at most 250 | 171.84 | ohm | ss_hot | 71.935 | 171.84 | met on the schematic |
-| Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) | at least 20 | 0.15693 | Mohm | ss_hot | 0.15693 | 18.693 | missed on the schematic |
-| Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA (extracted core) | at least 10 | 11.931 | MHz | ss_hot | 11.931 | 31.471 | met on the schematic |
-| Supply current at typical, largest over the input range, taken from a transient (transistors) | at most 0.9 | 0.88141 | mA | tt | 0.88141 | 0.88141 | met on the schematic |
-| Phase margin of the feedback loop around each squarer input, least of the four | at least 55 | 73.76 | deg | ff_cold | 73.76 | 77.73 | met on the schematic |
+| Multiplication error after trim, ix and iy over -10 to 10 uA, typical corner (transistors, extracted core) | at most 1.5 | 0.5248 | %FS | tt | 0.5248 | 0.5248 | met on the schematic |
+| Multiplication error at every corner with the trim codes found at typical (transistors) | at most 5 | 6.3824 | %FS | ff_hot | 0.5248 | 6.3824 | missed on the schematic |
+| Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40) | at least 0.95 | 0.05 |  | ss_cold, mean of 40 samples | 0.05 | 0.05 | missed on the schematic |
+| Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) | at most 250 | 184.3 | ohm | ss_hot | 80.672 | 184.3 | met on the schematic |
+| Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) | at least 20 | 193.3 | Mohm | ff_hot | 193.3 | 640.35 | met on the schematic |
+| Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA (extracted core) | at least 10 | 10.778 | MHz | ss_hot | 10.778 | 19.395 | met on the schematic |
+| Supply current at typical, largest over the input range, taken from a transient (transistors) | at most 0.9 | 0.99518 | mA | tt | 0.99518 | 0.99518 | missed on the schematic |
+| Phase margin of the feedback loop around each squarer input, least of the four | at least 55 |  | deg |  |  |  | not measured |
 | Time from the end of a 5 us supply ramp until the output stays within 1% of full scale of its settled value, which must lie within 5% of full scale of the product; inputs at zero and at 10 uA | at most 10 |  | us |  |  |  | not measured |
 | Largest difference in multiplication error over the grid between the Verilog-A model and the transistors, same corner | at most 0.5 |  | %FS |  |  |  | not measured |
-| Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical | at most 3 | 24.487 | %FS | ss_hot | 0.7247 | 24.487 | missed on the schematic (stretch) |
-| Stretch: ix feedthrough to the output with iy at zero, at 100 kHz | at most -40 | -41.312 | dB | ss_cold | -69.838 | -41.312 | met on the schematic (stretch) |
+| Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical | at most 3 | 6.3824 | %FS | ff_hot | 0.5248 | 6.3824 | missed on the schematic (stretch) |
+| Stretch: ix feedthrough to the output with iy at zero, at 100 kHz | at most -40 | -40.729 | dB | ff_hot | -73.252 | -40.729 | met on the schematic (stretch) |
 | THD of the current reference over a 20 ms record of a 50 Hz rectified sine times a stepped error current (model) | no limit |  | % |  |  |  | not measured (stretch) |
-| Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four | at least 55 | 50.52 | deg | ff_cold | 50.52 | 65.89 | missed on the schematic |
-| Phase margin of the two gain-boost loops of the output cascodes | at least 55 | 62.81 | deg | ff_cold | 62.81 | 68.36 | met on the schematic |
-| Offset trim step at IOUT, nominal 50 nA | at least 40, at most 60 | 59.213 | nA | ff_cold | 44.041 | 59.213 | met on the schematic |
-| Offset trim range at IOUT each way, nominal 1.55 uA | at least 1.4 | 1.3413 | uA | ss_hot | 1.3413 | 1.8214 | missed on the schematic |
+| Supply current at every corner, largest over the input range, taken from a transient (transistors); printed only | at most 0.9 | 1.0259 | mA | ff_cold | 0.96832 | 1.0259 | missed on the schematic (stretch) |
+| Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four | at least 55 |  | deg |  |  |  | not measured |
+| Phase margin of the two gain-boost loops of the output cascodes | at least 55 |  | deg |  |  |  | not measured |
+| Phase margin of the gain servo's integrator loop (integrator node to steering gate) | at least 55 |  | deg |  |  |  | not measured |
+| Phase margin of the gain servo's replica translinear loop (replica loop node to follower gate) | at least 55 |  | deg |  |  |  | not measured |
+| Offset trim step at IOUT at the trim condition, 50 +- 5 nA | at least 45, at most 55 | 54.111 | nA | ff_hot temp=27 vdd=1.8 | 52.226 | 54.111 | met on the schematic |
+| Offset trim range at IOUT each way at the trim condition, 1.55 uA or more | at least 1.55 | 1.616 | uA | ss_cold temp=27 vdd=1.8 | 1.616 | 1.6731 | met on the schematic |
+| Smallest gain trim step at the trim condition, 1 +- 0.2 % | at least 0.8 | 0.98311 | % | ss_cold temp=27 vdd=1.8 | 0.98311 | 1.0222 | met on the schematic |
+| Largest gain trim step at the trim condition, 1 +- 0.2 % | at most 1.2 | 1.186 | % | ff_hot temp=27 vdd=1.8 | 1.1148 | 1.186 | met on the schematic |
+| Lowest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at least 0.5 | 0.666 | V | ff_hot | 0.666 | 0.776 | met on the schematic |
+| Highest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at most 1.2 | 0.923 | V | ss_cold | 0.889 | 0.923 | met on the schematic |
 | Distance of the trim codes found at typical from the committed nominal codes (gain steps plus offset steps) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Gain error of the multiplier at each corner with the typical codes (budget: trim step and law drift) | at most 2.15 | 15.728 | % | ss_hot | 0.6372 | 15.728 | missed on the schematic |
-| Largest residual of the grid after a bilinear fit, at each corner (square-law shape) | at most 0.5 | 7.8318 | %FS | ss_hot | 0.1254 | 7.8318 | missed on the schematic |
-| Least VDS - VDsat over every transistor that must stay saturated, at four input points (the switches, code inverters and the loop sinks, which work in triode, are left out) | at least 50 | -261.9 | mV | ff_hot | -261.9 | 12.5 | missed on the schematic |
+| Gain error of the multiplier at each corner with the typical codes (budget: trim step and law drift) | at most 2.15 | 4.382 | % | ff_hot | 0.1767 | 4.382 | missed on the schematic |
+| Largest residual of the grid after a bilinear fit, at each corner (square-law shape) | at most 0.5 | 0.5466 | %FS | ff_cold | 0.1488 | 0.5466 | missed on the schematic |
+| Least VDS - VDsat over every transistor that must stay saturated, loop sinks included, at four input points, at the nominal codes and with every DAC bit set (switches and code inverters, which work in triode, are left out) | at least 50 | -79.5 | mV | ss_cold | -79.5 | 50.7 | missed on the schematic |
 <!-- results:end -->
 
 ## Pins
@@ -76,7 +83,7 @@ make demo      # trims the multiplier at typical, prints its error and plots the
 make check     # unit tests, then the whole sign-off run
 ```
 
-`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (over an hour on 8 cores, most of it in the 40 mismatch samples, each a trim and a grid on the extracted core) and on signoff/core.toml (about 15 seconds). CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
+`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (54 minutes of simulation on 8 cores in the CI run of commit bb54540, the 40 mismatch samples, the start-up transients and the loop bench taking most of it) and on signoff/core.toml (about 4 minutes). That CI run took 62 minutes in all. CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
 
 The sign-off run also plants one circuit fault (tests/faults/splitter_copy_width.patch, one of the splitter's copy units into squarer 2 drawn twice as wide) and checks that the typical error row catches it. The fault sits in the splitter because the squarers are simulated from the extracted core, which a schematic patch does not reach.
 
@@ -94,18 +101,7 @@ Every group has a row of its own inside a guard ring, a p-tap ring tied to VSS a
 
 signoff/core.toml signs off the drawing. `signoff run signoff/core.toml` checks DRC with the kit's KLayout deck and with Magic's full rules, matches the layout to the schematic, extracts it, and holds one row on the extracted core alone: benches/core_zin.sp feeds the core from kit bias diodes and bench currents and reads the largest squarer input impedance from DC to 1 MHz at u = -20, 0 and 20 µA, which must stay at or below 250 Ω at tt, ss_hot and ff_cold. It also plants a layout fault (tests/faults/ring_contact.patch, the contact between each guard ring and its body strap left out), which LVS must catch. Both configurations give siaq_core the schematic `cells/*.spice`, because cells/siaq_core.spice alone holds no squarer or output mirror. signoff/siaq.toml lists siaq_core with its layout in place of siaq_squarer and siaq_outmirror, so every locked row simulates the extracted core inside the schematics of the other blocks.
 
-The table lists the runs of the present design on the extracted core, made with `signoff sim signoff/siaq.toml BENCH` at the rows' corners (codes G = 10, OS = 33 from `make trim`), and the core bench of signoff/core.toml on the schematic. Rows that miss are in signoff/pending. An empty cell was not run or had not finished when this table was written.
-
-| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| error_typ (%FS) | 0.53 | | | | |
-| error_held (%FS) | 0.53 | 5.62 | 3.34 | 4.74 | 6.37 |
-| gain error held (%) | 0.18 | 4.07 | 2.83 | 3.61 | 4.37 |
-| shape after a bilinear fit (%FS) | 0.27 | 0.30 | 0.15 | 0.55 | 0.18 |
-| zin (Ω) | 112.6 | 160.3 | 184.3 | | |
-| zout (MΩ) | 640 | 239 | 209 | | 193 |
-| bw (MHz) | 14.5 | 15.2 | 10.8 | 19.4 | 13.4 |
-| core_zin, core alone, schematic (Ω) | 92.7 | | | | |
+The Results table above gives every row on the extracted core. signoff/core.toml passed on the same clean clone (DRC, LVS, extraction, the planted layout fault, and core_zin on the core alone).
 
 ## Tools
 
