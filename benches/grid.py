@@ -71,7 +71,6 @@ class Bench:
             return self.known[key]
         self.set_codes(gain_code, offset_code)
         self.spice.alter("iix", float(ix), "dc")
-        self.spice.alter("iiy", 0.0, "dc")
         if ix == trim.FULL_SCALE and abs(iy) == trim.FULL_SCALE:
             # both gain points in one sweep, so that a code costs one cold start
             self.spice.dc("iiy", trim.FULL_SCALE, -trim.FULL_SCALE, -trim.FULL_SCALE / 10)

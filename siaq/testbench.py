@@ -15,11 +15,11 @@ CELLS = ["siaq_bias", "siaq_splitter", "siaq_core", "siaq_squarer", "siaq_gain_s
 
 DUT = "xdut vddm 0 ibias ix iy iout g0 g1 g2 g3 os0 os1 os2 os3 os4 os5 siaq_top"
 GAIN_BITS = 4
+OFFSET_BITS = 6
 
 # Nodes that follow the code pins get no nodeset: a nodeset at the other rail from
 # a changed code bit throws the first Newton pass back on gmin stepping.
 CODE_NODES = re.compile(r"^(g|os)\d$|(^|\.)(xgain|xofs)\.")
-OFFSET_BITS = 6
 
 
 class BenchError(RuntimeError):
