@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIGS := signoff/siaq.toml signoff/core.toml
 
-.PHONY: all deps gmid pelgrom budget supply law trim demo crossings layout test signoff check clean
+.PHONY: all deps gmid pelgrom budget supply law gain-drift trim demo crossings layout test signoff check clean
 
 all: deps layout
 
@@ -37,6 +37,11 @@ crossings: deps
 # supply current path by path at ix = iy = 10 uA, at tt
 supply: deps
 	$(PYTHON) scripts/supply_paths.py
+
+# the gain's drift over the five corners split into its ratios, on the schematic;
+# PATCH=file applies a design experiment to a copy of cells/ first
+gain-drift: deps
+	$(PYTHON) scripts/gain_drift.py $(if $(PATCH),--patch $(PATCH))
 
 # law coefficient of the squarer's matched loop over inversion level, at the five corners
 law: deps

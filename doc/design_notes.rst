@@ -979,7 +979,9 @@ Every loop of the macro keeps 55 degrees or more at the five corners on the
 extracted core. benches/loop.py opens each break pair of siaq_body with a
 double-injection probe and reads the least margin over u = -20, 0 and 20 uA
 at each squarer. The translinear loop is the tightest, 56.8 degrees at
-ff_hot.
+ff_hot. Every figure below comes from the whole sign-off run of the CI job on
+commit 2bd6c0b, the first whole run in which the loop bench reached every
+corner.
 
 .. list-table:: Phase margin in degrees (loop bench, extracted core, G = 6, OS = 33)
    :header-rows: 1
@@ -997,7 +999,7 @@ ff_hot.
      - 85.9
      - 69.9
      - 60.8
-     - signoff sim
+     - whole run
    * - ss_cold
      - 62.5
      - 60.1
@@ -1018,14 +1020,14 @@ ff_hot.
      - 85.4
      - 74.7
      - 59.7
-     - signoff sim
+     - whole run
    * - ff_hot
      - 64.9
      - 56.8
      - 85.7
      - 63.4
      - 58.6
-     - signoff sim
+     - whole run
 
 Supply current
 --------------
@@ -1339,8 +1341,8 @@ Loop bench killed for memory
     memory: it kept all 104 ac plots, each with every node of the extracted
     core, and grew past 5 GB a corner while the mismatch samples filled the
     other cores. Fix: each margin destroys its two plots, and a corner now
-    peaks at 1.0 GB (signoff sim loop at tt, same margins). The fix came after
-    the last whole run, so that run's phase-margin rows read not measured.
+    peaks at 1.0 GB (signoff sim loop at tt, same margins). The whole run of
+    the CI job on commit 2bd6c0b then measured every margin at every corner.
 
 Planted fault out of reach
     The planted circuit fault widened the squarers' output copy in
@@ -1376,18 +1378,84 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
        turned round, G = 6 gives the same I_x and the same figures to the
        second decimal, 6.38 %FS at ff_hot (whole sign-off run).
 
-    The servo removes the law's drift, but the gain still moves with three
-    ratios that it does not see. The output copy M3o has its drain at SUMP
-    while M3 has its drain at LOOP, which is worth -3.9 % at ss_cold and +3.4 %
-    at ff_hot. The bias unit drifts against IBIAS by +3.7 and -2.7 %, and the
-    gain goes as I_x / u_ref^2, so as one over the unit. The I_x path (the gain
-    DAC and its copies) adds -1.8 and +1.5 %. The next step is to hold SUMP at
-    the loop node's level and to take u_ref and I_x so that the unit cancels.
+    6. Cascodes from one bias, VCX, under the squarers' M3, M3o and M4 and
+       the replica's M3r and M4r, so that the output copy sees the drain
+       voltage of M3 (doc/experiments/output_copy_cascodes.patch). The copy
+       then matches M3 to 0.02 %, but the gain at tt rose by 12 %, beyond the
+       gain DAC's range, and the gain held from typical moved by +1.55 % at
+       ss_cold, -3.00 % at ss_hot, -0.46 % at ff_cold and -4.68 % at ff_hot,
+       against -2.70, +1.76, -2.87 and +2.75 % without it (make gain-drift,
+       schematic, with and without PATCH). Not kept.
+
+    The servo removes the law's drift, but the gain still moves with ratios
+    that it does not see. ``make gain-drift`` splits the gain of the present
+    schematic into them, at the nominal codes.
+
+    .. list-table:: Gain drift from tt by ratio, in percent (make gain-drift, schematic, G = 6, OS = 33)
+       :header-rows: 1
+
+       * - Corner
+         - Gain
+         - Splitter squared
+         - Output mirror
+         - I_x / u_ref^2
+         - Replica law / I_x
+         - Tracking
+         - Output copy (part of tracking)
+       * - ss_cold
+         - -2.70
+         - -0.55
+         - -0.01
+         - 3.50
+         - -2.89
+         - -2.65
+         - -1.13
+       * - ss_hot
+         - 1.76
+         - -0.22
+         - -0.20
+         - 0.47
+         - -1.04
+         - 2.78
+         - -0.20
+       * - ff_cold
+         - -2.87
+         - 0.23
+         - 0.03
+         - -0.87
+         - 0.73
+         - -2.98
+         - 0.47
+       * - ff_hot
+         - 2.75
+         - 0.50
+         - -0.08
+         - -2.59
+         - 1.57
+         - 3.42
+         - 1.13
+
+    The splitter and the output mirror stay within 0.6 %. Three larger terms
+    partly cancel. The reference ratio moves because the bias unit drifts
+    against IBIAS (9.570 uA at ss_cold, 10.249 uA at ff_hot) and the gain goes
+    as one over it. The replica's settled law misses its I_x because the
+    copies into its two nodes are off by a few nA against a law of about
+    800 nA: at ss_cold the IB copies and the u_ref turn-around are each about
+    9 nA short, and at ff_hot the two I_x / 2 copies, whose 0.5 um cascodes
+    hold their drains lower than the diode's, carry 20 nA too much. The
+    largest term is the tracking of the squarers' law against the replica's,
+    which goes with temperature, -3.0 % cold and +3.4 % hot. Attempt 6 turned
+    it round, so most of it comes from the loop devices' drain voltages (L = 3
+    in the squarers against L = 15 in the replica). Removing the replica's
+    copy errors alone would leave -3.6 % at ff_cold, so the tracking has to
+    be solved first, with the squarers and the replica at the same drain
+    voltages and lengths, and then the copies and the bias unit.
 
 Gain error held from typical (squarer_gain_held, at most 2.15 %)
     The same runs as error_corners: 15.7 % (first cut), 8.5 % (matched loop),
     7.5 % (servo), 5.1 % (merged, extracted, G = 9), 4.38 % (merged,
-    extracted, G = 10 and again G = 6 with the DAC turned round). The causes
+    extracted, G = 10 and again G = 6 with the DAC turned round), and 4.68 %
+    with the cascodes of attempt 6 (schematic, make gain-drift). The causes
     are those above.
 
 Mismatch yield (mismatch_yield, at least 38 of 40 within 5 %FS)
@@ -1416,17 +1484,24 @@ Open design problems
 * Gain drift outside the servo (see error_corners above).
 * Mismatch: offset sigma 1.36 uA at IOUT against 0.75 uA, input offsets that
   show as feedthrough, and the replica's error (see mismatch_yield above).
-* Run time. A whole sign-off run of signoff/siaq.toml took 54 minutes on 8
-  cores after the bench changes above, and the CI run 62 minutes in all (every cold start of an operating point
+* Run time. The CI job on commit 2bd6c0b took 72 minutes on 8 cores with
+  other runs sharing the machine, and 62 minutes on bb54540 (every cold start of an operating point
   on the extracted core still falls back on gmin stepping, while the schematic
   now converges at once). The decks that solve many operating points (zin,
   dac_step, startup) take 8 to 20 minutes a corner with every core busy.
-* Headroom. At ss_cold the gain DAC's fixed-branch cascode is 79.5 mV into
-  triode, because its source sits at the IREF level while IXR comes down with
-  the I_x diode, and the core's lvt cascodes reach 46.7 mV below VDsat. At tt
-  the IB units' cascodes sit 48.6 mV above VDsat. A cascode_low diode on
-  nfet_01v8_lvt would drop the fixed drains by about 0.17 V (an estimate, not
-  run), but the core's cascodes need their own bias moved.
+* Headroom. In the CI run of 2bd6c0b (extracted core) the least margin is
+  48.6 mV at tt, -79.5 mV at ss_cold and -6.5 mV at ff_hot. At ss_cold the
+  gain DAC's fixed-branch cascode is 79.5 mV into triode, because its source
+  sits at the IREF level while IXR comes down with the I_x diode. The
+  extracted netlist names the core's devices only by number, so we ran
+  benches/headroom.py once more on the schematic at tt, ss_cold and ff_hot,
+  outside signoff, with the netlists that ``siaq.testbench.local_environment``
+  writes. There the 48.6 mV at tt belongs to the servo's I_x diode units XPx,
+  ss_cold has XNucak of the u_ref turn-around 14.2 mV into triode, and at
+  ff_hot (G = 15) the I_x diode's cascode XPxk keeps 10.4 mV, the output
+  mirror's XNck 13.8 mV and the input cascodes Mcg 48.7 mV. The I_x diode
+  and its cascode share one VSG, so they need the diode out of weak
+  inversion or a cascode bias of their own.
 * Supply current, 0.995 mA at tt (see Supply current above).
 * Start-up gives no value at ss_cold and ff_hot, where the settled output
   misses the product by more than 5 %FS because of the gain drift.

@@ -18,7 +18,7 @@ CORNERS = ("ss_cold_high_supply", "ff_hot_low_supply", "ss_hot_low_passives", "f
 
 # the shortest bench of each block, and the whole-macro grid
 BENCHES = ("error_held", "zin", "loop", "zout", "bw", "dac_step", "headroom", "startup")
-WORKERS = 2
+WORKERS = 4
 
 
 def run_bench(bench):

@@ -20,10 +20,10 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit bb54540 on a clean clone. siaq_core is simulated there from its extracted layout, and the other blocks from their schematics. In that run the loop bench was killed for memory at tt and ss_hot, so the phase-margin rows read "not measured". The loop bench was then mended (it freed none of its 104 ac plots) and run alone on the extracted core at every corner, where every loop keeps 56.8 degrees or more (doc/design_notes.rst, Loop margins on the extracted core). Rows that are missed stand in signoff/pending with their reasons.
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit 2bd6c0b on a clean clone (72 minutes for the whole CI job on 8 cores, with other runs sharing the machine). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics, although the status column that signoff writes says "on the schematic" for every row. Rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results:begin -->
-Made by `signoff run signoff/siaq.toml` on commit bb54540, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
+Made by `signoff run signoff/siaq.toml` on commit 2bd6c0b, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,17 +34,17 @@ Made by `signoff run signoff/siaq.toml` on commit bb54540, from the schematic ne
 | Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) | at least 20 | 193.3 | Mohm | ff_hot | 193.3 | 640.35 | met on the schematic |
 | Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA (extracted core) | at least 10 | 10.778 | MHz | ss_hot | 10.778 | 19.395 | met on the schematic |
 | Supply current at typical, largest over the input range, taken from a transient (transistors) | at most 0.9 | 0.99518 | mA | tt | 0.99518 | 0.99518 | missed on the schematic |
-| Phase margin of the feedback loop around each squarer input, least of the four | at least 55 |  | deg |  |  |  | not measured |
+| Phase margin of the feedback loop around each squarer input, least of the four | at least 55 | 62.16 | deg | ff_cold | 62.16 | 65.88 | met on the schematic |
 | Time from the end of a 5 us supply ramp until the output stays within 1% of full scale of its settled value, which must lie within 5% of full scale of the product; inputs at zero and at 10 uA | at most 10 |  | us |  |  |  | not measured |
 | Largest difference in multiplication error over the grid between the Verilog-A model and the transistors, same corner | at most 0.5 |  | %FS |  |  |  | not measured |
 | Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical | at most 3 | 6.3824 | %FS | ff_hot | 0.5248 | 6.3824 | missed on the schematic (stretch) |
 | Stretch: ix feedthrough to the output with iy at zero, at 100 kHz | at most -40 | -40.729 | dB | ff_hot | -73.252 | -40.729 | met on the schematic (stretch) |
 | THD of the current reference over a 20 ms record of a 50 Hz rectified sine times a stepped error current (model) | no limit |  | % |  |  |  | not measured (stretch) |
 | Supply current at every corner, largest over the input range, taken from a transient (transistors); printed only | at most 0.9 | 1.0259 | mA | ff_cold | 0.96832 | 1.0259 | missed on the schematic (stretch) |
-| Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four | at least 55 |  | deg |  |  |  | not measured |
-| Phase margin of the two gain-boost loops of the output cascodes | at least 55 |  | deg |  |  |  | not measured |
-| Phase margin of the gain servo's integrator loop (integrator node to steering gate) | at least 55 |  | deg |  |  |  | not measured |
-| Phase margin of the gain servo's replica translinear loop (replica loop node to follower gate) | at least 55 |  | deg |  |  |  | not measured |
+| Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four | at least 55 | 56.75 | deg | ff_hot | 56.75 | 60.14 | met on the schematic |
+| Phase margin of the two gain-boost loops of the output cascodes | at least 55 | 85.41 | deg | ff_cold | 85.41 | 86.66 | met on the schematic |
+| Phase margin of the gain servo's integrator loop (integrator node to steering gate) | at least 55 | 62.52 | deg | ss_hot | 62.52 | 81.42 | met on the schematic |
+| Phase margin of the gain servo's replica translinear loop (replica loop node to follower gate) | at least 55 | 58.64 | deg | ff_hot | 58.64 | 64.41 | met on the schematic |
 | Offset trim step at IOUT at the trim condition, 50 +- 5 nA | at least 45, at most 55 | 54.111 | nA | ff_hot temp=27 vdd=1.8 | 52.226 | 54.111 | met on the schematic |
 | Offset trim range at IOUT each way at the trim condition, 1.55 uA or more | at least 1.55 | 1.616 | uA | ss_cold temp=27 vdd=1.8 | 1.616 | 1.6731 | met on the schematic |
 | Smallest gain trim step at the trim condition, 1 +- 0.2 % | at least 0.8 | 0.98311 | % | ss_cold temp=27 vdd=1.8 | 0.98311 | 1.0222 | met on the schematic |
