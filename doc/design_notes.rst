@@ -1478,6 +1478,19 @@ Mismatch yield (mismatch_yield, at least 38 of 40 within 5 %FS)
     are a full-current replica in the core's centroid and either driven gate
     nets in the splitter or a trim of each input's offset.
 
+Headroom (headroom, at least 50 mV over VDsat)
+    1. The gain DAC's cascode_low diode moved from nfet_01v8 2/8 to
+       nfet_01v8_lvt 8/4, which drops the fixed branch's drains from the IREF
+       level by 0.2 to 0.3 V, so the fixed-branch cascode stays saturated when
+       IXR comes down to about IREF at ss_cold. The gain DAC's least margin
+       went from -81.1 mV (ss_cold) to 133.6 mV, and the fixed branch lost
+       0.5 % of I_x, so the nominal gain code went from 6 to 5 (benches/headroom.py
+       on the schematic outside signoff at the five corners, and make trim on
+       the extracted core). The macro's least margin on the schematic, with
+       G = 6 and every bit set, is then -14.2 mV at ss_cold (the servo's
+       XNucak), 49.5 at tt, 42.6 at ss_hot, 49.7 at ff_cold and 9.0 at ff_hot
+       (the I_x diode's cascode XPxk).
+
 Open design problems
 --------------------
 

@@ -15,6 +15,7 @@ GAIN_UNIT = (2.0, 8.0)
 FINE_UNIT = (2.0, 16.0)
 FLIP = (16.0, 8.0)
 CASCODE_UNIT = (2.0, 1.0)
+CASCODE_LOW = (8.0, 4.0)
 OFFSET_UNIT = (1.0, 16.0)
 OFFSET_TOP = (4.0, 1.0)
 
@@ -79,10 +80,11 @@ def gain_dac():
     for index in range(9):
         lines.append(device(f"FIXED{index + 1}", "fixed", "IREF", "VSS", "VSS", NFET, GAIN_UNIT))
     lines += [
-        "* A coarse unit gains about 2.4 %/V of drain voltage, and IXR sits well",
-        "* above IREF. The cascode holds the fixed drains at the IREF voltage. It is",
-        "* nine 2/1 lvt cascode units in one device, the same density as its",
-        "* replica below.",
+        "* A coarse unit gains about 2.4 %/V of drain voltage, and IXR follows the",
+        "* servo's I_x diode down to about IREF at ss -40 C. The cascode holds the",
+        "* fixed drains one lvt VGS up, 0.2 to 0.3 V below IREF, which costs about",
+        "* 0.5 % of I_x and leaves the cascode saturated there. It is nine 2/1 lvt",
+        "* cascode units in one device, the same density as its replica below.",
     ]
     lines.append(device("FIXED_CASCODE", "IXR", "cascode", "fixed", "VSS", NFET_LVT,
                         (9 * CASCODE_UNIT[0], CASCODE_UNIT[1])))
@@ -107,9 +109,9 @@ def gain_dac():
 
     lines += [
         "",
-        "* cascode bias, a coarse unit under a cascode unit, both as diodes at 1 uA",
+        "* cascode bias, an lvt coarse unit under a cascode unit, both as diodes at 1 uA",
         device("FLIP_CASCODE", "cascode", "flip", "VDD", "VDD", PFET_LVT, FLIP),
-        device("CASCODE_LOW", "cascode_low", "cascode_low", "VSS", "VSS", NFET, GAIN_UNIT),
+        device("CASCODE_LOW", "cascode_low", "cascode_low", "VSS", "VSS", NFET_LVT, CASCODE_LOW),
         device("CASCODE_HIGH", "cascode", "cascode", "cascode_low", "VSS", NFET_LVT, CASCODE_UNIT),
     ]
 
