@@ -1353,6 +1353,105 @@ Planted fault out of reach
     typical error row reads 140 %FS with it (signoff sim error_typ at tt on a
     patched copy).
 
+Crossing runs mixed two designs
+    The first crossing run was started before the gain DAC's cascode change
+    and its new trim codes, which landed in cells/ while it ran, so its later
+    benches saw a different design from its first ones. Fix: that run was
+    stopped and its logs deleted, and the whole set was run again on the
+    committed design (f6050e2). The script also called every bench with a
+    missed row "did not run", because signoff sim exits 1 for a missed row. It
+    now lists as not run only a bench that printed no figure line.
+
+Crossing runs
+-------------
+
+``make crossings`` runs each block's shortest bench at the four crossings of
+benches/crossings.toml that the sign-off corners leave out: ss at -40 C and
+1.98 V, ff at 125 C and 1.62 V, and the MIM capacitors and poly resistors at
+the end opposite the transistors (ss at 125 C and 1.62 V with low passives, ff
+at -40 C and 1.98 V with high passives). Every figure below comes from one run
+on commit f6050e2, with siaq_core extracted inside the schematics of the other
+blocks, while the CI job shared the machine.
+
+.. list-table:: Crossing runs (make crossings, extracted core, G = 5, OS = 33)
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss -40 C 1.98 V
+     - ff 125 C 1.62 V
+     - ss 125 C, low passives
+     - ff -40 C, high passives
+   * - error_held, error (%FS, at most 5)
+     - 6.04
+     - 7.27
+     - 4.64
+     - 4.46
+   * - error_held, gain held (%, at most 2.15)
+     - 5.01
+     - 5.93
+     - 3.89
+     - 3.53
+   * - error_held, shape (%FS, at most 0.5)
+     - 0.24
+     - 0.25
+     - 0.15
+     - 0.46
+   * - zin (ohm, at most 250)
+     - 92.7
+     - 153.9
+     - 177.9
+     - 84.5
+   * - zout (Mohm, at least 20)
+     - 228.5
+     - 174.7
+     - 221.3
+     - 540.2
+   * - bw (MHz, at least 10)
+     - 15.59
+     - 12.77
+     - 13.38
+     - 15.64
+   * - loop, translinear (deg, at least 55)
+     - 61.6
+     - 55.5
+     - 53.9
+     - 63.1
+   * - loop, least other loop (deg)
+     - 63.5 (input)
+     - 59.0 (replica)
+     - 58.5 (replica)
+     - 64.0 (replica)
+   * - dac_step, offset step (nA, 45 to 55)
+     - 52.2
+     - 54.1
+     - 51.1
+     - 55.2
+   * - dac_step, gain steps (%, 0.8 to 1.2)
+     - 0.99 to 1.12
+     - 1.03 to 1.20
+     - 0.98 to 1.12
+     - 1.03 to 1.18
+   * - headroom (mV, at least 50)
+     - 48.6
+     - -6.2
+     - 5.8
+     - 50.2
+   * - startup (us, at most 10)
+     - no value (9.42 uA at the 10 uA point)
+     - no value (10.72 uA at the 10 uA point)
+     - 7.02
+     - 7.04
+
+Two rows are missed at a crossing that the sign-off corners meet. The
+translinear loop keeps 53.9 degrees at ss, 125 C with the MIM capacitors low,
+because its dominant pole is the 7.5 pF at the loop node and the crossover
+rises with a smaller plate capacitance. The offset step is 55.2 nA at ff,
+-40 C with the poly resistors high, 0.2 nA over its limit at the trim
+condition. Both stand in signoff/pending until the loop capacitor and the
+offset DAC's reference are mended. The error, gain, headroom and start-up
+misses are those of the sign-off corners, somewhat larger at the supply
+crossings.
+
 Recorded attempts at missed rows
 --------------------------------
 
@@ -1386,6 +1485,11 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
        ss_cold, -3.00 % at ss_hot, -0.46 % at ff_cold and -4.68 % at ff_hot,
        against -2.70, +1.76, -2.87 and +2.75 % without it (make gain-drift,
        schematic, with and without PATCH). Not kept.
+
+    The gain DAC's cascode change below (Headroom, attempt 1) moved the
+    nominal gain code to 5. The CI run of f6050e2 then gives 0.37 %FS at tt,
+    5.13 at ss_cold, 3.71 at ss_hot, 4.30 at ff_cold and 6.73 at ff_hot
+    (extracted core), with the gain held within 4.74 %.
 
     The servo removes the law's drift, but the gain still moves with ratios
     that it does not see. ``make gain-drift`` splits the gain of the present
@@ -1489,7 +1593,12 @@ Headroom (headroom, at least 50 mV over VDsat)
        the extracted core). The macro's least margin on the schematic, with
        G = 6 and every bit set, is then -14.2 mV at ss_cold (the servo's
        XNucak), 49.5 at tt, 42.6 at ss_hot, 49.7 at ff_cold and 9.0 at ff_hot
-       (the I_x diode's cascode XPxk).
+       (the I_x diode's cascode XPxk). In the CI run of f6050e2 (extracted
+       core) the macro reads -46.7 mV at ss_cold, -7.9 at ff_hot, 38.4 at
+       ss_hot, 47.9 at tt and 50.2 at ff_cold, with the gain DAC at 134.6 mV.
+       The largest gain step at ff, 27 C rose from 1.186 to 1.196 %, within
+       its 1.2 % limit by a hair, because the steps are a share of a smaller
+       I_x.
 
 Open design problems
 --------------------
@@ -1518,4 +1627,5 @@ Open design problems
 * Supply current, 0.995 mA at tt (see Supply current above).
 * Start-up gives no value at ss_cold and ff_hot, where the settled output
   misses the product by more than 5 %FS because of the gain drift.
-* The supply and passive crossings have not been run on the merged design.
+* The translinear loop's margin and the offset step at the passive crossings
+  (see Crossing runs above).

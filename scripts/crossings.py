@@ -2,8 +2,9 @@
 """Run the blocks' shortest benches at the crossings of benches/crossings.toml.
 
 Every figure line that signoff prints goes into build/crossings/figures.md, with
-the row verdicts, so the design notes can quote them. A bench that fails to run
-is listed as such and makes the script exit non-zero.
+the row verdicts, so the design notes can quote them. A bench that prints no
+figure line is listed as not run and makes the script exit non-zero. A missed
+row shows in its row line.
 """
 
 import subprocess
@@ -30,7 +31,8 @@ def run_bench(bench):
         (OUT / f"{bench}.{corner}.log").write_text(result.stdout + result.stderr)
         kept = [line for line in result.stdout.splitlines()
                 if line.startswith(f"{bench} {corner}") or line.startswith("row ")]
-        if result.returncode != 0 or not kept:
+        # signoff sim exits 1 for a missed row too, which the row lines show
+        if not any(line.startswith(f"{bench} {corner}") for line in kept):
             failed = True
             kept.append(f"{bench} {corner}: did not run (exit {result.returncode})")
         lines += kept
@@ -41,7 +43,7 @@ def main():
     OUT.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(run_bench, BENCHES))
-    text = ["# Crossing runs, schematic", ""]
+    text = ["# Crossing runs, siaq_core extracted inside the other blocks' schematics", ""]
     for bench, lines, _failed in results:
         text += [f"## {bench}", "", *[f"    {line}" for line in lines], ""]
     (OUT / "figures.md").write_text("\n".join(text))

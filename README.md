@@ -20,41 +20,41 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit 2bd6c0b on a clean clone (72 minutes for the whole CI job on 8 cores, with other runs sharing the machine). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics, although the status column that signoff writes says "on the schematic" for every row. Rows that are missed stand in signoff/pending with their reasons.
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit f6050e2 on a clean clone (91 minutes for the whole CI job on 8 cores, with the crossing runs sharing the machine). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics, although the status column that signoff writes says "on the schematic" for every row. Rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results:begin -->
-Made by `signoff run signoff/siaq.toml` on commit 2bd6c0b, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
+Made by `signoff run signoff/siaq.toml` on commit f6050e2, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Multiplication error after trim, ix and iy over -10 to 10 uA, typical corner (transistors, extracted core) | at most 1.5 | 0.5248 | %FS | tt | 0.5248 | 0.5248 | met on the schematic |
-| Multiplication error at every corner with the trim codes found at typical (transistors) | at most 5 | 6.3824 | %FS | ff_hot | 0.5248 | 6.3824 | missed on the schematic |
+| Multiplication error after trim, ix and iy over -10 to 10 uA, typical corner (transistors, extracted core) | at most 1.5 | 0.3656 | %FS | tt | 0.3656 | 0.3656 | met on the schematic |
+| Multiplication error at every corner with the trim codes found at typical (transistors) | at most 5 | 6.7289 | %FS | ff_hot | 0.3656 | 6.7289 | missed on the schematic |
 | Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40) | at least 0.95 | 0.05 |  | ss_cold, mean of 40 samples | 0.05 | 0.05 | missed on the schematic |
-| Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) | at most 250 | 184.3 | ohm | ss_hot | 80.672 | 184.3 | met on the schematic |
-| Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) | at least 20 | 193.3 | Mohm | ff_hot | 193.3 | 640.35 | met on the schematic |
-| Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA (extracted core) | at least 10 | 10.778 | MHz | ss_hot | 10.778 | 19.395 | met on the schematic |
-| Supply current at typical, largest over the input range, taken from a transient (transistors) | at most 0.9 | 0.99518 | mA | tt | 0.99518 | 0.99518 | missed on the schematic |
-| Phase margin of the feedback loop around each squarer input, least of the four | at least 55 | 62.16 | deg | ff_cold | 62.16 | 65.88 | met on the schematic |
+| Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) | at most 250 | 183.76 | ohm | ss_hot | 80.255 | 183.76 | met on the schematic |
+| Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) | at least 20 | 192.6 | Mohm | ff_hot | 192.6 | 638.95 | met on the schematic |
+| Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA (extracted core) | at least 10 | 10.737 | MHz | ss_hot | 10.737 | 19.295 | met on the schematic |
+| Supply current at typical, largest over the input range, taken from a transient (transistors) | at most 0.9 | 0.99463 | mA | tt | 0.99463 | 0.99463 | missed on the schematic |
+| Phase margin of the feedback loop around each squarer input, least of the four | at least 55 | 62.24 | deg | ff_cold | 62.24 | 65.95 | met on the schematic |
 | Time from the end of a 5 us supply ramp until the output stays within 1% of full scale of its settled value, which must lie within 5% of full scale of the product; inputs at zero and at 10 uA | at most 10 |  | us |  |  |  | not measured |
 | Largest difference in multiplication error over the grid between the Verilog-A model and the transistors, same corner | at most 0.5 |  | %FS |  |  |  | not measured |
-| Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical | at most 3 | 6.3824 | %FS | ff_hot | 0.5248 | 6.3824 | missed on the schematic (stretch) |
-| Stretch: ix feedthrough to the output with iy at zero, at 100 kHz | at most -40 | -40.729 | dB | ff_hot | -73.252 | -40.729 | met on the schematic (stretch) |
+| Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical | at most 3 | 6.7289 | %FS | ff_hot | 0.3656 | 6.7289 | missed on the schematic (stretch) |
+| Stretch: ix feedthrough to the output with iy at zero, at 100 kHz | at most -40 | -40.699 | dB | ff_hot | -73.222 | -40.699 | met on the schematic (stretch) |
 | THD of the current reference over a 20 ms record of a 50 Hz rectified sine times a stepped error current (model) | no limit |  | % |  |  |  | not measured (stretch) |
-| Supply current at every corner, largest over the input range, taken from a transient (transistors); printed only | at most 0.9 | 1.0259 | mA | ff_cold | 0.96832 | 1.0259 | missed on the schematic (stretch) |
-| Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four | at least 55 | 56.75 | deg | ff_hot | 56.75 | 60.14 | met on the schematic |
+| Supply current at every corner, largest over the input range, taken from a transient (transistors); printed only | at most 0.9 | 1.0254 | mA | ff_cold | 0.96789 | 1.0254 | missed on the schematic (stretch) |
+| Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four | at least 55 | 56.73 | deg | ff_hot | 56.73 | 60.15 | met on the schematic |
 | Phase margin of the two gain-boost loops of the output cascodes | at least 55 | 85.41 | deg | ff_cold | 85.41 | 86.66 | met on the schematic |
-| Phase margin of the gain servo's integrator loop (integrator node to steering gate) | at least 55 | 62.52 | deg | ss_hot | 62.52 | 81.42 | met on the schematic |
-| Phase margin of the gain servo's replica translinear loop (replica loop node to follower gate) | at least 55 | 58.64 | deg | ff_hot | 58.64 | 64.41 | met on the schematic |
-| Offset trim step at IOUT at the trim condition, 50 +- 5 nA | at least 45, at most 55 | 54.111 | nA | ff_hot temp=27 vdd=1.8 | 52.226 | 54.111 | met on the schematic |
-| Offset trim range at IOUT each way at the trim condition, 1.55 uA or more | at least 1.55 | 1.616 | uA | ss_cold temp=27 vdd=1.8 | 1.616 | 1.6731 | met on the schematic |
-| Smallest gain trim step at the trim condition, 1 +- 0.2 % | at least 0.8 | 0.98311 | % | ss_cold temp=27 vdd=1.8 | 0.98311 | 1.0222 | met on the schematic |
-| Largest gain trim step at the trim condition, 1 +- 0.2 % | at most 1.2 | 1.186 | % | ff_hot temp=27 vdd=1.8 | 1.1148 | 1.186 | met on the schematic |
+| Phase margin of the gain servo's integrator loop (integrator node to steering gate) | at least 55 | 62.36 | deg | ss_hot | 62.36 | 80.76 | met on the schematic |
+| Phase margin of the gain servo's replica translinear loop (replica loop node to follower gate) | at least 55 | 58.67 | deg | ff_hot | 58.67 | 64.41 | met on the schematic |
+| Offset trim step at IOUT at the trim condition, 50 +- 5 nA | at least 45, at most 55 | 54.115 | nA | ff_hot temp=27 vdd=1.8 | 52.228 | 54.115 | met on the schematic |
+| Offset trim range at IOUT each way at the trim condition, 1.55 uA or more | at least 1.55 | 1.6161 | uA | ss_cold temp=27 vdd=1.8 | 1.6161 | 1.6733 | met on the schematic |
+| Smallest gain trim step at the trim condition, 1 +- 0.2 % | at least 0.8 | 0.98835 | % | ss_cold temp=27 vdd=1.8 | 0.98835 | 1.0279 | met on the schematic |
+| Largest gain trim step at the trim condition, 1 +- 0.2 % | at most 1.2 | 1.1958 | % | ff_hot temp=27 vdd=1.8 | 1.12 | 1.1958 | met on the schematic |
 | Lowest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at least 0.5 | 0.666 | V | ff_hot | 0.666 | 0.776 | met on the schematic |
-| Highest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at most 1.2 | 0.923 | V | ss_cold | 0.889 | 0.923 | met on the schematic |
+| Highest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at most 1.2 | 0.923 | V | ss_cold | 0.89 | 0.923 | met on the schematic |
 | Distance of the trim codes found at typical from the committed nominal codes (gain steps plus offset steps) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Gain error of the multiplier at each corner with the typical codes (budget: trim step and law drift) | at most 2.15 | 4.382 | % | ff_hot | 0.1767 | 4.382 | missed on the schematic |
-| Largest residual of the grid after a bilinear fit, at each corner (square-law shape) | at most 0.5 | 0.5466 | %FS | ff_cold | 0.1488 | 0.5466 | missed on the schematic |
-| Least VDS - VDsat over every transistor that must stay saturated, loop sinks included, at four input points, at the nominal codes and with every DAC bit set (switches and code inverters, which work in triode, are left out) | at least 50 | -79.5 | mV | ss_cold | -79.5 | 50.7 | missed on the schematic |
+| Gain error of the multiplier at each corner with the typical codes (budget: trim step and law drift) | at most 2.15 | 4.7381 | % | ff_hot | 0.2593 | 4.7381 | missed on the schematic |
+| Largest residual of the grid after a bilinear fit, at each corner (square-law shape) | at most 0.5 | 0.5439 | %FS | ff_cold | 0.1464 | 0.5439 | missed on the schematic |
+| Least VDS - VDsat over every transistor that must stay saturated, loop sinks included, at four input points, at the nominal codes and with every DAC bit set (switches and code inverters, which work in triode, are left out) | at least 50 | -46.7 | mV | ss_cold | -46.7 | 50.2 | missed on the schematic |
 <!-- results:end -->
 
 ## Pins
@@ -89,7 +89,7 @@ The sign-off run also plants one circuit fault (tests/faults/splitter_copy_width
 
 The two trim DACs also have block benches, benches/dac_gain.sp and benches/dac_offset.sp, plain ngspice decks run by hand from the repository root (`ngspice -b benches/dac_gain.sp`). They are not part of the sign-off run.
 
-Other targets: `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make supply` prints the supply current path by path, `make pelgrom` and `make budget` give the Pelgrom constants and the mismatch budget, `make crossings` runs the blocks' shortest benches at the supply and passive crossings, and `make law` prints the law coefficient of the squarer's matched loop over inversion level at the five corners.
+Other targets: `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make supply` prints the supply current path by path, `make pelgrom` and `make budget` give the Pelgrom constants and the mismatch budget, `make crossings` runs the blocks' shortest benches at the supply and passive crossings, `make law` prints the law coefficient of the squarer's matched loop over inversion level at the five corners, and `make gain-drift` splits the gain's drift over the corners into its ratios on the schematic.
 
 ## Layout
 
