@@ -1484,7 +1484,8 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
        gain DAC's range, and the gain held from typical moved by +1.55 % at
        ss_cold, -3.00 % at ss_hot, -0.46 % at ff_cold and -4.68 % at ff_hot,
        against -2.70, +1.76, -2.87 and +2.75 % without it (make gain-drift,
-       schematic, with and without PATCH). Not kept.
+       schematic, with and without PATCH, both before the gain DAC change
+       below, at G = 6). Not kept.
 
     The gain DAC's cascode change below (Headroom, attempt 1) moved the
     nominal gain code to 5. The CI run of f6050e2 then gives 0.37 %FS at tt,
@@ -1495,7 +1496,7 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
     that it does not see. ``make gain-drift`` splits the gain of the present
     schematic into them, at the nominal codes.
 
-    .. list-table:: Gain drift from tt by ratio, in percent (make gain-drift, schematic, G = 6, OS = 33)
+    .. list-table:: Gain drift from tt by ratio, in percent (make gain-drift, schematic, G = 5, OS = 33)
        :header-rows: 1
 
        * - Corner
@@ -1507,34 +1508,34 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
          - Tracking
          - Output copy (part of tracking)
        * - ss_cold
-         - -2.70
+         - -2.60
          - -0.55
          - -0.01
-         - 3.50
-         - -2.89
-         - -2.65
+         - 3.58
+         - -2.88
+         - -2.64
          - -1.13
        * - ss_hot
-         - 1.76
+         - 1.69
          - -0.22
-         - -0.20
-         - 0.47
-         - -1.04
+         - -0.21
+         - 0.43
+         - -1.05
          - 2.78
          - -0.20
        * - ff_cold
-         - -2.87
+         - -2.88
          - 0.23
          - 0.03
-         - -0.87
-         - 0.73
-         - -2.98
+         - -0.90
+         - 0.74
+         - -2.96
          - 0.47
        * - ff_hot
-         - 2.75
+         - 2.66
          - 0.50
-         - -0.08
-         - -2.59
+         - -0.09
+         - -2.68
          - 1.57
          - 3.42
          - 1.13

@@ -3,8 +3,9 @@
 
 Every figure line that signoff prints goes into build/crossings/figures.md, with
 the row verdicts, so the design notes can quote them. A bench that prints no
-figure line is listed as not run and makes the script exit non-zero. A missed
-row shows in its row line.
+figure line, or whose signoff sim ends in an error (exit 2 or more), is listed
+as not run and makes the script exit non-zero. A missed row shows in its row
+line.
 """
 
 import subprocess
@@ -32,7 +33,8 @@ def run_bench(bench):
         kept = [line for line in result.stdout.splitlines()
                 if line.startswith(f"{bench} {corner}") or line.startswith("row ")]
         # signoff sim exits 1 for a missed row too, which the row lines show
-        if not any(line.startswith(f"{bench} {corner}") for line in kept):
+        printed = any(line.startswith(f"{bench} {corner}") for line in kept)
+        if result.returncode not in (0, 1) or not printed:
             failed = True
             kept.append(f"{bench} {corner}: did not run (exit {result.returncode})")
         lines += kept

@@ -79,10 +79,10 @@ def measure(name, sources=None):
             "sum": squarers[0] + squarers[1] - squarers[2] - squarers[3],
             "copy": squarers[0] / current(spice, "xcore.xsq1.xm3", NFET_LVT),
         }
-    servo = {name: current(spice, f"xcore.xservo.{name}", NFET_LVT) for name in ("xm1r", "xm2r", "xm3r", "xm4r")}
+    servo = {device: current(spice, f"xcore.xservo.{device}", NFET_LVT) for device in ("xm1r", "xm2r", "xm3r", "xm4r")}
     unit_x = current(spice, "xcore.xservo.xpx1", PFET_LVT)
     unit_u = current(spice, "xbias.xpu", PFET)
-    copies = {name: current(spice, f"xcore.xservo.{name}", model) for name, model in (
+    copies = {device: current(spice, f"xcore.xservo.{device}", model) for device, model in (
         ("xpb1", PFET), ("xpb2", PFET), ("xpba", PFET), ("xpbb", PFET), ("xpxa", PFET_LVT), ("xpxb", PFET_LVT),
         ("xpua", PFET), ("xnucb", "msky130_fd_pr__nfet_01v8"))}
 
@@ -125,9 +125,9 @@ def main():
 
     print(f"gain at tt {typical['gain']:.4f}, output copy M3o/M3 of squarer 1 at (10, 10) {typical['copy']:.4f}")
     print(f"{'corner':8} {'gain':>7} {'split2':>7} {'mirror':>7} {'core':>7} {'ref':>7} {'replica':>8} {'tracking':>9} {'copy':>7}")
+    tracking_tt = typical["core"] / (typical["reference"] * typical["replica"])
     for name, values in results.items():
         tracking = values["core"] / (values["reference"] * values["replica"])
-        tracking_tt = typical["core"] / (typical["reference"] * typical["replica"])
         print(f"{name:8} {drift(values, 'gain'):7.2f} {drift(values, 'split2'):7.2f} {drift(values, 'mirror'):7.2f} "
               f"{drift(values, 'core'):7.2f} {drift(values, 'reference'):7.2f} {drift(values, 'replica'):8.2f} "
               f"{100 * (tracking / tracking_tt - 1):9.2f} {drift(values, 'copy'):7.2f}")
