@@ -23,6 +23,8 @@ XPd PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58
 * They carry no signal, so their area buys matching only. 39 uA covers the pair sum at
 * full scale with the gain code at 15 by about 4 uA. With 13 units the fast corner's
 * top gain step grew to 1.38 %, as the SUMN fold starved at (10, -10).
+* The cascodes are kept narrow at 30 um. Their VSG then lifts CP, which leaves each
+* one about 75 mV above VDsat at ss_hot, where a 60 um cascode had 66 mV.
 XPp1 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp2 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp3 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -37,7 +39,7 @@ XPp11 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.
 XPp12 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp13 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPp14 CP PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPpk SUMP VCP CP VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPpk SUMP VCP CP VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XPn1 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn2 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn3 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -52,7 +54,7 @@ XPn11 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.
 XPn12 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn13 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPn14 CN PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPnk SUMN VCP CN VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPnk SUMN VCP CN VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * common-gate devices, gate on PD
 * The fold unit's VSG less theirs puts the sum nodes 0.6 to 0.8 V below VDD, which
@@ -61,12 +63,15 @@ XPgp DIF PD SUMP VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2
 XPgn F PD SUMN VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * fold diode and its copy, the SUMN excess subtracted at DIF (3 to 9 uA)
+* DIF falls to 0.5 V at 125 C when the difference diode carries little current. The
+* cascodes are therefore wide nfet_01v8 rather than lvt, whose higher threshold puts FS
+* and FC lower on the shared VCNO and whose lower VDsat leaves XNck room under DIF.
 XNf1 FS F VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNf2 FS F VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNfk F VCNO FS VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNfk F VCNO FS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNc1 FC F VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNc2 FC F VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNck DIF VCNO FC VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.5 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNck DIF VCNO FC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * weak-inversion pfet units, 40/4 at 2.75 uA (gm/ID = 12 to 19, VDsat 0.08 to 0.11 V)
 * VCW comes from a strongly inverted lvt diode, so each unit keeps VSD near 0.17 to
@@ -104,12 +109,15 @@ XNo5 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.5
 XNok IOUT BOB SOD VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * nfet cascode boosters, one common-source stage each at 0.16 uA
+* The stage's VGS sets SDD and SOD. At 6/1 it is 0.27 V at ff_hot, 80 mV above the
+* units' VDsat at full current, but 0.46 V at ss_cold, where the output cascode then
+* sits at its knee with IOUT at 0.5 V. A 20/1 stage left 26 mV at ff_hot.
 * The stages match, so SDD and SOD sit at the same VDS. Each loop breaks between the
 * stage output (BOA, BDA) and the cascode gate (BOB, BDB). Without the capacitors the
 * diode's loop oscillates, since DIF and SDD add two poles near 50 MHz.
-XNbo BOA SOD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNbo BOA SOD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPbo BOA PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNbd BDA SDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNbd BDA SDD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XPbd BDA PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCbo BOA VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCbd BDA VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
