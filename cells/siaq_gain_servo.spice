@@ -8,7 +8,7 @@ XPda PD PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.5
 XPdb PD PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XPdc PD PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XPdd PD PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XPdk PB VCB PD VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XPdk PB VCB PD VDD sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.5 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18
 
 * flipped-follower reference, shared by the four squarers and the replica
 * S0 copies the drain of a self-cascode, a triode bottom device under a copy of Mf,
@@ -29,47 +29,50 @@ XM4r SVA RG2 RS0 VSS sky130_fd_pr__nfet_01v8_lvt w=9.75 l=15 nf=1 ad=2.827 as=2.
 
 * replica IB, one squarer unit each into M1r, M2r, RLA and SVA
 XPb1 RC1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XPb1k RG1 VCB RC1 VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XPb1k RG1 VCB RC1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XPb2 RC2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XPb2k RG2 VCB RC2 VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XPb2k RG2 VCB RC2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XPba RCa PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XPbak RLA VCB RCa VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XPbak RLA VCB RCa VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XPbb RCb PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XPbbk SVA VCB RCb VDD sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.5 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XPbbk SVA VCB RCb VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * I_x / 2 into RLA and SVA, a 25th each of the gain DAC's I_x (10 uA at code 8)
 * Diode and copies sit under cascodes from VCB, so that all of them see the same VSD
-* whatever RLA and SVA do over the corners.
-XPx1 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx2 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx3 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx4 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx5 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx6 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx7 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx8 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx9 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx10 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx11 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx12 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx13 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx14 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx15 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx16 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx17 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx18 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx19 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx20 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx21 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx22 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx23 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx24 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPx25 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPxk IXR VCB CX VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=0.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XPxa CXA IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPxak RLA VCB CXA VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPxb CXB IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPxbk SVA VCB CXB VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* whatever RLA and SVA do over the corners. A cascoded lvt diode has only about one
+* VT to share between its two VDsat at ff_hot. The narrow units (3/16) raise its VSG,
+* and the wide, L = 1 cascode keeps its own VDsat near 90 mV while its longer channel
+* holds CX up, which leaves both over 60 mV at every code.
+XPx1 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx2 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx3 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx4 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx5 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx6 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx7 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx8 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx9 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx10 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx11 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx12 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx13 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx14 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx15 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx16 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx17 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx18 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx19 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx20 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx21 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx22 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx23 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx24 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPx25 CX IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPxk IXR VCB CX VDD sky130_fd_pr__pfet_01v8_lvt w=210 l=1 nf=1 ad=60.9 as=60.9 pd=420.58 ps=420.58
+XPxa CXA IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPxak RLA VCB CXA VDD sky130_fd_pr__pfet_01v8_lvt w=8.4 l=1 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
+XPxb CXB IXR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=16 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPxbk SVA VCB CXB VDD sky130_fd_pr__pfet_01v8_lvt w=8.4 l=1 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 
 * u_ref / 2, one bias unit divided by five identical sinks
 * Every replica current is then an exact ratio of the bias unit, since the gain goes
@@ -86,12 +89,12 @@ XNucbk SVA VCNO DUB VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 nf=1 ad=0.232 as
 XNuca DUA UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNucak UD VCNO DUA VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * turned around into RLA, cascoded from VCB like the IB units
-* At ss_cold UD falls to 0.35 V and leaves Nucak in triode, but Nuca's VDS then stays
-* within a few tens of mV of the diode's.
-XPud CUD UD VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPudk UD VCB CUD VDD sky130_fd_pr__pfet_01v8_lvt w=1.28 l=0.5 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-XPua CUA UD VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=4 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPuak RLA VCB CUA VDD sky130_fd_pr__pfet_01v8_lvt w=1.28 l=0.5 nf=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+* lvt at the I_x diode's density and cascode density. With pfet_01v8 UD fell to
+* 0.35 V at ss_cold and put Nucak in triode.
+XPud CUD UD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=16 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XPudk UD VCB CUD VDD sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XPua CUA UD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=16 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XPuak RLA VCB CUA VDD sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
 * replica loop sink behind a follower, as in the squarer at a fifth of the current
 * RLB is the follower gate, joined to RLA in siaq_top.
