@@ -84,7 +84,7 @@ def measure(name, sources=None):
     unit_u = current(spice, "xbias.xpu", PFET)
     copies = {device: current(spice, f"xcore.xservo.{device}", model) for device, model in (
         ("xpb1", PFET), ("xpb2", PFET), ("xpba", PFET), ("xpbb", PFET), ("xpxa", PFET_LVT), ("xpxb", PFET_LVT),
-        ("xpua", PFET), ("xnucb", "msky130_fd_pr__nfet_01v8"))}
+        ("xpua", PFET_LVT), ("xnucb", "msky130_fd_pr__nfet_01v8"))}
 
     def product(key):
         values = [point[p][key] for p in POINTS]
