@@ -4,22 +4,22 @@
 
 * IBIAS diode and its copies, nfet_01v8_lvt 4/2 at 10 uA (gm/ID = 9)
 XNr IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNp1 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNp2 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNh1 PH IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNh2 PH IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNp PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNh PH IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNv1 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNv2 VCPO IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * lvt pfet reference for the blocks' own loads, 16/2 at 10 uA (gm/ID = 8)
 * A plain diode, so it stays saturated at ff_hot where VSG is near 0.3 V.
-XPr1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPr2 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* One unit is enough, since its gates carry only load currents. The capacitor holds
+* it against the input amplifiers' swing.
+XPr PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCpbias PBIAS VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * pfet_01v8 reference of the matched sources, 60/4 at 10 uA (gm/ID = 12, 10 at ff_hot)
-* 240 um^2 holds a unit to about 0.45 % (A_VT of a pair 8.3 mV um).
-XPh1 PH PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPh2 PH PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* Its own error is common to every standing current, so it cancels in the offsets
+* and leaves a gain error that the trim takes out.
+XPh PH PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * pfet cascode bias, a cascode replica at 5 uA above 51 kohm
 * The lvt diode runs at the cascodes' density, so every cascoded pfet unit sits at
@@ -55,17 +55,13 @@ XNvb RS VCNS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XCvcp VCP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCvcns VCNS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* nfet_01v8 reference of the complement sink, a low-voltage cascode diode fed by two units
+* nfet_01v8 reference of the complement sink, a low-voltage cascode diode fed by one unit
 * 96/6 at 10 uA (gm/ID = 16), 576 um^2 for about 0.24 % a unit (A_VT of a pair 5.0 mV um).
 * The complement at squarer 1 takes this error whole.
 XPna CNA PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XPnak NB2 VCP CNA VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPnb CNB PH VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-XPnbk NB2 VCP CNB VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNba DBA NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=6 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 XNbak NB2 VCNS DBA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNbb DBB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=6 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XNbbk NB2 VCNS DBB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * fold sources of the squarers' Ib return, 3 units each, cascoded
 * Each must match its squarer's loop-node source, because their difference adds to u.
