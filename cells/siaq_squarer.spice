@@ -2,11 +2,10 @@
 .subckt siaq_squarer VDD VSS IN OUT LOOP IF PB VCB PBIAS BRA BRB BSB FV
 
 * input amplifier
-* Ma sets the input level at its VGS, about 0.58 V at tt, 70 mV under the splitter diodes
+* Ma sets the input level at its VGS, equal to the splitter diodes at the same density (gm/ID = 9)
 XMa BRA IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 5 uA load, L = 2 for a gain near 40 (gm/ID = 8)
-* At 2.5 uA the input loop crosses over too low, and zin at ss_hot rose to 274 ohm.
-XMpa BRA PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* 10 uA load, L = 2 for a gain near 40 (gm/ID = 8)
+XMpa BRA PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XCa BRA VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * input cascode, 5 to 28 uA (gm/ID = 21 at 17 uA)
