@@ -107,7 +107,7 @@ Trim is done once, at 1.8 V and 27 C:
 
 siaq/trim.py starts both searches from the nominal codes and walks by secant
 to the pair of codes that straddles the target, and it measures every code when
-the values it sees are not monotonic. The nominal codes at typical (G = 5,
+the values it sees are not monotonic. The nominal codes at typical (G = 4,
 OS = 33 on the extracted core) are written to benches/trim_codes.spice by
 ``make trim``.
 
@@ -121,10 +121,10 @@ Error after trim
 .. figure:: figures/error_surface_tt.png
 
    Error after trim over the 21 by 21 grid at tt, 1.8 V and 27 C, from the
-   schematic of the present design (codes G = 6, OS = 33), written by
-   ``scripts/demo.py --figure``. The largest error there is 0.57 % of the
-   10 uA full scale. The extracted core reads 0.37 % (error_typ of ``make
-   trim``, codes G = 5, OS = 33), of which 0.27 % is left after a bilinear
+   schematic of the present design (codes G = 5, OS = 33), written by
+   ``scripts/demo.py --figure``. The largest error there is 0.35 % of the
+   10 uA full scale. The extracted core reads 0.61 % (error_typ of ``make
+   trim``, codes G = 4, OS = 33), of which 0.28 % is left after a bilinear
    fit. On the schematic the error is a gain residue along the diagonals,
    within half of the 1 % gain step, with a small bow at full input.
 

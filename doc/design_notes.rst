@@ -1033,11 +1033,12 @@ Supply current
 --------------
 
 The macro's own supply current at tt, 1.8 V, 27 C and ix = iy = 10 uA is
-981.7 uA (``make supply``, schematic, codes G = 6, OS = 33). The script reads
-every path that leaves VDD from the operating point and checks that the paths
-add up to the supply's own current. By block, the bias array takes 448.0 uA, the
-four squarers 220.0, the splitter 149.5, the output mirror 105.8, the servo
-52.8, the gain DAC 4.7 and the offset DAC 1.0.
+950.9 uA (``make supply``, schematic, codes G = 4, OS = 33, on the design of
+this section's last attempt). The script reads every path that leaves VDD from
+the operating point and checks that the paths add up to the supply's own
+current. By block, the bias array takes 417.4 uA, the four squarers 219.9, the
+splitter 149.5, the output mirror 105.8, the servo 52.9, the gain DAC 4.4 and
+the offset DAC 1.0.
 
 .. list-table:: Supply current by path (make supply, schematic, tt)
    :header-rows: 1
@@ -1072,9 +1073,9 @@ four squarers 220.0, the splitter 149.5, the output mirror 105.8, the servo
    * - xcore.xsq#.xpf
      - flipped-follower sources, 5 uA each
      - 21.4
-   * - xbias.xpr#, xph#
-     - PBIAS and PH reference diodes, 2 units each
-     - 41.1
+   * - xbias.xpr, xph
+     - PBIAS and PH reference diodes, one unit each
+     - 20.5
    * - xbias.xpx#, xpy#
      - 20 uA input offsets
      - 39.8
@@ -1087,25 +1088,54 @@ four squarers 220.0, the splitter 149.5, the output mirror 105.8, the servo
    * - xcore.xservo.xpx#
      - servo's I_x diode
      - 10.2
-   * - xbias.xpna, xpnb
-     - complement sink reference
-     - 20.0
+   * - xbias.xpna
+     - complement sink reference, one unit
+     - 10.0
    * - xbias.xpu, xpg
      - u_ref and gain DAC references
      - 20.0
    * - 41 smaller paths
-     - servo, gain DAC, offset DAC, boosters and bias replicas, each under 9.5 uA
-     - 66.2
+     - servo, gain DAC, offset DAC, boosters and bias replicas, each under 6 uA
+     - 66.0
 
-The row holds 0.9 mA at typical, and the idd bench read 0.995 mA there on the
-extracted core before the gain DAC was turned round (the largest current over
-the input range). The servo, its references and the 33 uA fold and loop-node
-sources added about 110 uA to the design that met the row. Halving the
-reference diodes of PBIAS, PH, the complement sink and VCPO would save about 35
-uA (an estimate from the table, not run). The rest sits in the fold and
-loop-node sources, which must leave the input cascode about 5 uA at u = 20 uA
-with the servo's largest IB (14.4 uA at ss_cold). They can only come down if
-they follow IB, which is not built.
+The row holds 0.9 mA at typical. The idd bench read 0.995 mA there on the
+extracted core in the CI run of f6050e2, before the reference cuts below. The
+servo, its references and the 33 uA fold and loop-node sources added about
+110 uA to the design that met the row. The fold and loop-node sources must
+leave the input cascode about 5 uA at u = +20 uA, where Ia = u/2 +
+sqrt(u^2/4 + IB^2), and the servo sets IB near 13.6 uA at tt, so they can
+not come down at typical even if they followed IB.
+
+The attempts at the row below were each run with ``signoff sim
+signoff/siaq.toml idd --corner tt --schematic`` unless another run is named.
+
+1. One unit each in the PBIAS, PH and complement-sink references, at the
+   old unit sizes, so every copy keeps its current density and the operating
+   point does not move. A PBIAS at half the current from a 2/2 copy of the
+   IBIAS diode had come out 6 % under half a unit and moved every load fed
+   from PBIAS, so the units keep their 4/2 and 16/2 sizes. PBIAS gets a
+   20 x 20 um MIM capacitor to VDD, because half the gm now holds it.
+   0.951 mA at tt (0.946 to 0.978 mA over the five corners), error_typical
+   unchanged on the extracted core (make trim). On the merged design of this
+   section the extracted core reads 0.964 mA at tt (signoff sim idd). The complement's sigma at
+   squarer 1 rises from 0.38 to 0.53 %, which adds about 0.01 uA to the
+   offset sigma at IOUT (a Pelgrom estimate, not a Monte Carlo run). Kept.
+2. As 1, with the input amplifier loads XMpa at 8/2 (5 uA). 0.925 mA, but
+   the squarer input level IN fell from 0.647 to 0.583 V and error_typical
+   rose from 0.37 to 0.85 %FS on the extracted core (make trim). The
+   uncascoded fold copy XNqc has its drain at IN, which would explain it
+   (not checked). At 4/2 zin at ss_hot rose to 274 ohm, over its 250 ohm
+   limit. Not kept.
+3. As 1, with the loop-sink followers' bias diode at half its current
+   (XPsb 2/2, XNsb 4/1, and the followers' sinks XNsf at 24/1 to keep their
+   8 uA). 0.929 mA with XMpa also at 8/2. The follower branches drew 46.5
+   against 48.1 uA, a saving of only 1.6 uA, because the followers' own
+   current did not come down. Not kept.
+
+The row stays open at 0.951 mA on the schematic. What is left needs the
+input level held by other means than XMpa's current (a cascoded fold copy),
+or a lower IB, which moves the servo's set point and the output mirror's
+ratio.
 
 Design failures and their fixes
 -------------------------------
@@ -1490,13 +1520,18 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
     The gain DAC's cascode change below (Headroom, attempt 1) moved the
     nominal gain code to 5. The CI run of f6050e2 then gives 0.37 %FS at tt,
     5.13 at ss_cold, 3.71 at ss_hot, 4.30 at ff_cold and 6.73 at ff_hot
-    (extracted core), with the gain held within 4.74 %.
+    (extracted core), with the gain held within 4.74 %. After the headroom
+    work (Headroom, attempt 2) and the supply cuts, make trim gives G = 4,
+    0.61 %FS at tt, and error_held on the extracted core gives 3.85 %FS at
+    ss_cold, 5.32 at ss_hot, 4.63 at ff_cold and 6.37 at ff_hot, with gain
+    errors of -2.22, +4.69, -3.51 and +4.27 % (signoff sim at each corner,
+    before the whole CI run).
 
     The servo removes the law's drift, but the gain still moves with ratios
     that it does not see. ``make gain-drift`` splits the gain of the present
     schematic into them, at the nominal codes.
 
-    .. list-table:: Gain drift from tt by ratio, in percent (make gain-drift, schematic, G = 5, OS = 33)
+    .. list-table:: Gain drift from tt by ratio, in percent (make gain-drift, schematic, G = 4, OS = 33)
        :header-rows: 1
 
        * - Corner
@@ -1508,36 +1543,36 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
          - Tracking
          - Output copy (part of tracking)
        * - ss_cold
-         - -2.60
+         - -1.73
          - -0.55
          - -0.01
-         - 3.58
-         - -2.88
-         - -2.64
+         - 3.54
+         - -1.24
+         - -3.36
          - -1.13
        * - ss_hot
-         - 1.69
+         - 2.94
          - -0.22
-         - -0.21
-         - 0.43
-         - -1.05
-         - 2.78
+         - -0.07
+         - 0.41
+         - -0.03
+         - 2.85
          - -0.20
        * - ff_cold
-         - -2.88
+         - -3.46
          - 0.23
-         - 0.03
-         - -0.90
-         - 0.74
-         - -2.96
+         - 0.02
+         - -0.88
+         - 0.17
+         - -3.01
          - 0.47
        * - ff_hot
-         - 2.66
+         - 2.00
          - 0.50
-         - -0.09
-         - -2.68
-         - 1.57
-         - 3.42
+         - -0.02
+         - -2.66
+         - 0.76
+         - 3.49
          - 1.13
 
     The splitter and the output mirror stay within 0.6 %. Three larger terms
@@ -1545,16 +1580,19 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
     against IBIAS (9.570 uA at ss_cold, 10.249 uA at ff_hot) and the gain goes
     as one over it. The replica's settled law misses its I_x because the
     copies into its two nodes are off by a few nA against a law of about
-    800 nA: at ss_cold the IB copies and the u_ref turn-around are each about
-    9 nA short, and at ff_hot the two I_x / 2 copies, whose 0.5 um cascodes
-    hold their drains lower than the diode's, carry 20 nA too much. The
-    largest term is the tracking of the squarers' law against the replica's,
-    which goes with temperature, -3.0 % cold and +3.4 % hot. Attempt 6 turned
-    it round, so most of it comes from the loop devices' drain voltages (L = 3
-    in the squarers against L = 15 in the replica). Removing the replica's
-    copy errors alone would leave -3.6 % at ff_cold, so the tracking has to
-    be solved first, with the squarers and the replica at the same drain
-    voltages and lengths, and then the copies and the bias unit.
+    800 nA. Before the headroom work below, the IB copies and the u_ref
+    turn-around were each about 9 nA short at ss_cold, and the two I_x / 2
+    copies, whose 0.5 um cascodes held their drains lower than the diode's,
+    carried 20 nA too much at ff_hot (replica term -2.88 % at ss_cold and
+    +1.57 % at ff_hot). With the copies' cascodes at the diodes' density and
+    the turn-around on lvt, every copy error is within 5 nA and the term
+    within 1.3 %. The largest term is the tracking of the squarers' law
+    against the replica's, which goes with temperature, -3.4 % cold and
+    +3.5 % hot. Attempt 6 turned it round, so most of it comes from the loop
+    devices' drain voltages (L = 3 in the squarers against L = 15 in the
+    replica). It has to be solved next, with the squarers and the replica at
+    the same drain voltages and lengths, and then the bias unit, whose drift
+    now partly cancels it.
 
 Gain error held from typical (squarer_gain_held, at most 2.15 %)
     The same runs as error_corners: 15.7 % (first cut), 8.5 % (matched loop),
@@ -1600,6 +1638,37 @@ Headroom (headroom, at least 50 mV over VDsat)
        The largest gain step at ff, 27 C rose from 1.186 to 1.196 %, within
        its 1.2 % limit by a hair, because the steps are a share of a smaller
        I_x.
+    2. Five devices at once, each found on the schematic with a probe of its
+       node levels at the corner (``signoff sim ... headroom --schematic``).
+
+       * The servo's I_x diode. A cascoded lvt diode has only about one VT to
+         share between its own VDsat and its cascode's, 0.24 V at ff_hot. The
+         units went from 4/16 to 3/16, which raises their VSG more than their
+         VDsat, and the cascode XPxk from 12.5/0.5 to 210/1, whose VDsat falls
+         to about 90 mV while the longer channel holds CX up. The copies'
+         cascodes follow at 8.4/1. Both then keep 62 mV or more at every
+         corner and code (0 and 15), where XPxk had 9 mV at ff_hot.
+       * The u_ref turn-around XPud and XPua, from pfet_01v8 12/4 to
+         pfet_01v8_lvt 15/16 at the I_x units' density, with 42/1 cascodes.
+         UD rises from 0.35 to about 0.7 V at ss_cold, and XNucak goes from
+         -14 mV to 320 mV.
+       * The squarers' IB cascodes XMb1k and XMb2k from 8/0.5 to 16/0.5, and
+         the servo's replica and diode cascodes at the same density. At
+         ss_cold with G = 15 the IB units went from 41 to 84 mV.
+       * The output mirror's booster inputs XNbo and XNbd from lvt 20/1 to
+         6/1, whose higher VGS lifts SDD and SOD at 125 C (XNe and XNo from
+         26 to 84 mV at ff_hot), and the fold cascodes XNfk and XNck from lvt
+         2.4/0.5 to nfet_01v8 20/0.5, which sit lower on VCNO with less
+         VDsat (XNck from 15 to 123 mV at ff_hot). The boosters' level now
+         falls by about 160 mV from cold to hot, so at ss_cold the output
+         cascode XNok sits near its knee with IOUT at 0.5 V, and zout there
+         fell from 230 to 47 Mohm on the schematic, still above its 20 Mohm.
+
+       On the extracted core (signoff sim headroom at each corner, on the
+       merged design with G = 4 from make trim) the least margin is 81.9 mV
+       at tt, 77.3 at ss_cold, 62.6 at ss_hot, 68.8 at ff_cold and 59.7 at
+       ff_hot. The servo's copies into the replica are closer too (see the
+       gain drift table above), and the nominal gain code moved from 5 to 4.
 
 Open design problems
 --------------------
@@ -1612,20 +1681,13 @@ Open design problems
   on the extracted core still falls back on gmin stepping, while the schematic
   now converges at once). The decks that solve many operating points (zin,
   dac_step, startup) take 8 to 20 minutes a corner with every core busy.
-* Headroom. In the CI run of 2bd6c0b (extracted core) the least margin is
-  48.6 mV at tt, -79.5 mV at ss_cold and -6.5 mV at ff_hot. At ss_cold the
-  gain DAC's fixed-branch cascode is 79.5 mV into triode, because its source
-  sits at the IREF level while IXR comes down with the I_x diode. The
-  extracted netlist names the core's devices only by number, so we ran
-  benches/headroom.py once more on the schematic at tt, ss_cold and ff_hot,
-  outside signoff, with the netlists that ``siaq.testbench.local_environment``
-  writes. There the 48.6 mV at tt belongs to the servo's I_x diode units XPx,
-  ss_cold has XNucak of the u_ref turn-around 14.2 mV into triode, and at
-  ff_hot (G = 15) the I_x diode's cascode XPxk keeps 10.4 mV, the output
-  mirror's XNck 13.8 mV and the input cascodes Mcg 48.7 mV. The I_x diode
-  and its cascode share one VSG, so they need the diode out of weak
-  inversion or a cascode bias of their own.
-* Supply current, 0.995 mA at tt (see Supply current above).
+* Output impedance at ss_cold. The boosters' level that the headroom at
+  125 C needs leaves the output cascode XNok near its knee at ss_cold with
+  IOUT at 0.5 V, 34.7 Mohm there on the extracted core against 20 (signoff
+  sim zout at ss_cold). A booster set point from the difference of an
+  nfet_01v8 and an lvt VGS would hold the drains level over temperature.
+* Supply current, 0.964 mA at tt on the extracted core (see Supply current
+  above).
 * Start-up gives no value at ss_cold and ff_hot, where the settled output
   misses the product by more than 5 %FS because of the gain drift.
 * The translinear loop's margin and the offset step at the passive crossings
