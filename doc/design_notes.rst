@@ -1525,7 +1525,7 @@ Multiplication error at every corner (error_corners, at most 5 %FS)
     0.61 %FS at tt, and error_held on the extracted core gives 3.85 %FS at
     ss_cold, 5.32 at ss_hot, 4.63 at ff_cold and 6.37 at ff_hot, with gain
     errors of -2.22, +4.69, -3.51 and +4.27 % (signoff sim at each corner,
-    before the whole CI run).
+    and the same in the CI run of 9dbada3).
 
     The servo removes the law's drift, but the gain still moves with ratios
     that it does not see. ``make gain-drift`` splits the gain of the present
@@ -1598,8 +1598,41 @@ Gain error held from typical (squarer_gain_held, at most 2.15 %)
     The same runs as error_corners: 15.7 % (first cut), 8.5 % (matched loop),
     7.5 % (servo), 5.1 % (merged, extracted, G = 9), 4.38 % (merged,
     extracted, G = 10 and again G = 6 with the DAC turned round), and 4.68 %
-    with the cascodes of attempt 6 (schematic, make gain-drift). The causes
+    with the cascodes of attempt 6 (schematic, make gain-drift), and 4.69 %
+    on the design of the headroom attempt 2 (extracted, G = 4). The causes
     are those above.
+
+Squarer shape (squarer_shape, at most 0.5 %FS)
+    The row is missed only at ff_cold, 0.547 %FS on the extracted core with
+    G = 4, where the schematic reads 0.507 (error_held at ff_cold, each run
+    below on the schematic with G = 4 and compared with that figure). The
+    runs point at the output mirror's fold units, whose VSD is set by the
+    sum-node cascodes' gate VCPO, a replica at 10 uA above 35 kohm.
+
+    1. Sum-node cascodes XPpk and XPnk from 60/0.5 to 120/0.5: 0.501 %FS.
+       (A narrowing to 30/0.5, tried for headroom, had raised it.) Not kept,
+       since the gain is too small to carry the extraction's 0.04 %FS.
+    2. VCPO moved with the replica's resistor XRpo: at l = 40 (about 60 mV
+       lower) 0.471 %FS, at l = 28 0.579 %FS. The shape follows the fold
+       units' VSD.
+    3. Both, with XRpo at l = 44: 0.453 %FS, but the headroom at ss_hot fell
+       from 65.6 to -50.0 mV on the schematic, with XPpk out of saturation at
+       (10, -10) uA. Not kept.
+
+    The fold units need more VSD at ff_cold without taking it from the
+    sum-node cascodes at ss_hot. A VCPO that follows the sum-node level, in
+    place of the fixed resistor, would do that.
+
+Start-up (startup, settled within 10 us)
+    The bench gives no value where the settled output misses the product by
+    more than 5 %FS. That has happened only at the corners where
+    error_corners is missed with the codes from typical, so its attempts are
+    those of error_corners above. In the CI run of 9dbada3 (extracted core)
+    the output settles in 6.8 us at tt and 6.9 us at ff_cold, gives no value
+    at ss_hot and ff_hot, and at ss_cold, where the settled output now lies
+    within 5 %FS of the product, it takes 15.8 us to come within 1 %FS of its
+    final value. That slow settling at ss_cold was hidden before, when the
+    bench gave no value there, and its cause has not been looked for yet.
 
 Mismatch yield (mismatch_yield, at least 38 of 40 within 5 %FS)
     1. First cut: 0 of 40 (schematic).
@@ -1612,6 +1645,13 @@ Mismatch yield (mismatch_yield, at least 38 of 40 within 5 %FS)
        sample took about 13 minutes). With the faster benches the whole run
        reached every sample, 2 of 40 within 5 %FS (whole sign-off run, same
        design).
+
+    The CI run of 9dbada3, after the headroom and supply changes, gives 0 of
+    40 (5.6 to 39 %FS). The changes removed and added devices, so the fixed
+    seed draws other samples, and the two runs do not tell a change of
+    sigma apart from the draw. One reference unit less in PH and in the
+    complement sink raises the offset sigma at IOUT from about 1.36 to
+    1.37 uA (a Pelgrom estimate).
 
     The budget above explains it. The offset sigma at IOUT is 1.36 uA against
     0.75 uA, the splitter's untrimmed input offsets give 3.5 %FS of
@@ -1667,7 +1707,8 @@ Headroom (headroom, at least 50 mV over VDsat)
        On the extracted core (signoff sim headroom at each corner, on the
        merged design with G = 4 from make trim) the least margin is 81.9 mV
        at tt, 77.3 at ss_cold, 62.6 at ss_hot, 68.8 at ff_cold and 59.7 at
-       ff_hot. The servo's copies into the replica are closer too (see the
+       ff_hot, the same figures as the CI run of 9dbada3, where the row is
+       met. The servo's copies into the replica are closer too (see the
        gain drift table above), and the nominal gain code moved from 5 to 4.
 
 Open design problems
@@ -1676,8 +1717,9 @@ Open design problems
 * Gain drift outside the servo (see error_corners above).
 * Mismatch: offset sigma 1.36 uA at IOUT against 0.75 uA, input offsets that
   show as feedthrough, and the replica's error (see mismatch_yield above).
-* Run time. The CI job on commit 2bd6c0b took 72 minutes on 8 cores with
-  other runs sharing the machine, and 62 minutes on bb54540 (every cold start of an operating point
+* Run time. The CI job on commit 9dbada3 took 82 minutes on 8 cores with two
+  short bench runs sharing the machine, 72 minutes on 2bd6c0b, and 62
+  minutes on bb54540 (every cold start of an operating point
   on the extracted core still falls back on gmin stepping, while the schematic
   now converges at once). The decks that solve many operating points (zin,
   dac_step, startup) take 8 to 20 minutes a corner with every core busy.
@@ -1688,7 +1730,8 @@ Open design problems
   nfet_01v8 and an lvt VGS would hold the drains level over temperature.
 * Supply current, 0.964 mA at tt on the extracted core (see Supply current
   above).
-* Start-up gives no value at ss_cold and ff_hot, where the settled output
-  misses the product by more than 5 %FS because of the gain drift.
+* Start-up gives no value at ss_hot and ff_hot, where the settled output
+  misses the product by more than 5 %FS because of the gain drift, and takes
+  15.8 us at ss_cold (see Start-up above).
 * The translinear loop's margin and the offset step at the passive crossings
   (see Crossing runs above).

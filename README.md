@@ -20,41 +20,41 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit f6050e2 on a clean clone (91 minutes for the whole CI job on 8 cores, with the crossing runs sharing the machine). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics, although the status column that signoff writes says "on the schematic" for every row. Rows that are missed stand in signoff/pending with their reasons.
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit 9dbada3 on a clean clone (82 minutes for the whole CI job on 8 cores, with two short bench runs sharing the machine). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics, although the status column that signoff writes says "on the schematic" for every row. Rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results:begin -->
-Made by `signoff run signoff/siaq.toml` on commit f6050e2, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
+Made by `signoff run signoff/siaq.toml` on commit 9dbada3, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Multiplication error after trim, ix and iy over -10 to 10 uA, typical corner (transistors, extracted core) | at most 1.5 | 0.3656 | %FS | tt | 0.3656 | 0.3656 | met on the schematic |
-| Multiplication error at every corner with the trim codes found at typical (transistors) | at most 5 | 6.7289 | %FS | ff_hot | 0.3656 | 6.7289 | missed on the schematic |
-| Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40) | at least 0.95 | 0.05 |  | ss_cold, mean of 40 samples | 0.05 | 0.05 | missed on the schematic |
-| Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) | at most 250 | 183.76 | ohm | ss_hot | 80.255 | 183.76 | met on the schematic |
-| Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) | at least 20 | 192.6 | Mohm | ff_hot | 192.6 | 638.95 | met on the schematic |
-| Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA (extracted core) | at least 10 | 10.737 | MHz | ss_hot | 10.737 | 19.295 | met on the schematic |
-| Supply current at typical, largest over the input range, taken from a transient (transistors) | at most 0.9 | 0.99463 | mA | tt | 0.99463 | 0.99463 | missed on the schematic |
-| Phase margin of the feedback loop around each squarer input, least of the four | at least 55 | 62.24 | deg | ff_cold | 62.24 | 65.95 | met on the schematic |
+| Multiplication error after trim, ix and iy over -10 to 10 uA, typical corner (transistors, extracted core) | at most 1.5 | 0.6076 | %FS | tt | 0.6076 | 0.6076 | met on the schematic |
+| Multiplication error at every corner with the trim codes found at typical (transistors) | at most 5 | 6.3702 | %FS | ff_hot | 0.6076 | 6.3702 | missed on the schematic |
+| Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40) | at least 0.95 | 0 |  | ss_cold, mean of 40 samples | 0 | 0 | missed on the schematic |
+| Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) | at most 250 | 192.62 | ohm | ss_hot | 88.985 | 192.62 | met on the schematic |
+| Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) | at least 20 | 34.703 | Mohm | ss_cold | 34.703 | 356.14 | met on the schematic |
+| Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA (extracted core) | at least 10 | 10.377 | MHz | ss_hot | 10.377 | 18.802 | met on the schematic |
+| Supply current at typical, largest over the input range, taken from a transient (transistors) | at most 0.9 | 0.96388 | mA | tt | 0.96388 | 0.96388 | missed on the schematic |
+| Phase margin of the feedback loop around each squarer input, least of the four | at least 55 | 62.21 | deg | ff_cold | 62.21 | 66.19 | met on the schematic |
 | Time from the end of a 5 us supply ramp until the output stays within 1% of full scale of its settled value, which must lie within 5% of full scale of the product; inputs at zero and at 10 uA | at most 10 |  | us |  |  |  | not measured |
 | Largest difference in multiplication error over the grid between the Verilog-A model and the transistors, same corner | at most 0.5 |  | %FS |  |  |  | not measured |
-| Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical | at most 3 | 6.7289 | %FS | ff_hot | 0.3656 | 6.7289 | missed on the schematic (stretch) |
-| Stretch: ix feedthrough to the output with iy at zero, at 100 kHz | at most -40 | -40.699 | dB | ff_hot | -73.222 | -40.699 | met on the schematic (stretch) |
+| Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical | at most 3 | 6.3702 | %FS | ff_hot | 0.6076 | 6.3702 | missed on the schematic (stretch) |
+| Stretch: ix feedthrough to the output with iy at zero, at 100 kHz | at most -40 | -40.753 | dB | ff_hot | -73.651 | -40.753 | met on the schematic (stretch) |
 | THD of the current reference over a 20 ms record of a 50 Hz rectified sine times a stepped error current (model) | no limit |  | % |  |  |  | not measured (stretch) |
-| Supply current at every corner, largest over the input range, taken from a transient (transistors); printed only | at most 0.9 | 1.0254 | mA | ff_cold | 0.96789 | 1.0254 | missed on the schematic (stretch) |
-| Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four | at least 55 | 56.73 | deg | ff_hot | 56.73 | 60.15 | met on the schematic |
-| Phase margin of the two gain-boost loops of the output cascodes | at least 55 | 85.41 | deg | ff_cold | 85.41 | 86.66 | met on the schematic |
-| Phase margin of the gain servo's integrator loop (integrator node to steering gate) | at least 55 | 62.36 | deg | ss_hot | 62.36 | 80.76 | met on the schematic |
-| Phase margin of the gain servo's replica translinear loop (replica loop node to follower gate) | at least 55 | 58.67 | deg | ff_hot | 58.67 | 64.41 | met on the schematic |
-| Offset trim step at IOUT at the trim condition, 50 +- 5 nA | at least 45, at most 55 | 54.115 | nA | ff_hot temp=27 vdd=1.8 | 52.228 | 54.115 | met on the schematic |
-| Offset trim range at IOUT each way at the trim condition, 1.55 uA or more | at least 1.55 | 1.6161 | uA | ss_cold temp=27 vdd=1.8 | 1.6161 | 1.6733 | met on the schematic |
-| Smallest gain trim step at the trim condition, 1 +- 0.2 % | at least 0.8 | 0.98835 | % | ss_cold temp=27 vdd=1.8 | 0.98835 | 1.0279 | met on the schematic |
-| Largest gain trim step at the trim condition, 1 +- 0.2 % | at most 1.2 | 1.1958 | % | ff_hot temp=27 vdd=1.8 | 1.12 | 1.1958 | met on the schematic |
-| Lowest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at least 0.5 | 0.666 | V | ff_hot | 0.666 | 0.776 | met on the schematic |
-| Highest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at most 1.2 | 0.923 | V | ss_cold | 0.89 | 0.923 | met on the schematic |
+| Supply current at every corner, largest over the input range, taken from a transient (transistors); printed only | at most 0.9 | 0.99484 | mA | ff_cold | 0.93634 | 0.99484 | missed on the schematic (stretch) |
+| Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four | at least 55 | 56.8 | deg | ff_hot | 56.8 | 60.02 | met on the schematic |
+| Phase margin of the two gain-boost loops of the output cascodes | at least 55 | 85.78 | deg | ff_cold | 85.78 | 86.96 | met on the schematic |
+| Phase margin of the gain servo's integrator loop (integrator node to steering gate) | at least 55 | 63.2 | deg | ss_hot | 63.2 | 80.12 | met on the schematic |
+| Phase margin of the gain servo's replica translinear loop (replica loop node to follower gate) | at least 55 | 58.99 | deg | ff_hot | 58.99 | 64.79 | met on the schematic |
+| Offset trim step at IOUT at the trim condition, 50 +- 5 nA | at least 45, at most 55 | 54.121 | nA | ff_hot temp=27 vdd=1.8 | 52.25 | 54.121 | met on the schematic |
+| Offset trim range at IOUT each way at the trim condition, 1.55 uA or more | at least 1.55 | 1.6172 | uA | ss_cold temp=27 vdd=1.8 | 1.6172 | 1.6737 | met on the schematic |
+| Smallest gain trim step at the trim condition, 1 +- 0.2 % | at least 0.8 | 0.98689 | % | ss_cold temp=27 vdd=1.8 | 0.98689 | 0.99795 | met on the schematic |
+| Largest gain trim step at the trim condition, 1 +- 0.2 % | at most 1.2 | 1.177 | % | ff_hot temp=27 vdd=1.8 | 1.1211 | 1.177 | met on the schematic |
+| Lowest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at least 0.5 | 0.666 | V | ff_hot | 0.666 | 0.775 | met on the schematic |
+| Highest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at most 1.2 | 0.924 | V | ss_cold | 0.889 | 0.924 | met on the schematic |
 | Distance of the trim codes found at typical from the committed nominal codes (gain steps plus offset steps) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Gain error of the multiplier at each corner with the typical codes (budget: trim step and law drift) | at most 2.15 | 4.7381 | % | ff_hot | 0.2593 | 4.7381 | missed on the schematic |
-| Largest residual of the grid after a bilinear fit, at each corner (square-law shape) | at most 0.5 | 0.5439 | %FS | ff_cold | 0.1464 | 0.5439 | missed on the schematic |
-| Least VDS - VDsat over every transistor that must stay saturated, loop sinks included, at four input points, at the nominal codes and with every DAC bit set (switches and code inverters, which work in triode, are left out) | at least 50 | -46.7 | mV | ss_cold | -46.7 | 50.2 | missed on the schematic |
+| Gain error of the multiplier at each corner with the typical codes (budget: trim step and law drift) | at most 2.15 | 4.6945 | % | ss_hot | 0.5043 | 4.6945 | missed on the schematic |
+| Largest residual of the grid after a bilinear fit, at each corner (square-law shape) | at most 0.5 | 0.547 | %FS | ff_cold | 0.1864 | 0.547 | missed on the schematic |
+| Least VDS - VDsat over every transistor that must stay saturated, loop sinks included, at four input points, at the nominal codes and with every DAC bit set (switches and code inverters, which work in triode, are left out) | at least 50 | 59.7 | mV | ff_hot | 59.7 | 81.9 | met on the schematic |
 <!-- results:end -->
 
 ## Pins
@@ -83,7 +83,7 @@ make demo      # trims the multiplier at typical, prints its error and plots the
 make check     # unit tests, then the whole sign-off run
 ```
 
-`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (54 minutes of simulation on 8 cores in the CI run of commit bb54540, the 40 mismatch samples, the start-up transients and the loop bench taking most of it) and on signoff/core.toml (about 4 minutes). That CI run took 62 minutes in all. CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
+`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (72 minutes of its spec rows and 4 of its fault on 8 cores in the CI run of commit 9dbada3, the 40 mismatch samples, the start-up transients and the loop bench taking most of it) and on signoff/core.toml (about 4 minutes). That CI run took 82 minutes in all. CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
 
 The sign-off run also plants one circuit fault (tests/faults/splitter_copy_width.patch, one of the splitter's copy units into squarer 2 drawn twice as wide) and checks that the typical error row catches it. The fault sits in the splitter because the squarers are simulated from the extracted core, which a schematic patch does not reach.
 
