@@ -1632,7 +1632,17 @@ Start-up (startup, settled within 10 us)
     at ss_hot and ff_hot, and at ss_cold, where the settled output now lies
     within 5 %FS of the product, it takes 15.8 us to come within 1 %FS of its
     final value. That slow settling at ss_cold was hidden before, when the
-    bench gave no value there, and its cause has not been looked for yet.
+    bench gave no value there. It is the run with every DAC bit set (G = 15,
+    OS = 63). The same transient, rerun in plain ngspice from the CI run's
+    deck (extracted core) with the internal nodes written out, shows two slow
+    parts. The offset DAC's reference node OFS comes down from 1.2 V at 6 us
+    to its 0.455 V level only at 14 us, pulled by one 0.28 uA NR unit. Then
+    the servo's integrator node creeps from 0.58 to 0.80 V until 22 us while
+    PB moves by 4 mV. The operating point shows why: 1.74 of the 1.9 uA tail
+    of the steering pair goes to SD, so at G = 15 and ss_cold the servo sits
+    near the top of its IB range, where the pair has little gain left. A
+    stronger pull on OFS at power-up and more servo range at ss_cold are the
+    next steps.
 
 Mismatch yield (mismatch_yield, at least 38 of 40 within 5 %FS)
     1. First cut: 0 of 40 (schematic).
@@ -1732,6 +1742,6 @@ Open design problems
   above).
 * Start-up gives no value at ss_hot and ff_hot, where the settled output
   misses the product by more than 5 %FS because of the gain drift, and takes
-  15.8 us at ss_cold (see Start-up above).
+  15.8 us at ss_cold with every DAC bit set (see Start-up above).
 * The translinear loop's margin and the offset step at the passive crossings
   (see Crossing runs above).
