@@ -1688,8 +1688,9 @@ Headroom (headroom, at least 50 mV over VDsat)
        The largest gain step at ff, 27 C rose from 1.186 to 1.196 %, within
        its 1.2 % limit by a hair, because the steps are a share of a smaller
        I_x.
-    2. Five devices at once, each found on the schematic with a probe of its
-       node levels at the corner (``signoff sim ... headroom --schematic``).
+    2. Four groups of devices at once, each found on the schematic with a
+       probe of its node levels at the corner (``signoff sim ... headroom
+       --schematic``).
 
        * The servo's I_x diode. A cascoded lvt diode has only about one VT to
          share between its own VDsat and its cascode's, 0.24 V at ff_hot. The
@@ -1712,7 +1713,8 @@ Headroom (headroom, at least 50 mV over VDsat)
          VDsat (XNck from 15 to 123 mV at ff_hot). The boosters' level now
          falls by about 160 mV from cold to hot, so at ss_cold the output
          cascode XNok sits near its knee with IOUT at 0.5 V, and zout there
-         fell from 230 to 47 Mohm on the schematic, still above its 20 Mohm.
+         fell from 230 to 47 Mohm on the schematic (34.7 Mohm on the
+         extracted core in the CI run of 9dbada3), still above its 20 Mohm.
 
        On the extracted core (signoff sim headroom at each corner, on the
        merged design with G = 4 from make trim) the least margin is 81.9 mV
