@@ -1729,9 +1729,9 @@ Open design problems
 * Gain drift outside the servo (see error_corners above).
 * Mismatch: offset sigma 1.36 uA at IOUT against 0.75 uA, input offsets that
   show as feedthrough, and the replica's error (see mismatch_yield above).
-* Run time. The CI job on commit 9dbada3 took 82 minutes on 8 cores with two
-  short bench runs sharing the machine, 72 minutes on 2bd6c0b, and 62
-  minutes on bb54540 (every cold start of an operating point
+* Run time. The CI job on commit c47fe1b took 57 minutes on 8 cores, 82
+  minutes on 9dbada3 with other runs sharing the machine, 72 minutes on
+  2bd6c0b, and 62 minutes on bb54540 (every cold start of an operating point
   on the extracted core still falls back on gmin stepping, while the schematic
   now converges at once). The decks that solve many operating points (zin,
   dac_step, startup) take 8 to 20 minutes a corner with every core busy.

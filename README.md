@@ -20,10 +20,10 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit 9dbada3 on a clean clone (82 minutes for the whole CI job on 8 cores, with two short bench runs sharing the machine). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics, although the status column that signoff writes says "on the schematic" for every row. Rows that are missed stand in signoff/pending with their reasons.
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit c47fe1b on a clean clone (57 minutes for the whole CI job on 8 cores; the run of 9dbada3, with the same circuits, gave the same figures in 82 minutes while other runs shared the machine). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics, although the status column that signoff writes says "on the schematic" for every row. Rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results:begin -->
-Made by `signoff run signoff/siaq.toml` on commit 9dbada3, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
+Made by `signoff run signoff/siaq.toml` on commit c47fe1b, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ make demo      # trims the multiplier at typical, prints its error and plots the
 make check     # unit tests, then the whole sign-off run
 ```
 
-`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (72 minutes of its spec rows and 4 of its fault on 8 cores in the CI run of commit 9dbada3, the 40 mismatch samples, the start-up transients and the loop bench taking most of it) and on signoff/core.toml (about 4 minutes). That CI run took 82 minutes in all. CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
+`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (49 minutes of its spec rows and 5 of its fault on 8 cores in the CI run of commit c47fe1b, the 40 mismatch samples, the start-up transients and the loop bench taking most of it) and on signoff/core.toml (about 4 minutes). That CI run took 57 minutes in all. CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
 
 The sign-off run also plants one circuit fault (tests/faults/splitter_copy_width.patch, one of the splitter's copy units into squarer 2 drawn twice as wide) and checks that the typical error row catches it. The fault sits in the splitter because the squarers are simulated from the extracted core, which a schematic patch does not reach.
 
