@@ -24,8 +24,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from siaq.netlist import flatten
 from siaq.spice import NgSpice
-from siaq.testbench import CELLS, deck, local_environment
+from siaq.testbench import CELLS, DUT, HIERARCHY, deck, local_environment
 
 OUT = ROOT / "build" / "gain_drift"
 CORNERS = {"tt": ("tt", 27, 1.8), "ss_cold": ("ss", -40, 1.62), "ss_hot": ("ss", 125, 1.62),
@@ -35,15 +36,18 @@ FULL_SCALE = 10e-6
 MIRROR = 2.5
 WORKERS = 3
 
-BODY = "m.xdut.xbody"
-NFET_LVT = "msky130_fd_pr__nfet_01v8_lvt"
-PFET = "msky130_fd_pr__pfet_01v8"
-PFET_LVT = "msky130_fd_pr__pfet_01v8_lvt"
 SPLIT_COPIES = [f"xsplit.{name}" for name in ("xpxm1ak", "xpxm1bk", "xpym1ak", "xpym1bk")]
 
 
-def current(spice, path, model):
-    line = spice.command(f"print @{BODY}.{path}.{model}[id]")[-1]
+def transistor_paths(folder):
+    """ngspice name of every transistor in the deck, keyed by its path below siaq_body (xcore.xsq1.xm3)."""
+    text = (folder / "cells.spice").read_text() + "\n".join((ROOT / name).read_text() for name in HIERARCHY)
+    devices = flatten(text, "siaq_top", "xdut", DUT.split()[1:-1])
+    return {device.path.split(".", 3)[3].rsplit(".", 1)[0]: device.path for device in devices}
+
+
+def current(spice, paths, path):
+    line = spice.command(f"print @{paths[path]}[id]")[-1]
     name, equals, number = line.partition(" = ")
     if not equals:
         raise RuntimeError(f"no current printed for {path}: {line!r}")
@@ -65,6 +69,7 @@ def patched_cells(patch):
 def measure(name, sources=None):
     process, temp, vdd = CORNERS[name]
     local_environment(OUT / name, process, temp, vdd, sources=sources)
+    paths = transistor_paths(OUT / name)
     spice = NgSpice()
     spice.load_lines(deck(f"SIAQ gain parts at {name}"))
     point = {}
@@ -72,19 +77,18 @@ def measure(name, sources=None):
         spice.alter("iix", ix * 1e-6, "dc")
         spice.alter("iiy", iy * 1e-6, "dc")
         spice.op()
-        squarers = [current(spice, f"xcore.xsq{k}.xm3o", NFET_LVT) for k in (1, 2, 3, 4)]
+        squarers = [current(spice, paths, f"xcore.xsq{k}.xm3o") for k in (1, 2, 3, 4)]
         point[ix, iy] = {
             "iout": spice.value("i(vmeas)"),
-            "split": sum(current(spice, path, PFET_LVT) for path in SPLIT_COPIES),
+            "split": sum(current(spice, paths, path) for path in SPLIT_COPIES),
             "sum": squarers[0] + squarers[1] - squarers[2] - squarers[3],
-            "copy": squarers[0] / current(spice, "xcore.xsq1.xm3", NFET_LVT),
+            "copy": squarers[0] / current(spice, paths, "xcore.xsq1.xm3"),
         }
-    servo = {device: current(spice, f"xcore.xservo.{device}", NFET_LVT) for device in ("xm1r", "xm2r", "xm3r", "xm4r")}
-    unit_x = current(spice, "xcore.xservo.xpx1", PFET_LVT)
-    unit_u = current(spice, "xbias.xpu", PFET)
-    copies = {device: current(spice, f"xcore.xservo.{device}", model) for device, model in (
-        ("xpb1", PFET), ("xpb2", PFET), ("xpba", PFET), ("xpbb", PFET), ("xpxa", PFET_LVT), ("xpxb", PFET_LVT),
-        ("xpua", PFET_LVT), ("xnucb", "msky130_fd_pr__nfet_01v8"))}
+    servo = {device: current(spice, paths, f"xcore.xservo.{device}") for device in ("xm1r", "xm2r", "xm3r", "xm4r")}
+    unit_x = current(spice, paths, "xcore.xservo.xpx1")
+    unit_u = current(spice, paths, "xbias.xpu")
+    copies = {device: current(spice, paths, f"xcore.xservo.{device}")
+              for device in ("xpb1", "xpb2", "xpba", "xpbb", "xpxa", "xpxb", "xpua", "xnucb")}
 
     def product(key):
         values = [point[p][key] for p in POINTS]
