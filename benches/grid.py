@@ -39,13 +39,15 @@ def path_sources():
 
 
 class Bench:
-    def __init__(self, vdd, temp=None):
+    def __init__(self, vdd, temp=None, lines=None):
         self.spice = NgSpice()
         # settled at the condition the bench starts in, which is the trim's in most modes
         commands = [f"alter vdd dc = {float(vdd)!r}"]
         if temp is not None:
             commands.append(f"option temp={temp}")
-        self.spice.load_settled(deck("SIAQ trim and grid", extra=path_sources()), commands, CODE_NODES)
+        if lines is None:
+            lines = deck("SIAQ trim and grid", extra=path_sources())
+        self.spice.load_settled(lines, commands, CODE_NODES)
         self.codes = None
         self.set_conditions(vdd, temp)
 
