@@ -37,7 +37,7 @@ XPbak RLA VCB RCa VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 nf=1 ad=0.928 as=0
 XPbb RCb PB VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=4 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XPbbk SVA VCB RCb VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
-* I_x / 2 into RLA and SVA, a 25th each of the gain DAC's I_x (10 uA at code 8)
+* I_x / 2 into RLA and SVA, a 25th each of the gain DAC's I_G (10 uA at code 8)
 * Diode and copies sit under cascodes from VCB, so that all of them see the same VSD
 * whatever RLA and SVA do over the corners. A cascoded lvt diode has only about one
 * VT to share between its two VDsat at ff_hot. The narrow units (3/16) raise its VSG,
@@ -89,14 +89,15 @@ XNucbk SVA VCNO DUB VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 nf=1 ad=0.232 as
 XNuca DUA UREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNucak UD VCNO DUA VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * turned around into RLA, cascoded from VCB like the IB units
-* lvt at the I_x diode's density and cascode density. With pfet_01v8 UD fell to
+* lvt at the I_G diode's density and cascode density. With pfet_01v8 UD fell to
 * 0.35 V at ss_cold and put Nucak in triode.
 XPud CUD UD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=16 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XPudk UD VCB CUD VDD sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
 XPua CUA UD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=16 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XPuak RLA VCB CUA VDD sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
-* replica loop sink behind a follower, as in the squarer at a fifth of the current
+* replica loop sink behind a follower, as in the squarer
+* The sink is a fifth of the squarer's and the follower runs at a third of its current.
 * RLB is the follower gate, joined to RLA in siaq_top.
 XMsfr VDD RLB RSG VSS sky130_fd_pr__nfet_01v8_lvt w=53 l=0.5 nf=1 ad=15.37 as=15.37 pd=106.6 ps=106.6
 XNsfr RSG RSB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

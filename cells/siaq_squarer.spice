@@ -23,7 +23,7 @@ XM4 IF G2 S0 VSS sky130_fd_pr__nfet_01v8_lvt w=9.75 l=3 nf=1 ad=2.83 as=2.83 pd=
 XM3o OUT G1 X VSS sky130_fd_pr__nfet_01v8_lvt w=9.75 l=3 nf=1 ad=2.83 as=2.83 pd=20.1 ps=20.1
 
 * Ib return, folded through nfets
-* IF brings 30 uA, M4 takes Ib, and the rest is copied out of the input node, so that
+* IF brings 33 uA, M4 takes Ib, and the rest is copied out of the input node, so that
 * Ia - Ib = u at the loop node and the copy doubles as the cascode's standing current.
 * Strong inversion (gm/ID = 7 at 17 uA) keeps IF high enough for M4 at 125 C, and
 * L = 2 keeps the fold's pole near 100 MHz at 5 uA.

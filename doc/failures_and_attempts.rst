@@ -1,0 +1,522 @@
+SIAQ design failures and recorded attempts
+==========================================
+
+This document keeps what went wrong while SIAQ was built. Each design
+failure is a short note with its cause and its fix, and each row that was
+missed has one entry with the attempts made at it: what was changed, the
+figure it gave and the run that gave it. Each note describes the circuit of
+its time, so several fixes were later replaced. The circuit as it stands and
+its budgets are in *SIAQ design notes*, and the rows that are still open are
+listed in signoff/pending.
+
+Design failures
+---------------
+
+Unless a note names another run, each figure below comes from a schematic
+run of the bench it names, made with ``signoff sim signoff/siaq.toml BENCH
+--corner CORNER`` or ``make demo``.
+
+Squarer and translinear loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Translinear loop with Ib into X
+    The first loop closed Ia - Ib = u at X itself, with M4's drain on X. X sits
+    at VGS1 - VGS3, a few tens of millivolts, so M4 was always at the edge of
+    triode. Fix: M4's current is mirrored to LOOP by a pfet_01v8_lvt mirror and
+    the loop is closed there, through Ms.
+
+Squarer polarity
+    With Ia mirrored to LOOP and M4 on LOOP, the feedback through Ms was
+    positive. Fix: mirror Ib instead and let M3 pull from LOOP.
+
+M2 in weak inversion
+    A wide M2 gives X more room, but in weak inversion its body effect no
+    longer cancels that of M3 as X moves, and the pair sum picked up a quartic
+    term of 27 nA. Fix: M2 is W/L = 10 at 5 uA, near threshold rather than below.
+
+Translinear loop phase margin
+    With 0.5 pF at LOOP the translinear loop had 48 degrees at tt. Fix: 1 pF
+    (22 x 22 um MIM), 73 degrees at tt and 65 degrees at ff_cold.
+
+Translinear loop at 125 C
+    At ff_hot and u = -20 uA the current in M3 fell to 3 uA, X rose to 0.51 V
+    and M3 had only its VDsat between X and LOOP. The loop bench found a loop
+    gain of the wrong sign there. Fix: 20 uA more through Ms from a pfet source
+    into X, so that LOOP sits higher when Ia is small, Ms at W = 4 um, and
+    1.5 pF at LOOP (27 x 27 um MIM) to win back the phase margin the extra
+    current cost. The loop bench then gives 60 degrees at ff_hot and 66 degrees
+    at ss_hot, and the bandwidth at ss_hot stays near 12 MHz. The extra current
+    takes the supply current at tt to 0.88 mA. The matched loop later dropped
+    this X current.
+
+Regulated cascode in triode at slow and hot
+    At ss_hot and u = -20 uA, LOOP fell to 0.05 V above IN, Mcg left
+    saturation and the squarer input impedance rose to 1.5 kohm. Fix: Mcg
+    twice as wide (W = 40 um) and Ms narrower (W = 3 um), which took ss_hot to
+    570 ohm. A wider amplifier Ma would lower IN further and reach 195 ohm,
+    but it raised the typical error to 1.55 %, so the row stayed open then.
+    It is met in the present design, 192.62 ohm at ss_hot on the extracted
+    core (CI run of c47fe1b).
+
+Loop sink of regular VT
+    The first matched loop drove an nfet_01v8 sink straight from LOOP. The sink
+    carries 2 Ia + IB, 17 to 62 uA, and one square-law VGS could not both lift
+    LOOP above IN for Mcg at 22 uA and keep its VDsat under X at 62 uA. The
+    block bench at ss_hot gave -12 to 15 mV of margin on Ms at u = +20 uA and
+    47 mV on Mcg at u = -20 uA. Fix: a source follower from LOOP and a wide lvt
+    sink in weak inversion.
+
+Wider input amplifier
+    Widening Ma to lower IN, which would have given Mcg room, also lowered the
+    splitter's output nodes, and the headroom bench put the splitter's nfet
+    copies at 11 mV at tt. Fix: Ma stays at 4/2, level with the splitter diodes.
+
+IB cascodes at slow and hot
+    With the bias array's VCP (0.55 V at ss_hot) on the IB cascodes, they were
+    110 to 230 mV into triode at ss_hot, where M1 and M2 sit at 1.0 to 1.1 V.
+    Fix: the gain DAC makes its own cascode gate VCB from a 1/4 pfet diode at
+    1 uA, and the IB units run at gm/ID = 10. The block bench then gives 71 mV
+    or more on every IB device at the five corners.
+
+Output copy on M4
+    With O taken from a copy of M4 (at S0, which halves the sink current) the
+    block bench gave a shape of 1.6 %FS at ss_hot and 2.0 %FS at ff_hot, against
+    0.14 to 0.19 %FS for Ib itself. M4's drain, the fold node IF, moves by
+    0.28 V over the input, and the copy's ratio moved by -0.6 to +1.3 %. Fix:
+    O is taken from M3, whose drain LOOP moves by 60 mV, which gives 0.27 to
+    0.36 %FS at every corner.
+
+Translinear loop with the lvt sink
+    The weakly inverted sink raised the loop's transconductance about fourfold,
+    and with 1.5 pF at LOOP the loop bench gave -31 degrees at tt (crossover
+    45 MHz). Loop devices at L = 4 put a pole near 25 MHz at X when Ia is
+    4.6 uA, and 4 pF at LOOP still left 12 degrees. Fix: loop devices at L = 3,
+    the follower at 8 uA and 6 pF at LOOP (four 27.5 um MIM squares), which
+    gave 55 degrees or more at every corner. A fifth square came later
+    (Translinear loop turned round with the servo's IB, below).
+
+Loop gain sign at full negative input
+    At u = -20 uA the loop bench stopped with a loop gain of the wrong sign
+    below 100 kHz, although a transient step settled cleanly. With the follower
+    gate held, M3's drain conductance moves X, and through M2 and M4 it moves
+    Ib by gm4/gm3 times more, which gives LOOP a negative output conductance
+    once the cascoded source at LOOP no longer outweighs it. Cascoding M3 and its
+    copy from G1 left M3 in triode and did not change the sign. A 2.8 uA leak
+    pfet at LOOP fixed the sign but added 22 % of current mismatch. Fix: the
+    30 uA source at LOOP is left uncascoded in the bias array. That also keeps it
+    saturated at ss_cold, where the follower lifts LOOP to 1.2 V.
+
+Translinear loop turned round with the servo's IB
+    With the servo, IB rose to about 14 uA at some corners, and at u = -20 uA
+    the loop gain changed sign again. Fix: the loop-node sources at L = 2, whose
+    lower output resistance outweighs M3's coupling, matched in width to the
+    fold units at tt. Then 55.9 degrees at tt and 54.3 at ff_cold, and a fifth
+    loop-node capacitor (7.5 pF) gave 60.8 at ff_cold.
+
+Input impedance at slow and cold with the servo
+    The servo lifts IB to 14.4 uA at ss_cold, which left the input cascode
+    short of current, and zin read 248 ohm. Fix: the fold and loop-node sources
+    at 1.1 units (33 uA), 135 ohm.
+
+Gain servo and gain DAC
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Gain drift without the servo
+    With the codes held from typical, the gain follows the law coefficient over
+    the corners, about +4 % at ss_cold and -6 to -9 % at 125 C. This is what the
+    law study predicts, and the gain servo of the plan is what removes it.
+
+Servo's u_ref from a separate geometry
+    u_ref/2 first came from 12/4 pfets beside the 60/4 bias units. They drifted
+    by 1.3 % against the unit over the corners, which moved the gain by -4.0 and
+    +4.9 % at ss_cold and ff_hot. Fix: one bias unit divided by five identical
+    nfet sinks. An uncascoded pfet flip of u_ref/2 then read 1.75 % low at
+    ss_cold, about 3 % of gain, so the flip is cascoded from VCB.
+
+Replica loop read with the wrong sign
+    With the servo closed, the replica loop's gain turns round below the servo's
+    crossover, a nested-loop effect. Fix: the loop bench opens the servo for AC
+    while it reads the replica loop.
+
+Slow start-up from the top of the servo's range
+    With a larger integrator the servo took 12.3 us at tt, because the
+    integrator gets only about 0.2 uA near the top of its range. Fix: 0.75 pF,
+    which gives 4.8 us and 64.5 degrees at ff_hot.
+
+Gain DAC cascode stack at slow and cold
+    With the IB units moved to gm/ID = 10, the headroom bench at ss_cold named
+    the gain DAC's FLIP_CASCODE, 22 mV into triode above its cascode stack.
+    Fix: the flip pfets are 16/8 instead of 4/8, in weak inversion. The bench
+    then names FIXED_CASCODE, 6 mV short at ss_cold, where PB is too low for it
+    (mended by headroom attempt 1 below).
+
+Gain code reversed by the servo
+    With the servo the gain goes with I_x, so the gain DAC, which had raised IB
+    with the code, now raised the gain with it, and gain_step_low read -1.22 to
+    -1.14 % at the three trim corners. Fix: the DAC steers a bit into IXR
+    while the bit is low, so its current is I_G = 10 uA (1.08 - 0.01 G), and
+    the nominal gain code moves from 10 to 6 (``make trim`` on the extracted
+    core).
+
+Splitter and bias
+~~~~~~~~~~~~~~~~~
+
+Bias sources 2 % above the sinks
+    The pfet bias reference was fed by nfet units whose drains sat 0.23 V above
+    the IBIAS diode, and the pfet copies sat at higher VSD than their diode.
+    The squarer inputs carried 0.7 uA of offset difference, which showed as
+    1.2 % of linear feedthrough. Fix: all pfet outputs are cascoded from a
+    cascoded diode, and all nfet sinks copy a second nfet diode fed by a pfet
+    unit, so every bias current is the same pfet unit current.
+
+Splitter ratios from unequal widths
+    The first reworked splitter used 12 um feeds against 24 um copies and a
+    40/80 pfet pair, which came out 0.6 and 0.95 % low because the models are
+    binned by width. The pfet path read about 1.5 % low. Fix: every ratio made of
+    whole units, each with its own cascode. The input errors fell to about 100 nA.
+
+Splitter cascode bias from a resistor
+    A resistor replica for the splitter's nfet cascodes left the copies 59 mV
+    above VDsat at ff_hot. Fix: a self-biased replica of an lvt diode over an
+    nfet_01v8 on the same gate, 89 mV there.
+
+Output mirror and offset DAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Core shape with the lower cascode bias
+    Moving VCP down to VDsat plus 0.1 V also moved the output mirror's cascodes,
+    and the typical error rose to 1.02 %FS with a bilinear residual of 0.67 %FS.
+    Fix: the core takes the old level VCPO, 0.32 and 0.41 %FS.
+
+Output source at its knee
+    The first weak-inversion output source gave 3.6 Mohm at tt, because the
+    output units sat at VSD = 0.16 V. Longer cascodes lowered the drain swing
+    eight times but not the impedance. Fix: a booster on the pfet cascode, 364
+    Mohm at tt and 213 Mohm or more at every corner.
+
+Output boosters unstable
+    The diode booster had -17 degrees of phase margin and the output booster 38.
+    Fix: a 10 x 10 um MIM capacitor on each, about 85 degrees.
+
+Output mirror and offset DAC headroom
+    The DAC's bit cascodes on VCP were 55 mV into triode, the output and
+    difference nfets 30 mV, the fold cascode 4 mV. Fix: self-cascoded DAC units,
+    3/2 nfet units, the fold cascode widened to 60 um and the common gates to
+    80 um.
+
+Fold short of current at the top gain code
+    With 13 fold units the output mirror drew 98 uA, but the SUMN fold starved at
+    gain code 15 and the top gain step read 1.28 % at tt and 1.38 % at ff_hot.
+    Fix: 14 units, 1.18 % at ff_hot, 106.8 uA.
+
+Benches and flow
+~~~~~~~~~~~~~~~~
+
+Input level against the bench source
+    An early bench returned the 1 Mohm sources to 0.60 V while the pins sat at
+    0.65 V. The 50 nA that this put on each input showed as 0.5 % of linear
+    feedthrough per input, which looked like a circuit fault. Fix: every bench
+    returns the sources to the typical pin level, 0.65 V (vsrc in
+    benches/testbench.spice).
+
+Supply current counted the bench
+    The first supply-current bench read the bench's own supply, which also fed
+    the IBIAS source and the load bias. Fix: the macro has its own supply branch
+    (vidd) in every bench.
+
+Bench run time on the extracted core
+    The loop bench passed signoff's 30-minute limit at every corner, and a
+    mismatch sample took about 13 minutes. Every cold start of the operating
+    point fails ngspice's first Newton pass on this circuit and falls back on
+    gmin stepping, about 2,700 iterations or 13 s on the extracted core. A cold
+    start comes with every op and with the first point of every row of a nested
+    dc sweep. Fix: the benches find the operating point once and read the deck
+    again with it as .nodeset (``NgSpice.load_settled``), the grid is one
+    serpentine dc sweep, both gain points of a trim code come from one sweep,
+    and the trim search walks from the nominal codes. The decode nodes of the
+    code pins get no nodeset, because a nodeset at the wrong rail after a code
+    change brought the gmin stepping back. On the extracted core the loop bench
+    then took 4.3 minutes at tt (signoff sim) and a mismatch sample about 2 minutes
+    (settling 74 s, trim 10 s, grid 41 s, run alone). The serpentine grid gave
+    the same error as the nested sweep to 1e-6 %FS at tt.
+
+Loop bench killed for memory
+    In the whole runs the loop bench exited with signal 9 at three corners,
+    then at tt and ss_hot, after 15 to 30 minutes. The kernel had killed it for
+    memory: it kept all 104 ac plots, each with every node of the extracted
+    core, and grew past 5 GB a corner while the mismatch samples filled the
+    other cores. Fix: each margin destroys its two plots, and a corner now
+    peaks at 1.0 GB (signoff sim loop at tt, same margins). The whole run of
+    the CI job on commit 2bd6c0b then measured every margin at every corner.
+
+Planted fault out of reach
+    The planted circuit fault widened the squarers' output copy in
+    cells/siaq_squarer.spice, but the squarers are simulated from the extracted
+    core, so the patched schematic never ran and the typical error row passed
+    (sign-off faults check). Fix: the planted fault widens one of the splitter's
+    copy units into squarer 2, a block simulated from its schematic, and the
+    typical error row reads 140 %FS with it (signoff sim error_typ at tt on a
+    patched copy).
+
+Crossing runs mixed two designs
+    The first crossing run was started before the gain DAC's cascode change
+    and its new trim codes, which landed in cells/ while it ran, so its later
+    benches saw a different design from its first ones. Fix: that run was
+    stopped and its logs deleted, and the whole set was run again on the
+    committed design (f6050e2). The script also called every bench with a
+    missed row "did not run", because signoff sim exits 1 for a missed row. It
+    now lists as not run only a bench that printed no figure line.
+
+Recorded attempts at missed rows
+--------------------------------
+
+Each attempt names the design, the run and whether it used the schematic or
+the extracted core. Rows that are met now keep their attempts here too. A row
+of signoff/pending that has no entry here has no recorded attempt.
+
+Multiplication error at every corner (error_corners, at most 5 %FS)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. First cut, gain from the law's curvature: 24.5 %FS at ss_hot
+   (schematic, sign-off run of the first cut).
+2. Matched loop at the flattest inversion level of the law study, no
+   servo: 17.3 %FS at ss_hot, 9.99 at ff_hot, 5.78 at ss_cold (schematic,
+   error_held at the five corners).
+3. Gain servo with a fifth-current replica, old splitter and output
+   mirror: 5.02 %FS at ss_cold and 8.77 at ff_hot, gain -4.4 and +7.5 %
+   (schematic, error_held).
+4. Merged design, servo, reworked splitter and output mirror, codes G = 9
+   found on the schematic: 6.59 %FS at ss_cold, 5.93 at ff_cold, 5.29 at
+   ff_hot, 2.35 at ss_hot, gain errors of 1.2 to 5.1 % (extracted core,
+   error_held in a sign-off run stopped during the mismatch samples).
+5. The same with G = 10 found on the extracted core: 5.62 %FS at
+   ss_cold, 3.34 at ss_hot, 4.74 at ff_cold and 6.37 at ff_hot, gain
+   errors of 2.8 to 4.4 % (extracted core, error_held). With the gain DAC
+   turned round, G = 6 gives the same I_x and the same figures to the
+   second decimal, 6.38 %FS at ff_hot (whole sign-off run).
+6. Cascodes from one bias, VCX, under the squarers' M3, M3o and M4 and
+   the replica's M3r and M4r, so that the output copy sees the drain
+   voltage of M3 (doc/experiments/output_copy_cascodes.patch). The copy
+   then matches M3 to 0.02 %, but the gain at tt rose by 12 %, beyond the
+   gain DAC's range, and the gain held from typical moved by +1.55 % at
+   ss_cold, -3.00 % at ss_hot, -0.46 % at ff_cold and -4.68 % at ff_hot,
+   against -2.70, +1.76, -2.87 and +2.75 % without it (make gain-drift,
+   schematic, with and without PATCH, both before the gain DAC change of
+   headroom attempt 1, at G = 6). Not kept.
+
+The gain DAC's cascode change (headroom attempt 1) moved the nominal gain
+code to 5. The CI run of f6050e2 then gives 0.37 %FS at tt, 5.13 at ss_cold,
+3.71 at ss_hot, 4.30 at ff_cold and 6.73 at ff_hot (extracted core), with the
+gain held within 4.74 %. After headroom attempt 2 and the supply cuts, make
+trim gives G = 4, 0.61 %FS at tt, and error_held on the extracted core gives
+3.85 %FS at ss_cold, 5.32 at ss_hot, 4.63 at ff_cold and 6.37 at ff_hot,
+with gain errors of -2.22, +4.69, -3.51 and +4.27 % (signoff sim at each
+corner, and the same in the CI run of 9dbada3).
+
+Before headroom attempt 2, the IB copies and the u_ref turn-around were each
+about 9 nA short at ss_cold, and the two I_x/2 copies, whose 0.5 um cascodes
+held their drains lower than the diode's, carried 20 nA too much at ff_hot
+(replica term -2.88 % at ss_cold and +1.57 % at ff_hot, make gain-drift).
+With the copies' cascodes at the diodes' density and the turn-around on lvt,
+every copy error is within 5 nA and that term within 1.3 %. The present gain
+drift, split into its ratios, is in *SIAQ design notes* (Error over the
+corners). Its largest term is the tracking of the squarers' law against the
+replica's, which attempt 6 turned round.
+
+Gain error held from typical (squarer_gain_held, at most 2.15 %)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same runs as error_corners: 15.7 % (first cut), 8.5 % (matched loop),
+7.5 % (servo), 5.1 % (merged, extracted, G = 9), 4.38 % (merged, extracted,
+G = 10 and again G = 6 with the DAC turned round), 4.68 % with the cascodes
+of attempt 6 (schematic, make gain-drift), and 4.69 % on the design of
+headroom attempt 2 (extracted, G = 4). The causes are those of error_corners.
+
+Squarer shape (squarer_shape, at most 0.5 %FS)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row is missed only at ff_cold, 0.547 %FS on the extracted core with
+G = 4, where the schematic reads 0.507 (error_held at ff_cold, each run below
+on the schematic with G = 4 and compared with that figure). The runs point at
+the output mirror's fold units, whose VSD is set by the sum-node cascodes'
+gate VCPO, a replica at 10 uA above 35 kohm.
+
+1. Sum-node cascodes XPpk and XPnk from 60/0.5 to 120/0.5: 0.501 %FS.
+   (A narrowing to 30/0.5, tried for headroom, had raised it.) Not kept,
+   since the gain is too small to carry the extraction's 0.04 %FS.
+2. VCPO moved with the replica's resistor XRpo: at l = 40 (about 60 mV
+   lower) 0.471 %FS, at l = 28 0.579 %FS. The shape follows the fold
+   units' VSD.
+3. Both, with XRpo at l = 44: 0.453 %FS, but the headroom at ss_hot fell
+   from 65.6 to -50.0 mV on the schematic, with XPpk out of saturation at
+   (10, -10) uA. Not kept.
+
+The attempts show that the fold units need more VSD at ff_cold without
+taking it from the sum-node cascodes at ss_hot, which a VCPO that follows the
+sum-node level, in place of the fixed resistor, would give.
+
+Start-up (startup, settled within 10 us)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench gives no value where the settled output misses the product by
+more than 5 %FS. That has happened only at the corners where error_corners
+is missed with the codes from typical, so its attempts are those of
+error_corners above. In the CI run of 9dbada3 (extracted core) the output
+settles in 6.8 us at tt and 6.9 us at ff_cold, gives no value at ss_hot and
+ff_hot, and at ss_cold, where the settled output now lies within 5 %FS of the
+product, it takes 15.8 us to come within 1 %FS of its final value. That slow
+settling at ss_cold was hidden before, when the bench gave no value there. It
+is the run with every DAC bit set (G = 15, OS = 63).
+
+The same transient, rerun in plain ngspice from the CI run's deck (extracted
+core) with the internal nodes written out, shows two slow parts. The offset
+DAC's reference node OFS comes down from 1.2 V at 6 us to its 0.455 V level
+only at 14 us, pulled by one 0.28 uA NR unit. Then the servo's integrator
+node creeps from 0.58 to 0.80 V until 22 us while PB moves by 4 mV. The
+operating point shows why: 1.74 of the 1.9 uA tail of the steering pair goes
+to SD, so at G = 15 and ss_cold the servo sits near the top of its IB range,
+where the pair has little gain left. No attempt at either part is recorded.
+
+Mismatch yield (mismatch_yield, at least 38 of 40 within 5 %FS)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. First cut: 0 of 40 (schematic).
+2. Matched loop and common-centroid bias array: a two-sample trial gave
+   untrimmed offsets of -2.95 and +3.44 uA, beyond the 1.55 uA range
+   (schematic).
+3. Merged design with the servo: 0 of the first 10 samples within 5 %FS,
+   8.8 to 36.4 %FS, with the gain code at an end of its range in four of
+   them (extracted core, sign-off run stopped after 10 samples because a
+   sample took about 13 minutes). With the faster benches the whole run
+   reached every sample, 2 of 40 within 5 %FS (whole sign-off run, same
+   design).
+
+The CI run of 9dbada3, after the headroom and supply changes, gives 0 of 40
+(5.6 to 39 %FS). The changes removed and added devices, so the fixed seed
+draws other samples, and the two runs do not tell a change of sigma apart
+from the draw. One reference unit less in PH and in the complement sink
+raises the offset sigma at IOUT from about 1.36 to 1.37 uA (a Pelgrom
+estimate).
+
+The mismatch budget in *SIAQ design notes* explains the misses. The offset
+sigma at IOUT is about 1.37 uA against 0.75 uA, the splitter's untrimmed input
+offsets give 3.5 %FS of feedthrough sigma at full scale, and the
+fifth-current replica's error sigma of 7.6 % of I_x uses most of the gain
+range. Matching inside the bandwidth budget does not reach these figures by
+area alone.
+
+Supply current (supply_current, at most 0.9 mA at tt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The idd bench read 0.995 mA at tt on the extracted core in the CI run of
+f6050e2, before the reference cuts below. The servo, its references and the
+33 uA fold and loop-node sources added about 110 uA to the design that met
+the row. The attempts below were each run with ``signoff sim
+signoff/siaq.toml idd --corner tt --schematic`` unless another run is named.
+
+1. One unit each in the PBIAS, PH and complement-sink references, at the
+   old unit sizes, so every copy keeps its current density and the operating
+   point does not move. A PBIAS at half the current from a 2/2 copy of the
+   IBIAS diode had come out 6 % under half a unit and moved every load fed
+   from PBIAS, so the units keep their 4/2 and 16/2 sizes. PBIAS gets a
+   20 x 20 um MIM capacitor to VDD, because half the gm now holds it.
+   0.951 mA at tt (0.946 to 0.978 mA over the five corners), error_typical
+   unchanged on the extracted core (make trim). On the merged design the
+   extracted core reads 0.964 mA at tt (signoff sim idd). The complement's
+   sigma at squarer 1 rises from 0.38 to 0.53 %, which adds about 0.01 uA to
+   the offset sigma at IOUT (a Pelgrom estimate, not a Monte Carlo run).
+   Kept.
+2. As 1, with the input amplifier loads XMpa at 8/2 (5 uA). 0.925 mA, but
+   the squarer input level IN fell from 0.647 to 0.583 V and error_typical
+   rose from 0.37 to 0.85 %FS on the extracted core (make trim). The
+   uncascoded fold copy XNqc has its drain at IN, which would explain it
+   (not checked). At 4/2 zin at ss_hot rose to 274 ohm, over its 250 ohm
+   limit. Not kept.
+3. As 1, with the loop-sink followers' bias diode at half its current
+   (XPsb 2/2, XNsb 4/1, and the followers' sinks XNsf at 24/1 to keep their
+   8 uA). 0.929 mA with XMpa also at 8/2. The follower branches drew 46.5
+   against 48.1 uA, a saving of only 1.6 uA, because the followers' own
+   current did not come down. Not kept.
+
+The attempts show that what is left needs the input level held by other
+means than XMpa's current (a cascoded fold copy), or a lower IB, which moves
+the servo's set point and the output mirror's ratio.
+
+Headroom (headroom, at least 50 mV over VDsat, met)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. The gain DAC's cascode_low diode moved from nfet_01v8 2/8 to
+   nfet_01v8_lvt 8/4, which drops the fixed branch's drains from the IREF
+   level by 0.2 to 0.3 V, so the fixed-branch cascode stays saturated when
+   IXR comes down to about IREF at ss_cold. The gain DAC's least margin
+   went from -81.1 mV (ss_cold) to 133.6 mV, and the fixed branch lost
+   0.5 % of I_G, so the nominal gain code went from 6 to 5 (benches/headroom.py
+   on the schematic outside signoff at the five corners, and make trim on
+   the extracted core). The macro's least margin on the schematic, with
+   G = 6 and every bit set, is then -14.2 mV at ss_cold (the servo's
+   XNucak), 49.5 at tt, 42.6 at ss_hot, 49.7 at ff_cold and 9.0 at ff_hot
+   (the I_G diode's cascode XPxk). In the CI run of f6050e2 (extracted
+   core) the macro reads -46.7 mV at ss_cold, -7.9 at ff_hot, 38.4 at
+   ss_hot, 47.9 at tt and 50.2 at ff_cold, with the gain DAC at 134.6 mV.
+   The largest gain step at ff, 27 C rose from 1.186 to 1.196 %, within
+   its 1.2 % limit by a hair, because the steps are a share of a smaller
+   I_G.
+2. Four groups of devices at once, each found on the schematic with a
+   probe of its node levels at the corner (``signoff sim ... headroom
+   --schematic``).
+
+   * The servo's I_G diode. A cascoded lvt diode has only about one VT to
+     share between its own VDsat and its cascode's, 0.24 V at ff_hot. The
+     units went from 4/16 to 3/16, which raises their VSG more than their
+     VDsat, and the cascode XPxk from 12.5/0.5 to 210/1, whose VDsat falls
+     to about 90 mV while the longer channel holds CX up. The copies'
+     cascodes follow at 8.4/1. Both then keep 62 mV or more at every
+     corner and code (0 and 15), where XPxk had 9 mV at ff_hot.
+   * The u_ref turn-around XPud and XPua, from pfet_01v8 12/4 to
+     pfet_01v8_lvt 15/16 at the I_G units' density, with 42/1 cascodes.
+     UD rises from 0.35 to about 0.7 V at ss_cold, and XNucak goes from
+     -14 mV to 320 mV.
+   * The squarers' IB cascodes XMb1k and XMb2k from 8/0.5 to 16/0.5, and
+     the servo's replica and diode cascodes at the same density. At
+     ss_cold with G = 15 the IB units went from 41 to 84 mV.
+   * The output mirror's booster inputs XNbo and XNbd from lvt 20/1 to
+     6/1, whose higher VGS lifts SDD and SOD at 125 C (XNe and XNo from
+     26 to 84 mV at ff_hot), and the fold cascodes XNfk and XNck from lvt
+     2.4/0.5 to nfet_01v8 20/0.5, which sit lower on VCNO with less
+     VDsat (XNck from 15 to 123 mV at ff_hot). The boosters' level now
+     falls by about 160 mV from cold to hot, so at ss_cold the output
+     cascode XNok sits near its knee with IOUT at 0.5 V, and zout there
+     fell from 230 to 47 Mohm on the schematic (34.7 Mohm on the
+     extracted core in the CI run of 9dbada3), still above its 20 Mohm.
+
+   On the extracted core (signoff sim headroom at each corner, on the
+   merged design with G = 4 from make trim) the least margin is 81.9 mV
+   at tt, 77.3 at ss_cold, 62.6 at ss_hot, 68.8 at ff_cold and 59.7 at
+   ff_hot, the same figures as the CI run of 9dbada3, where the row is
+   met. The servo's copies into the replica are closer too, and the
+   nominal gain code moved from 5 to 4.
+
+Output impedance (output_zout, at least 20 Mohm, met)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The output impedance is specified at 20 Mohm from 0.5 to 1.2 V at every
+corner. Each attempt below was run with ``signoff sim signoff/siaq.toml zout``
+on the schematic.
+
+1. A mirror of gain 2.5 carrying the pair sums (62 uA a side) through lvt
+   low-voltage cascodes at L = 0.5 gave 1.4 Mohm at tt. Cascodes at L = 1
+   squeezed the mirror devices and made the typical error worse.
+2. Taking the difference first cut the output currents to 10 to 45 uA. With
+   short pfet units the output reached 6 Mohm at tt and 0.85 V, but the
+   pfet mirror devices left saturation at 1.2 V.
+3. Gain-boosted nfet cascodes and long, weakly inverted pfet units gave 48 to
+   60 Mohm at 0.5 and 0.85 V at tt, but 3.4 Mohm at 1.2 V at tt and 0.16 Mohm
+   at ss_hot. At 1.2 V and 1.62 V only 0.42 V is left for the pfet source, and
+   the pfet_01v8_lvt needs about 0.22 V of VDsat per device there.
+
+The attempts showed that the pfet source needs a gain-boost stage of its own,
+which a single common-source stage can not give because the pfet_01v8_lvt
+threshold spans 0.2 to 0.7 V over the corners. The row has been met since,
+with weak-inversion pfet_01v8 output units and a booster on their cascode
+(Output source at its knee, above). Its least figure is 34.7 Mohm at ss_cold
+on the extracted core (CI run of c47fe1b).

@@ -7,7 +7,7 @@ SIAQ is a trimmed current-mode four-quadrant multiplier, a hard macro on the SKY
                 |
              [bias]  every offset, standing current, u_ref and cascode bias from one pfet unit
                 |
-   [gain DAC] -> [gain servo]   I_x = 10 uA x (1.08 - 0.01 G), IB set so that a replica's excess is I_x
+   [gain DAC] -> [gain servo]   I_G = 10 uA x (1.08 - 0.01 G), IB set so that a replica's excess is I_x = 2 I_G / 25
                 |
 IX --+--> [splitter] --u1 = +(ix + iy)--> [squarer 1] --O1--+
 IY --+    pfet_01v8    u2 = -(ix + iy)--> [squarer 2] --O2--+--> [output mirror] --> IOUT
@@ -16,11 +16,11 @@ IY --+    pfet_01v8    u2 = -(ix + iy)--> [squarer 2] --O2--+--> [output mirror]
                                                               [offset DAC] OS[5:0] -------+
 ```
 
-Each squarer holds its input low with a regulated cascode (a common-source amplifier drives the cascode whose source is the input) and squares the remainder in an alternating translinear loop of five identical nfet_01v8_lvt devices. A gain servo sets the squarers' bias current from a replica loop, so the gain is a ratio of bias currents rather than the drifting coefficient of the square law. The design is described in doc/design_notes.rst, and the design review of the plan in doc/design_review.rst.
+Each squarer holds its input low with a regulated cascode (a common-source amplifier drives the cascode whose source is the input) and squares the remainder in an alternating translinear loop of five identical nfet_01v8_lvt devices. A gain servo sets the squarers' bias current from a replica loop, so the gain is a ratio of bias currents rather than the drifting coefficient of the square law. The circuit and its budgets are described in *SIAQ design notes*, the failures met while building it and the attempts at every missed row in *SIAQ design failures and recorded attempts*, and the reviews of the plan and of the design in *SIAQ design review* (all three in doc/).
 
 ## Results
 
-The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit c47fe1b on a clean clone (57 minutes for the whole CI job on 8 cores; the run of 9dbada3, with the same circuits, gave the same figures in 82 minutes while other runs shared the machine). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics, although the status column that signoff writes says "on the schematic" for every row. Rows that are missed stand in signoff/pending with their reasons.
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit c47fe1b on a clean clone (57 minutes for the whole CI job on 8 cores; the run of 9dbada3, with the same circuits, gave the same figures in 82 minutes while other runs shared the machine). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics, although the status column that signoff writes says "on the schematic" for every row. Rows that are missed stand in signoff/pending with their reasons. The start-up row reads "not measured" because the bench gives no value at ss_hot and ff_hot, where the settled output misses the product by more than 5 % of full scale. At the other corners it does give figures, and signoff/pending carries them (15.8 µs at ss_cold with every DAC bit set).
 
 <!-- results:begin -->
 Made by `signoff run signoff/siaq.toml` on commit c47fe1b, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
@@ -70,7 +70,7 @@ Made by `signoff run signoff/siaq.toml` on commit c47fe1b, from the schematic ne
 
 Trim is done at 1.8 V and 27 °C. The gain code is set first, so that [IOUT(10, 10) - IOUT(10, -10)] / 20 µA is nearest 1, which cancels the offset. The offset code is then set so that IOUT(0, 0) is nearest zero. The nominal codes at typical are in benches/trim_codes.spice, written by `make trim`.
 
-The input source's current is defined at the pin's typical level, 0.65 V, and its 1 MΩ ‖ 200 fF returns there in every testbench. Each 10 mV between the pin and the level at which the user's source current is defined adds 10 nA to that input, which is 0.1 % of full scale at IOUT at full scale of the other input. A source defined at VSS loses about 0.65 µA on each input, which no trim removes. The datasheet gives V_IN at each corner.
+The input source's current is defined at the pin's typical level, 0.65 V, and its 1 MΩ ‖ 200 fF returns there in every testbench. Each 10 mV between the pin and the level at which the user's source current is defined adds 10 nA to that input, which is 0.1 % of full scale at IOUT at full scale of the other input. A source defined at VSS loses about 0.65 µA on each input, which no trim removes. *SIAQ datasheet* gives V_IN at each corner.
 
 SIAQ has no clocked logic. The two codes are static pins decoded by transistor-level inverters inside the DACs, so a logic bench, the OpenROAD flow and a planted logic fault do not apply.
 
@@ -79,11 +79,13 @@ SIAQ has no clocked logic. The two codes are static pins decoded by transistor-l
 Two commands set up and run everything on a fresh machine, from the repository root:
 
 ```
-make demo      # trims the multiplier at typical, prints its error and plots the error surface
+make demo      # trims the multiplier at typical on the schematic, prints its error and plots the error surface
 make check     # unit tests, then the whole sign-off run
 ```
 
-`make demo` writes build/demo/error_surface.png. `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (49 minutes of its spec rows and 5 of its fault on 8 cores in the CI run of commit c47fe1b, the 40 mismatch samples, the start-up transients and the loop bench taking most of it) and on signoff/core.toml (about 4 minutes). That CI run took 57 minutes in all. CI runs `.ci/run`, which installs what it needs, runs `make check` and prints signoff/pending.
+`make demo` runs on the schematic: every block, the core included, comes from cells/, and no extracted netlist is used. It trims at tt, 1.8 V and 27 °C, prints the codes it found and the largest error over the grid, and writes build/demo/error_surface.png. Its figure is therefore not the one of the typical error row, which simulates the extracted core.
+
+`make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (49 minutes of its spec rows and 5 of its fault on 8 cores in the CI run of commit c47fe1b, the 40 mismatch samples, the start-up transients and the loop bench taking most of it) and on signoff/core.toml (about 4 minutes). That CI run took 57 minutes in all. CI runs `.ci/run`, which installs make and Python's venv where they are missing, checks that the tools below are on the PATH, runs `make check` and prints signoff/pending. Python packages go into a virtual environment under build/venv.
 
 The sign-off run also plants one circuit fault (tests/faults/splitter_copy_width.patch, one of the splitter's copy units into squarer 2 drawn twice as wide) and checks that the typical error row catches it. The fault sits in the splitter because the squarers are simulated from the extracted core, which a schematic patch does not reach.
 
@@ -93,11 +95,27 @@ Other targets: `make gmid` builds the gm/ID tables and their figures, `make trim
 
 ## Layout
 
-siaq_core is the one block that is drawn so far. `make layout` runs scripts/layout_core.py, which reads cells/siaq_core.spice and the subcircuits that it instantiates from cells/, flattens them and draws every kit device from the SKY130 layer rules into build/gds/siaq_core.gds. The script names no device of the core, so a changed squarer, output mirror or an added replica cell is drawn again without edits. It draws nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt with nf = 1 (an m count is drawn as separate devices) and cap_mim_m3_1, and it stops on anything else, such as an ideal capacitor. `make layout` then runs scripts/plot_layout.py, which writes the figure doc/figures/siaq_core_layout.png.
+siaq_core is the one block that is drawn so far. `make layout` runs scripts/layout_core.py, which reads the subcircuits in cells/, flattens siaq_core and draws every kit device from the SKY130 layer rules into build/gds/siaq_core.gds, and then scripts/plot_layout.py, which writes the figure doc/figures/siaq_core_layout.png. For the present netlist it prints
 
-Devices are drawn in matched groups. The devices that have the same name in every squarer form one group (xsq1.xm3 to xsq4.xm3, for example). In a block that is used once, such as the output mirror, the devices of one model and size form a group. Each member is split into two units where each half stays 2 µm wide or more, and the units go in mirrored order (ABCD DCBA), so that every member has the same centroid. A shorted dummy of the unit's size sits at each end of the group, with gate, source and drain on the body net. A member that is too narrow to split is drawn as one unit, so its group is interleaved (ABCD) but not common centroid. Halves narrower than 2 µm moved the trimmed gain code of the extracted core from 8 to 12, because the models' narrow-width terms shift the loop currents. Wide devices are split into units of at most 20 µm. LVS merges the parallel units and drops the dummies.
+```
+siaq_core: 325 devices in 73 matched groups on 73 rows and 34 MIM capacitors, 122 trunks, 904 x 1217 um
+```
 
-Every group has a row of its own inside a guard ring, a p-tap ring tied to VSS around nfets and an n-tap ring tied to VDD inside the n-well of pfets. Each gate, source and drain goes up on its own metal1 strap to a channel of metal2 tracks, one track a net. Two rows share a channel, the upper one drawn upside down. Metal3 trunks join the tracks of a net across channels, and the port labels sit on the trunks in the top cell. The MIM capacitors have a row of their own below the devices, so that no trunk crosses a capacitor plate, and the rows are ordered to keep the nets short. The drawing is 970 × 1182 µm, because area was not a goal.
+so the drawing is 904 × 1217 µm. Area was not a goal, and the devices fill a small part of it.
+
+The script is a general placer and router. It names no device of the core, so a changed squarer, output mirror or servo is drawn again without edits, but it also carries no knowledge of which device must match which. It draws nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt with nf = 1 (an m count is drawn as separate devices) and cap_mim_m3_1, and it stops on anything else, such as an ideal capacitor.
+
+Devices are drawn in matched groups, one row a group. The devices that have the same name in every squarer form one group (xsq1.xm3 to xsq4.xm3, for example). In a block that is used once, such as the servo or the output mirror, the devices of one model and size form a group. Each member is split into an even number of units where every unit stays 2 to 20 µm wide, and the units go in mirrored order (ABCD DCBA), so that every member has the same centroid. A member that is too narrow to split is drawn as one unit, so its group is interleaved in netlist order (ABCD) but not common centroid. A shorted dummy of the unit's size sits at each end of the group, with gate, source and drain on the body net. Halves narrower than 2 µm moved the trimmed gain code of the extracted core from 8 to 12, because the models' narrow-width terms shift the loop currents. LVS merges the parallel units and drops the dummies.
+
+What the drawing matches is the same device across the four squarers: M3 of squarer 1 against M3 of squarers 2 to 4, for example, in common centroid with dummies. It does not match the devices that must match within one function:
+
+- The five devices of one translinear loop (M1 to M4 and the output copy M3o) are five groups on five rows, so they are not in common centroid with each other, and no output copy shares a centroid with its loop device M3.
+- The output mirror's nfet_01v8 3/2 units (the fold diode and its copy, the difference diode and its 2.5 times output copy) are one group of single units in netlist order, so its ratios are not in common centroid.
+- The servo's replica loop, its IB units and the I_G diode are rows of the servo, apart from the squarers, and the two I_x/2 copies sit at the end of their diode's row.
+
+The specification asks for the four squarers and the output mirror in common centroid with dummies, so that requirement is not met by this drawing. It stands open in signoff/pending under a key of its own.
+
+Every group has a row of its own inside a guard ring, a p-tap ring tied to VSS around nfets and an n-tap ring tied to VDD inside the n-well of pfets. Each ring reaches metal1 through one contact at its top-left corner. Each gate, source and drain goes up on its own metal1 strap to a channel of metal2 tracks, one track a net. Two rows share a channel, the upper one drawn upside down. Metal3 trunks of 0.4 µm join the tracks of a net across channels, the supplies included, and the port labels sit on the trunks in the top cell. The MIM capacitors have a row of their own below the devices, so that no trunk crosses a capacitor plate, and the rows are ordered to keep the nets short.
 
 signoff/core.toml signs off the drawing. `signoff run signoff/core.toml` checks DRC with the kit's KLayout deck and with Magic's full rules, matches the layout to the schematic, extracts it, and holds one row on the extracted core alone: benches/core_zin.sp feeds the core from kit bias diodes and bench currents and reads the largest squarer input impedance from DC to 1 MHz at u = -20, 0 and 20 µA, which must stay at or below 250 Ω at tt, ss_hot and ff_cold. It also plants a layout fault (tests/faults/ring_contact.patch, the contact between each guard ring and its body strap left out), which LVS must catch. Both configurations give siaq_core the schematic `cells/*.spice`, because cells/siaq_core.spice alone holds no squarer or output mirror. signoff/siaq.toml lists siaq_core with its layout in place of siaq_squarer and siaq_outmirror, so every locked row simulates the extracted core inside the schematics of the other blocks.
 
@@ -114,8 +132,9 @@ The sign-off tool `signoff` judges the project against the specification. It is 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, siaq_top wires them |
-| benches/ | ngspice decks and the command benches (trim and grid, loop gain) |
-| siaq/ | measurement, trim and ngspice session code, with tests in tests/ |
-| scripts/ | gm/ID tables, the demo, the README results table, the DAC netlist generator, the core layout and its plot |
+| benches/ | ngspice decks and the command benches (trim and grid, loop gain, headroom, law study) |
+| siaq/ | measurement, trim and ngspice session code |
+| scripts/ | gm/ID tables, Pelgrom constants and the mismatch budget, the supply path table, the gain drift split, the crossing runs, the demo, the README results table, the DAC netlist generator, the core layout and its plot |
+| tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
-| doc/ | datasheet, design notes, design review and figures |
+| doc/ | datasheet, design notes, failures and attempts, design review, figures, and design experiments kept as patches |
