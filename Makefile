@@ -8,9 +8,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIGS := signoff/siaq.toml signoff/core.toml
 
-.PHONY: all deps gmid pelgrom budget supply law gain-drift trim demo crossings layout test signoff check clean
+.PHONY: all deps model gmid pelgrom budget supply law gain-drift trim demo datasheet crossings layout test signoff check clean
 
-all: deps layout
+all: deps model layout
 
 deps: $(VENV)/installed
 
@@ -18,6 +18,13 @@ $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# the behavioural model, compiled for ngspice (load it with `osdi build/model/siaq.osdi`)
+model: build/model/siaq.osdi
+
+build/model/siaq.osdi: model/siaq.va
+	mkdir -p build/model
+	openvaf model/siaq.va -o $@
 
 gmid: deps
 	$(PYTHON) scripts/gmid.py
@@ -59,6 +66,18 @@ trim: deps layout
 demo: deps
 	$(PYTHON) scripts/demo.py
 
+# the model bench at the five corners, one process each, then the datasheet's
+# figures and model tables from those runs
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+datasheet: deps layout
+	rm -rf build/datasheet
+	mkdir -p build/datasheet
+	pids=""; for corner in $(DATASHEET_CORNERS); do \
+		signoff sim signoff/siaq.toml model --corner $$corner --out build/datasheet/$$corner \
+			> build/datasheet/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	$(PYTHON) scripts/datasheet_figures.py build/datasheet
+
 # the drawn core from its netlist, and its plot for the docs
 layout: deps
 	$(PYTHON) scripts/layout_core.py
@@ -71,7 +90,7 @@ test: deps
 signoff: deps layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: model test signoff
 
 clean:
 	rm -rf build
