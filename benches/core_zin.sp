@@ -14,7 +14,7 @@ ivcno vdd vcno dc 5u
 xvcno vcno vcno vcnr 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rvcno vcnr 0 65k
 
-* gain servo references: IB floor and tail sunk, u_ref unit sourced, I_x at code 8 sunk
+* gain servo references: IB floor and tail sunk, u_ref unit sourced, I_G at code 8 sunk
 ifloor pb 0 dc 6u
 itail tail 0 dc 2u
 iuref vdd uref dc 10u

@@ -19,7 +19,7 @@ VG1 g1 0 0
 VG2 g2 0 0
 VG3 g3 0 0
 
-* I_x is sunk from IXR, held at the servo diode's level
+* I_G is sunk from IXR, held at the servo diode's level
 VIX vdd ixr 0.75
 XDAC vdd vss iref g0 g1 g2 g3 ixr vcb siaq_gain_dac
 
@@ -41,7 +41,7 @@ while code < 16
   let const.code = code + 1
 end
 
-* I_x falls by one fine unit a code
+* I_G falls by one fine unit a code
 let steps = ix[0,14] - ix[1,15]
 let step_min_na = 1e9 * vecmin(steps)
 let step_max_na = 1e9 * vecmax(steps)

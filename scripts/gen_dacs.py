@@ -65,8 +65,8 @@ def gain_dac():
     lines += [
         ".subckt siaq_gain_dac VDD VSS IREF G0 G1 G2 G3 IXR VCB",
         "",
-        "* I_x = 10 uA (1.08 - 0.01 G), sunk from the gain servo's I_x diode",
-        "* A bit steers its units into IXR while it is low. The gain goes with I_x, so a",
+        "* I_G = 10 uA (1.08 - 0.01 G), sunk from the gain servo's I_G diode",
+        "* A bit steers its units into IXR while it is low. The gain goes with I_G, so a",
         "* higher code lowers the gain, as a higher squarer bias would.",
         "",
         "* reference diode, 10 coarse units at 1 uA each",
@@ -81,9 +81,9 @@ def gain_dac():
         lines.append(device(f"FIXED{index + 1}", "fixed", "IREF", "VSS", "VSS", NFET, GAIN_UNIT))
     lines += [
         "* A coarse unit gains about 2.4 %/V of drain voltage, and IXR follows the",
-        "* servo's I_x diode down to about IREF at ss -40 C. The cascode holds the",
+        "* servo's I_G diode down to about IREF at ss -40 C. The cascode holds the",
         "* fixed drains one lvt VGS up, 0.2 to 0.3 V below IREF, which costs about",
-        "* 0.5 % of I_x and leaves the cascode saturated there. It is nine 2/1 lvt",
+        "* 0.5 % of I_G and leaves the cascode saturated there. It is nine 2/1 lvt",
         "* cascode units in one device, the same density as its replica below.",
     ]
     lines.append(device("FIXED_CASCODE", "IXR", "cascode", "fixed", "VSS", NFET_LVT,
