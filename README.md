@@ -87,11 +87,22 @@ make check     # unit tests, then the whole sign-off run
 
 `make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (49 minutes of its spec rows and 5 of its fault on 8 cores in the CI run of commit c47fe1b, the 40 mismatch samples, the start-up transients and the loop bench taking most of it) and on signoff/core.toml (about 4 minutes). That CI run took 57 minutes in all. CI runs `.ci/run`, which installs make and Python's venv where they are missing, checks that the tools below are on the PATH, runs `make check` and prints signoff/pending. Python packages go into a virtual environment under build/venv.
 
-The sign-off run also plants one circuit fault (tests/faults/splitter_copy_width.patch, one of the splitter's copy units into squarer 2 drawn twice as wide) and checks that the typical error row catches it. The fault sits in the splitter because the squarers are simulated from the extracted core, which a schematic patch does not reach.
+The sign-off run also plants two circuit faults, each a patch applied to a copy, and checks that the typical error row catches each. In tests/faults/splitter_copy_width.patch one of the splitter's copy units into squarer 2 is drawn twice as wide. In tests/faults/gain_dac_fixed_unit.patch the last unit of the gain DAC's fixed branch has its drain on the reference diode, which lowers I_G by about 18 % and moves the model's fitted gain from 1.015 to 0.833 at tt (`signoff sim signoff/siaq.toml model --corner tt` on a patched copy of commit 2fce614, against 1.015 unpatched in `make datasheet` on the same commit; the typical error row read 14.35 %FS there). Both faults sit outside siaq_core because the core is simulated from its extraction, which a schematic patch does not reach.
 
 The two trim DACs also have block benches, benches/dac_gain.sp and benches/dac_offset.sp, plain ngspice decks run by hand from the repository root (`ngspice -b benches/dac_gain.sp`). They are not part of the sign-off run.
 
-Other targets: `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make supply` prints the supply current path by path, `make pelgrom` and `make budget` give the Pelgrom constants and the mismatch budget, `make crossings` runs the blocks' shortest benches at the supply and passive crossings, `make law` prints the law coefficient of the squarer's matched loop over inversion level at the five corners, and `make gain-drift` splits the gain's drift over the corners into its ratios on the schematic.
+Other targets: `make model` compiles the Verilog-A model, `make datasheet` runs the model bench at the five corners and draws the datasheet's curves, `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make supply` prints the supply current path by path, `make pelgrom` and `make budget` give the Pelgrom constants and the mismatch budget, `make crossings` runs the blocks' shortest benches at the supply and passive crossings, `make law` prints the law coefficient of the squarer's matched loop over inversion level at the five corners, and `make gain-drift` splits the gain's drift over the corners into its ratios on the schematic.
+
+## Model
+
+model/siaq.va is a continuous-time Verilog-A model of the macro at its nominal trim codes, for system simulations and records too long for transistors. `make model` compiles it with OpenVAF into build/model/siaq.osdi, which ngspice loads with `osdi build/model/siaq.osdi`. An instance is `N1 ix iy iout vss siaqm`, with the .model card of the corner at hand. With x and y the currents into the IX and IY pins in units of the 10 µA full scale,
+
+    IOUT = 10 µA × [gain · fx(x) · fy(y) + c0 + ex(x) + ey(y)]
+    fx(x) = x (1 + kx2 x + kx3 x²),   ex(x) = ex1 x + ex2 x² + ex3 x³
+
+and likewise for y, through one pole (fpole) and in parallel with the output resistance rout. Each input pin is a level (vinx) behind its small-signal resistance (rinx) with a cubic curvature of its own (px2, px3), so the model loses current into a 1 MΩ source as the macro does.
+
+benches/model.py is the model bench. At each corner, on the extracted core and the nominal codes, it sweeps each input over -10 to 10 µA with the other at -10, 0 and 10 µA and fits gain, offset and the cubic terms to those sweeps, reads each pin's resistance and the output resistance from small-signal runs, fits the pole to the iy response, and then runs the model over the 21 × 21 grid and compares it with the transistors' grid at the same corner. It prints agree_pct (the model_agreement row, at most 0.5 %FS) and every fitted parameter, and writes the corner's .model card to its run folder (siaq_model.spice). At tt it also runs the power-factor record on the model: ix = 10 µA·|sin(2π·50 Hz·t)| with iy stepped to 2, 5 and 8 µA, each held for two line cycles, and prints thd_pct, the THD of the reference unfolded with the line's polarity over harmonics 2 to 40, read over the last whole cycle of each step, worst of the steps. The record is on the model and the agreement compares model and transistors; every other row of the results is the transistors'. The fitted parameters at each corner are in the datasheet.
 
 ## Layout
 
