@@ -1,16 +1,19 @@
 SIAQ datasheet
 ==============
 
-SIAQ is a trimmed current-mode four-quadrant multiplier for the SKY130 kit
-(sky130A). It delivers IOUT = ix iy / 10 uA for ix and iy from -10 to 10 uA,
-from one supply of 1.62 to 1.98 V over -40 to 125 C. It forms the current
-reference of a power-factor-correction loop, where ix is the rectified-line
-current and iy the error-amplifier current.
+SIAQ is a trimmed current-mode four-quadrant multiplier, a hard macro for the
+SKY130 kit (sky130A). It delivers IOUT = ix iy / 10 uA for ix and iy from -10
+to 10 uA, from one supply of 1.62 to 1.98 V over -40 to 125 C. In the
+on-board charger it forms the current reference of the power-factor-correction
+loop, with the rectified-line current on IX and the error-amplifier current on
+IY.
 
-All figures on this page come from schematic simulations with junction areas,
-unless they say otherwise. The table of every specified row,
-with the run that made it, is in the README. The rows that are missed stand in
-signoff/pending and are not repeated here.
+Inside, a splitter forms ix + iy and ix - iy from the two pins, four squarers
+square them, and an output mirror takes the difference of the two pairs of
+squares. A gain servo sets the squarers' bias from a replica squarer, so the
+gain is a ratio of bias currents rather than the square-law coefficient of the
+devices. A 4-bit gain code and a 6-bit offset code trim the macro once, at
+1.8 V and 27 C. The circuit is described in *SIAQ design notes*.
 
 Pins
 ----
@@ -25,116 +28,688 @@ Pins
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
-     - one supply, one ground
+     - one supply and its ground
    * - IBIAS
      - input
      - about 0.65 V
      - 10 uA sunk, from a source of 10 Mohm in parallel with 200 fF to VDD
    * - IX, IY
      - input
-     - 0.65 V at typical
-     - -10 to 10 uA, positive into the pin, from 1 Mohm in parallel with 200 fF
+     - V_IN, see the table below
+     - -10 to 10 uA, positive into the pin, from a source of 1 Mohm in
+       parallel with 200 fF returned to 0.65 V
    * - IOUT
      - output
      - 0.5 to 1.2 V
-     - ix iy / 10 uA, positive out of the pin, into 200 fF and a cascode mirror
+     - ix iy / 10 uA, positive out of the pin, into 200 fF and a cascode
+       mirror
    * - G[3:0]
      - input
      - CMOS static
-     - gain code, offset binary, 8 is the design centre
+     - gain code, offset binary, a higher code lowers the gain
    * - OS[5:0]
      - input
      - CMOS static
-     - offset code, OS[4:0] the magnitude, OS[5] = 1 negative
+     - offset code, OS[4:0] the magnitude and OS[5] = 1 negative
 
-Each input source's current is defined at the pin's typical level, 0.65 V, and
-its 1 Mohm in parallel with 200 fF is the source's own output impedance,
-returned to that level. Every testbench does the same. The pins move with
-process, temperature and input, as below (schematic, error_held grid), and
-every 10 mV between the pin and the level at which the source current is
-defined adds 10 nA to that input. At full scale of the other input that is
-0.1 % of full scale at IOUT. A source defined at VSS loses about 0.65 uA on
-each input, which no trim removes.
+Input sources
+~~~~~~~~~~~~~
+
+IX and IY are cascoded nfet diodes in the splitter, each carrying 20 uA plus
+its input. They are about 3 kohm at low frequency, and they sit at a level
+V_IN that moves with process, temperature and the input current. The source behind each pin must therefore be a current
+source whose own output impedance is far above the pin's. Every testbench uses
+1 Mohm in parallel with 200 fF and defines the source current at 0.65 V, the
+level that the same resistor returns to.
+
+The source current is only exact at the level where it is defined. Each 10 mV
+between the pin and that level moves the input by 10 nA, which is 0.1 % of
+full scale at IOUT when the other input is at full scale. For example, a
+source whose current is defined at VSS loses about 0.65 uA on each input, and
+no trim removes that.
+
+.. input-levels:begin
+
+Written by scripts/datasheet_figures.py from the dc sweeps of the model bench runs of ``make datasheet`` on commit 2fce614 (extracted core).
 
 .. list-table:: Input pin level V_IN
    :header-rows: 1
 
    * - Corner
-     - At zero input (V)
-     - Over -10 to 10 uA (V)
+     - IX at zero input (V)
+     - IY at zero input (V)
+     - Either pin, -10 to 10 uA on both inputs (V)
    * - tt, 1.8 V, 27 C
      - 0.655
+     - 0.655
      - 0.615 to 0.682
-   * - ss, 1.62 V, -40 C
+   * - ss_cold, 1.62 V, -40 C
+     - 0.707
      - 0.707
      - 0.671 to 0.731
-   * - ss, 1.62 V, 125 C
+   * - ss_hot, 1.62 V, 125 C
+     - 0.620
      - 0.620
      - 0.571 to 0.654
-   * - ff, 1.98 V, -40 C
+   * - ff_cold, 1.98 V, -40 C
+     - 0.678
      - 0.678
      - 0.644 to 0.701
-   * - ff, 1.98 V, 125 C
+   * - ff_hot, 1.98 V, 125 C
+     - 0.591
      - 0.591
      - 0.544 to 0.624
+
+.. input-levels:end
+
+Results
+-------
+
+The table below is copied from the last whole sign-off run, ``signoff run
+signoff/siaq.toml`` on commit c47fe1b in CI. In that run every transistor row
+simulates siaq_core extracted from its layout, inside the schematics of the
+bias array, the splitter and the two trim DACs. The model rows were not
+measured in that run. Their figures come from the five ``make datasheet`` runs
+on commit 2fce614, the agreement as the worst of the five corners and the THD
+at tt. Rows that are missed stand in signoff/pending with their reasons, and
+the attempts made at them are kept in *SIAQ design failures and recorded
+attempts*.
+
+.. results:begin
+
+.. list-table:: Specified rows
+   :header-rows: 1
+   :widths: 40 12 10 12 14 12
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - From
+     - Status
+   * - Multiplication error after trim, ix and iy over -10 to 10 uA, at tt
+     - 1.5 %FS max
+     - 0.6076
+     - tt
+     - extracted core
+     - met
+   * - Multiplication error at every corner, trim codes from tt
+     - 5 %FS max
+     - 6.3702
+     - ff_hot
+     - extracted core
+     - missed
+   * - Share of 40 mismatch samples at ss, each trimmed at 1.8 V and 27 C,
+       within 5 %FS at 1.62 V and -40 C
+     - 0.95 min (38 of 40)
+     - 0 (0 of 40)
+     - ss_cold
+     - extracted core
+     - missed
+   * - Squarer input impedance from DC to 1 MHz, largest of the four
+     - 250 ohm max
+     - 192.62
+     - ss_hot
+     - extracted core
+     - met
+   * - Output impedance at 1 kHz, least over an IOUT voltage of 0.5 to 1.2 V
+     - 20 Mohm min
+     - 34.703
+     - ss_cold
+     - extracted core
+     - met
+   * - Small-signal -3 dB bandwidth from iy, ix at 10 uA
+     - 10 MHz min
+     - 10.377
+     - ss_hot
+     - extracted core
+     - met
+   * - Supply current at tt, largest over the input range
+     - 0.9 mA max
+     - 0.96388
+     - tt
+     - extracted core
+     - missed
+   * - Phase margin of the feedback loop around each squarer input
+     - 55 deg min
+     - 62.21
+     - ff_cold
+     - extracted core
+     - met
+   * - Start-up after a 5 us supply ramp, to within 1 %FS of a settled output
+       that lies within 5 %FS of the product
+     - 10 us max
+     - no value
+     - ss_hot, ff_hot
+     - extracted core
+     - not measured
+   * - Largest difference in error over the grid between the model and the
+       transistors, same corner
+     - 0.5 %FS max
+     - 0.0701
+     - ff_hot
+     - model and extracted core, ``make datasheet``
+     - met
+   * - Stretch: multiplication error at every corner, trim codes from tt
+     - 3 %FS max
+     - 6.3702
+     - ff_hot
+     - extracted core
+     - missed (stretch)
+   * - Stretch: ix feedthrough with iy at zero, at 100 kHz
+     - -40 dB max
+     - -40.753
+     - ff_hot
+     - extracted core
+     - met (stretch)
+   * - THD of the current reference in the power-factor record, worst of the
+       three iy steps
+     - none
+     - 0.0629 %
+     - tt
+     - model, ``make datasheet``
+     - printed (stretch)
+   * - Supply current at every corner, printed only
+     - 0.9 mA max
+     - 0.99484
+     - ff_cold
+     - extracted core
+     - missed (stretch)
+   * - Phase margin of each squarer's translinear loop
+     - 55 deg min
+     - 56.8
+     - ff_hot
+     - extracted core
+     - met
+   * - Phase margin of the two gain-boost loops of the output cascodes
+     - 55 deg min
+     - 85.78
+     - ff_cold
+     - extracted core
+     - met
+   * - Phase margin of the gain servo's integrator loop
+     - 55 deg min
+     - 63.2
+     - ss_hot
+     - extracted core
+     - met
+   * - Phase margin of the gain servo's replica translinear loop
+     - 55 deg min
+     - 58.99
+     - ff_hot
+     - extracted core
+     - met
+   * - Offset trim step at IOUT, at 1.8 V and 27 C
+     - 45 to 55 nA
+     - 54.121
+     - ff_hot
+     - extracted core
+     - met
+   * - Offset trim range at IOUT each way, at 1.8 V and 27 C
+     - 1.55 uA min
+     - 1.6172
+     - ss_cold
+     - extracted core
+     - met
+   * - Smallest gain trim step, at 1.8 V and 27 C
+     - 0.8 % min
+     - 0.98689
+     - ss_cold
+     - extracted core
+     - met
+   * - Largest gain trim step, at 1.8 V and 27 C
+     - 1.2 % max
+     - 1.177
+     - ff_hot
+     - extracted core
+     - met
+   * - Lowest IOUT pin voltage over the grid with the bench load
+     - 0.5 V min
+     - 0.666
+     - ff_hot
+     - extracted core
+     - met
+   * - Highest IOUT pin voltage over the grid with the bench load
+     - 1.2 V max
+     - 0.924
+     - ss_cold
+     - extracted core
+     - met
+   * - Distance of the codes found at tt from the nominal codes, in steps
+     - 0 max
+     - 0
+     - tt
+     - extracted core
+     - met
+   * - Gain error at each corner with the codes from tt
+     - 2.15 % max
+     - 4.6945
+     - ss_hot
+     - extracted core
+     - missed
+   * - Largest residual of the grid after a bilinear fit (square-law shape)
+     - 0.5 %FS max
+     - 0.547
+     - ff_cold
+     - extracted core
+     - missed
+   * - Least VDS - VDsat of every transistor that must stay saturated
+     - 50 mV min
+     - 59.7
+     - ff_hot
+     - extracted core
+     - met
+
+.. results:end
+
+The start-up bench gives no value at ss_hot and ff_hot, where the settled
+output misses the product by more than 5 %FS because of the gain drift. At the
+other corners the figures are in signoff/pending. The trim step and range rows
+are simulated at each process corner, with the supply at 1.8 V and the
+temperature at 27 C.
 
 Trim
 ----
 
-.. list-table:: Trim ranges and steps
+.. list-table:: Trim codes
    :header-rows: 1
 
    * - Code
      - Bits
      - Range
      - Step
-   * - G
-     - 4, offset binary
-     - I_x from 1.08 to 0.93 times its centre, as the squarer bias would move by -8 % to +7 %
-     - 1 % of the centre, a higher code lowers the gain
-   * - OS
-     - 5 bits and a sign
+   * - G[3:0]
+     - 4, offset binary, G = 8 at the centre
+     - gain from 1.08 (G = 0) to 0.93 (G = 15) times its value at G = 8,
+       which is the squarer bias moving by -8 to +7 %
+     - about 1 % of the gain, a higher code lowers it
+   * - OS[5:0]
+     - 5 bits of magnitude and a sign
      - -1.55 to +1.55 uA at IOUT
-     - 50 nA at IOUT (20 nA at the mirror inputs, behind a gain of 2.5)
+     - 50 nA at IOUT
 
-Trim is done once, at 1.8 V and 27 C:
+Trim is done once, at 1.8 V and 27 C, with the application's own IBIAS source:
 
-1. Set OS = 0. For each gain code, measure IOUT at ix = 10 uA with iy = 10 uA and
-   with iy = -10 uA, and take the gain as the difference over 20 uA. The
+1. Set OS = 0. For each gain code, measure IOUT(10, 10) and IOUT(10, -10)
+   (ix and iy in uA) and take the gain as their difference over 20 uA. The
    difference cancels the offset. Keep the code whose gain is nearest 1.
-2. With that gain code, set ix = iy = 0 and choose the offset code that brings
+2. With that gain code, set ix = iy = 0 and keep the offset code that brings
    IOUT nearest zero.
 
-siaq/trim.py starts both searches from the nominal codes and walks by secant
-to the pair of codes that straddles the target, and it measures every code when
-the values it sees are not monotonic. The nominal codes at typical (G = 4,
-OS = 33 on the extracted core) are written to benches/trim_codes.spice by
-``make trim``.
+For example, OS = 33 (OS[5] = 1, magnitude 1) subtracts 50 nA at IOUT. The
+nominal codes found at tt on the extracted core are G = 4 and OS = 33. They
+are written to benches/trim_codes.spice by ``make trim``, and the rows held at
+every corner and the curves below use them. siaq/trim.py carries out both
+searches on a testbench. It starts from the nominal codes and walks by secant
+to the pair of codes that straddles the target.
 
-The gain is set by a servo, which holds the squarers' bias current IB where a
-replica squarer driven with a reference current u_ref shows an excess I_x, so
-IOUT = 4 k ix iy I_x / u_ref^2 with k = 2.5. The gain code scales I_x.
+Main curves
+-----------
 
-Error after trim
-----------------
+Every curve below was written by scripts/datasheet_figures.py from the model
+bench (benches/model.py) of ``make datasheet`` on commit 2fce614. The bench
+simulates siaq_core extracted from its layout, inside the schematics of the
+other blocks, at the nominal codes, and fits the model at the same corner.
 
-.. figure:: figures/error_surface_tt.png
+.. figure:: figures/error_surface_core_tt.png
 
-   Error after trim over the 21 by 21 grid at tt, 1.8 V and 27 C, from the
-   schematic of the present design (codes G = 5, OS = 33), written by
-   ``scripts/demo.py --figure``. The largest error there is 0.35 % of the
-   10 uA full scale. The extracted core reads 0.61 % (error_typ of ``make
-   trim``, codes G = 4, OS = 33), of which 0.28 % is left after a bilinear
-   fit. On the schematic the error is a gain residue along the diagonals,
-   within half of the 1 % gain step, with a small bow at full input.
+   Multiplication error after trim over the 21 by 21 grid at tt, 1.8 V and
+   27 C, transistors with the extracted core. ``make datasheet`` on commit
+   2fce614, model bench at tt. The surface is mostly a gain residue, positive
+   where ix and iy have the same sign, with a smaller even part on top. That
+   is why the largest error, 0.61 %FS at ix = iy = 10 uA, is about four times
+   the error at the opposite corners of the grid.
+
+.. figure:: figures/error_corners.png
+
+   Largest error over the grid at each corner with the codes from tt, from
+   the transistors (extracted core) and from the model fitted at that corner.
+   ``make datasheet`` on commit 2fce614, model bench at the five corners. The
+   transistor figures are those of the error row at every corner. Most of
+   each is gain error, as the model's gain term of 0.976 to 1.055 over the
+   corners shows (parameter table below).
+
+.. figure:: figures/pin_impedance.png
+
+   Impedance of the IX and IY pins from 1 Hz to 100 MHz with both inputs at
+   zero, transistors with the extracted core. ``make datasheet`` on commit
+   2fce614, model bench at the five corners. The bench source's own 1 Mohm
+   in parallel with 200 fF is taken out.
+
+.. figure:: figures/output_impedance.png
+
+   Output impedance at 1 kHz against the IOUT pin voltage with both inputs at
+   zero, transistors with the extracted core. ``make datasheet`` on commit
+   2fce614, model bench at the five corners. The output impedance row also
+   takes full-scale inputs and reads lower there.
+
+.. figure:: figures/iy_response.png
+
+   Response from iy to IOUT with ix at 10 uA, transistors with the extracted
+   core (solid, with their -3 dB frequency) and the model (dotted). ``make
+   datasheet`` on commit 2fce614, model bench at the five corners.
+
+.. figure:: figures/power_factor_record.png
+
+   Power-factor record on the model at tt, 1.8 V and 27 C, with a 50 Hz
+   rectified line of 10 uA peak on ix and iy stepped to 2, 5 and 8 uA, each
+   held for two line cycles. IOUT is shown unfolded with the line's
+   polarity. ``make datasheet`` on commit 2fce614, model bench at tt.
+
+Layout
+------
+
+.. figure:: figures/siaq_core_layout.png
+
+   siaq_core as drawn by ``make layout`` (scripts/layout_core.py) and plotted
+   by scripts/plot_layout.py, 904 by 1217 um. The drawing itself, not an
+   extraction, in the figure as committed with 9dbada3.
+
+siaq_core holds the four squarers, the gain servo and the output mirror, and
+it is the one block drawn so far. The bias array, the splitter and the trim
+DACs are still schematics. In the CI run of commit c47fe1b, signoff/core.toml
+found the drawing clean in DRC and matched it to its schematic in LVS, and
+every transistor row above simulates it extracted.
+
+Devices are placed in matched groups, one row a group, with a shorted dummy at
+each end. The devices that carry the same name in every squarer form one
+group, so M3 of squarer 1 is interleaved and in common centroid with M3 of
+squarers 2 to 4. The devices that must match within one function are not. The
+five devices of one translinear loop sit on five rows, and the output mirror's
+ratio units are interleaved in netlist order. The specification's item that
+asks for the squarers and the output mirror in common centroid with dummies is
+therefore open, and it stands in signoff/pending.
+
+Model
+-----
+
+The model is a continuous-time Verilog-A module, model/siaq.va, compiled with
+OpenVAF by ``make model`` into build/model/siaq.osdi. It stands for the whole
+macro at its nominal codes and with a 10 uA IBIAS, and it has pins for IX, IY,
+IOUT and VSS only. In ngspice the library is loaded with ``osdi
+build/model/siaq.osdi`` (``pre_osdi`` inside a deck's control section), and an
+instance takes the card of its corner::
+
+   N1 ix iy iout vss siaqm
+   .model siaqm siaq gain=1.01493275 c0=3.04790371e-05 ...
+
+The cards are written to build/datasheet/CORNER/spec/model/CORNER/siaq_model.spice
+by ``make datasheet``.
+
+With IFS = 10 uA and x, y the currents into the pins in units of IFS, the
+model computes::
+
+   sx   = (V(IX) - vinx) / (rinx IFS)
+   x    = sx (1 + px2 sx + px3 sx^2)                 tangent beyond |sx| = 2
+   fx   = x (1 + kx2 x + kx3 x^2)
+   P    = gain fx fy + c0 + x (ex1 + ex2 x + ex3 x^2) + y (ey1 + ey2 y + ey3 y^2)
+   IOUT = IFS P / (1 + s / (2 pi fpole)) - (V(IOUT) - vout0) / rout
+
+and the same for y with viny, riny, py2, py3, ky2 and ky3. IOUT is positive
+out of the pin. The pin's cubic goes on as its tangent beyond twice full
+scale, so the pin stays monotonic and the operating point has one root.
+
+benches/model.py fits every parameter from transistor runs at the same corner:
+
+.. list-table:: Model fit
+   :header-rows: 1
+
+   * - Parameters
+     - Run
+   * - gain, c0, kx2, kx3, ky2, ky3, ex1 to ex3, ey1 to ey3
+     - six dc sweeps, each input from -10 to 10 uA in 0.5 uA steps with the
+       other at -10, 0 and 10 uA, fitted by least squares against the
+       currents that flow into the pins
+   * - rinx, riny
+     - real part of each pin's impedance at 1 Hz, from a small-signal run
+       with both inputs at zero
+   * - vinx, viny
+     - the pin's operating point at zero input, less rin times the current
+       into the pin
+   * - px2, px3, py2, py3
+     - what rin alone leaves of the pin voltage in the dc sweep of that pin
+       with the other input at zero
+   * - rout, vout0
+     - output impedance at 1 kHz with IOUT forced to 0.85 V and both inputs at
+       zero, vout0 held at 0.85 V
+   * - fpole
+     - moved until the model's -3 dB frequency from iy, with ix at 10 uA, is
+       within 1 % of the transistors'
+
+The bench then runs the model over the same 21 by 21 grid as the transistors,
+and the largest difference in error is the agreement row. The fitted values
+at each corner follow. The x and y parameters come out equal, as expected,
+because the macro is symmetric in ix and iy and no mismatch is simulated here.
+
+.. model-parameters:begin
+
+Written by scripts/datasheet_figures.py from the model bench runs of ``make datasheet`` on commit 2fce614.
+
+.. list-table:: Model parameters at each corner, nominal codes
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Parameter
+     - Unit
+     - tt, 1.8 V, 27 C
+     - ss_cold, 1.62 V, -40 C
+     - ss_hot, 1.62 V, 125 C
+     - ff_cold, 1.98 V, -40 C
+     - ff_hot, 1.98 V, 125 C
+   * - gain
+     -
+     - 1.015
+     - 0.9879
+     - 1.055
+     - 0.9761
+     - 1.052
+   * - c0 (as offset at IOUT)
+     - nA
+     - 0.3048
+     - -13.86
+     - -33.36
+     - 44.86
+     - -11.95
+   * - kx2
+     - 10^-3
+     - -0.06198
+     - -0.2002
+     - -0.09595
+     - -0.02241
+     - 0.2727
+   * - kx3
+     - 10^-3
+     - -2.33
+     - -3.265
+     - 0.5835
+     - -4.415
+     - -0.3466
+   * - ky2
+     - 10^-3
+     - -0.06198
+     - -0.2002
+     - -0.09595
+     - -0.02241
+     - 0.2727
+   * - ky3
+     - 10^-3
+     - -2.33
+     - -3.265
+     - 0.5835
+     - -4.415
+     - -0.3466
+   * - ex1
+     - 10^-3
+     - 0.2944
+     - -1.962
+     - 0.3191
+     - 0.704
+     - 3.158
+   * - ex2
+     - 10^-3
+     - 0.9344
+     - 0.7361
+     - 0.5677
+     - 1.8
+     - 0.9157
+   * - ex3
+     - 10^-3
+     - -0.001464
+     - 0.009056
+     - -0.01478
+     - -0.001321
+     - -0.02773
+   * - ey1
+     - 10^-3
+     - 0.2944
+     - -1.962
+     - 0.3191
+     - 0.704
+     - 3.158
+   * - ey2
+     - 10^-3
+     - 0.9344
+     - 0.7361
+     - 0.5677
+     - 1.8
+     - 0.9157
+   * - ey3
+     - 10^-3
+     - -0.001464
+     - 0.009056
+     - -0.01478
+     - -0.001321
+     - -0.02773
+   * - vinx
+     - V
+     - 0.6546
+     - 0.7071
+     - 0.6204
+     - 0.6781
+     - 0.591
+   * - viny
+     - V
+     - 0.6546
+     - 0.7071
+     - 0.6204
+     - 0.6781
+     - 0.591
+   * - rinx
+     - ohm
+     - 3147
+     - 2781
+     - 3866
+     - 2676
+     - 3762
+   * - riny
+     - ohm
+     - 3147
+     - 2781
+     - 3866
+     - 2676
+     - 3762
+   * - px2
+     -
+     - 0.1748
+     - 0.1823
+     - 0.1784
+     - 0.1729
+     - 0.1717
+   * - px3
+     -
+     - 0.005365
+     - 0.008962
+     - 0.004294
+     - 0.006736
+     - 0.002163
+   * - py2
+     -
+     - 0.1748
+     - 0.1823
+     - 0.1784
+     - 0.1729
+     - 0.1717
+   * - py3
+     -
+     - 0.005365
+     - 0.008962
+     - 0.004294
+     - 0.006736
+     - 0.002163
+   * - rout
+     - Mohm
+     - 1325
+     - 1017
+     - 1140
+     - 1298
+     - 1159
+   * - vout0 (fixed)
+     - V
+     - 0.85
+     - 0.85
+     - 0.85
+     - 0.85
+     - 0.85
+   * - fpole
+     - MHz
+     - 14.45
+     - 14.99
+     - 10.61
+     - 19.86
+     - 13.64
+   * - fit residual over the six sweeps
+     - %FS
+     - 0.0091
+     - 0.0107
+     - 0.0481
+     - 0.0344
+     - 0.0421
+   * - agreement with the transistors over the grid
+     - %FS
+     - 0.0301
+     - 0.0233
+     - 0.0695
+     - 0.0335
+     - 0.0701
+
+.. model-parameters:end
+
+The kx and ky terms bend each input ahead of the product, and the ex and ey
+terms are each input's own error at the output, in units of IFS. The table
+gives c0 as the offset it makes at IOUT, rout in Mohm and fpole in MHz, while
+the card takes them in units of IFS, ohm and Hz. vout0 is not fitted.
+
+Power-factor record
+~~~~~~~~~~~~~~~~~~~
+
+At tt the model runs a record of 120 ms. ix is a 50 Hz rectified sine of
+10 uA peak, and iy steps to 2, 5 and 8 uA over 100 us and holds each step for
+two line cycles. IOUT is unfolded with the line's polarity, and the THD of
+harmonics 2 to 40 is taken over the last whole line cycle of each step, when
+the step has settled.
+
+.. list-table:: THD of the current reference, model at tt, ``make datasheet`` on commit 2fce614
+   :header-rows: 1
+
+   * - iy
+     - THD
+   * - 2 uA
+     - 0.0198 %
+   * - 5 uA
+     - 0.0380 %
+   * - 8 uA
+     - 0.0629 %
 
 Operating notes
 ---------------
 
-* IBIAS sets every current in the macro. A change of IBIAS scales IB and the
-  standing currents together, so the gain follows it and must be trimmed with
-  the application's own IBIAS.
-* The codes are static pins. The time IOUT takes to follow a code change has
-  not been simulated.
+* IBIAS sets every current in the macro. A change of IBIAS scales the
+  squarers' bias and the standing currents together, so the gain follows it,
+  and the gain must be trimmed with the application's own IBIAS source.
+* The codes are static pins, decoded by inverters inside the DACs. The time
+  IOUT takes to follow a code change has not been simulated.
+* SIAQ has no clocked logic.
 * The output compliance is 0.5 to 1.2 V. The output impedance is held to its
-  row over that range only, and it is lowest at 1.2 V.
+  row over that range only, and it falls toward both ends of the range.
+* The model has no IBIAS pin, so a bias source in a deck around it needs a
+  load of its own. The record's deck uses 65 kohm from IBIAS to ground.

@@ -325,5 +325,5 @@ clone, which passed. Most fixes are still open, and the table says so.
    * - Documents that do not match the design or the runs
      - the README gave the drawing as 970 x 1182 um and called the groups common centroid, the squarer's comment gave IF as 30 uA, the design notes gave the servo diode as 4/16, the output sources as pfet_01v8_lvt and the replica's follower as a fifth, I_x named three currents, and open items stood three times, at 1.36 and 1.37 uA
      - minor
-     - corrected in the README, the design notes, this document and the cells' comments. Failures and attempts moved to their own document, and open items stand only in signoff/pending. The gain DAC cell, which a script generates, and two bench decks still call the gain DAC's current I_x
+     - corrected in the README, the design notes, this document and the cells' comments. Failures and attempts moved to their own document, and open items stand only in signoff/pending. The gain DAC's generator, its netlist and the DAC benches now call the DAC's current I_G
      - reading

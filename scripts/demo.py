@@ -17,8 +17,6 @@ OUT = ROOT / "build" / "demo"
 
 
 def main():
-    # --figure also writes the datasheet's copy of the plot
-    figure_copy = "--figure" in sys.argv[1:]
     local_environment(OUT)
     bench = Bench(1.8, 27)
     found = trim.find_trim(bench.measure)
@@ -41,8 +39,6 @@ def main():
     panel.set_title(f"After trim, tt 1.8 V 27 C, schematic, max {result.error_pct:.2f} %", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "error_surface.png")
-    if figure_copy:
-        figure.savefig(ROOT / "doc" / "figures" / "error_surface_tt.png")
     np.savetxt(OUT / "grid.txt", np.column_stack([np.repeat(result.axis, 21), np.tile(result.axis, 21),
                                                   result.iout.ravel()]))
     print(f"plot written to {OUT / 'error_surface.png'}")
