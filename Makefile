@@ -68,16 +68,14 @@ demo: deps
 
 # the model bench at the five corners, one process each, then the datasheet's
 # figures and model tables from those runs
-# signoff sim exits non-zero away from tt, where it counts the tt-only THD row as not
-# measured, so its status is ignored; datasheet_figures.py fails on a run that left no data.
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 datasheet: deps layout
 	rm -rf build/datasheet
 	mkdir -p build/datasheet
-	for corner in $(DATASHEET_CORNERS); do \
+	pids=""; for corner in $(DATASHEET_CORNERS); do \
 		signoff sim signoff/siaq.toml model --corner $$corner --out build/datasheet/$$corner \
-			> build/datasheet/$$corner.log 2>&1 & \
-	done; wait
+			> build/datasheet/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 	$(PYTHON) scripts/datasheet_figures.py build/datasheet
 
 # the drawn core from its netlist, and its plot for the docs
