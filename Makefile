@@ -86,9 +86,15 @@ layout: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs, and the target fails if one of them does
+# every configuration runs, side by side, and the target fails if one of them does
+# The drawn core's checks run mostly on one core each, so they overlap the macro's rows
+# rather than follow them. Each log is printed once both have ended.
 signoff: deps layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build
+	pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 check: model test signoff
 

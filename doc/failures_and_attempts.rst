@@ -267,6 +267,41 @@ Crossing runs mixed two designs
     missed row "did not run", because signoff sim exits 1 for a missed row. It
     now lists as not run only a bench that printed no figure line.
 
+Trim and impedance decks spent their time on cold starts
+    dac_step.sp solved 37 operating points and zin.sp 20 ac analyses, each
+    from a cold start with gmin stepping on the extracted core, and took 382
+    and 208 s at tt (signoff sim, ten benches sharing the machine). Fix: both
+    are command benches on a deck settled once with its own nodesets
+    (benches/dac_step.py and benches/zin.py), 79 s each on the same run, with
+    the same figures within 0.06 nA and 0.07 ohm. The start-up deck still
+    takes 480 s at tt, most of it in its eight 40 us transients.
+
+Model pins as plain resistances
+    The first model took each input pin as a level behind its small-signal
+    resistance, 3147 ohm at tt. The splitter's diode is not linear over
+    -10 to 10 uA: at -10 uA the pin sits 8.3 mV below the resistor's line, so
+    its 1 Mohm source returns 8.3 nA less, and with both inputs at -10 uA the
+    model missed the transistors by 0.177 %FS at tt and 0.265 %FS at ss_hot
+    (model bench, extracted core). Fix: each pin carries a cubic curvature
+    fitted to the dc sweep with the other input at zero, and agree_pct fell
+    to 0.02 to 0.07 %FS over the five corners.
+
+Model pin with a second root
+    With the fitted curvature the pin's current was a plain cubic of its
+    voltage, which turns round far outside the input range. ngspice found
+    the operating point at V(IX) = -0.12 V, where the cubic meets the source
+    again, and the model grid missed by 16.8 %FS. Fix: beyond twice full
+    scale the cubic goes on as its tangent, so the pin is monotonic and the
+    fit fails if the cubic turns round inside that span.
+
+Record sources in the grid's dc sweep
+    The power-factor record's sources were first behavioural current sources
+    (10 uA |sin| and a pwl(time) of the iy steps) left in the model's deck.
+    In the grid's dc sweep the iy source read its last value, 8 uA, at every
+    point, and the model grid missed by 80 %FS. Fix: independent pwl sources,
+    which a dc analysis reads at their dc value of zero, the line as a pwl
+    with a point every 25 us and a point on every zero crossing.
+
 Recorded attempts at missed rows
 --------------------------------
 
