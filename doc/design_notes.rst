@@ -939,3 +939,79 @@ condition. Both are listed in signoff/pending. The error, gain, headroom and
 start-up misses were those of the sign-off corners on that commit, somewhat
 larger at the supply crossings. Headroom has been met at the corners since,
 and no crossing run is recorded on the present design.
+
+Behavioural model
+-----------------
+
+model/siaq.va describes the macro at its nominal codes for system runs and
+for records that the transistors cannot afford, such as the 120 ms
+power-factor record. Its equations and the way each parameter is fitted are
+given in the README and the datasheet. The form follows the circuit. The
+quarter-square output of four squarers whose law has a small quartic part is
+k [(x + y)^4 - (x - y)^4], which is 8k (x^3 y + x y^3), so the error that the
+shape leaves is a product of one input's cube and the other input, not a sum
+of separate cubics. We therefore bend each input by its own cubic ahead of the
+product (kx2, kx3, ky2, ky3) and keep a separate cubic of each input at the
+output (ex, ey) for feedthrough and even terms. The pins need more than a
+resistance. The splitter's diode moves 8 mV off its small-signal line at
+-10 uA, and the 1 Mohm source returns that as 8 nA, so each pin carries a
+cubic curvature of its own (px, py).
+
+benches/model.py fits the model at every corner on the extracted core and
+compares it with the transistors' grid. The figures below come from the five
+runs of ``make datasheet`` on commit 2fce614 (model bench, siaq_core
+extracted, the other blocks on the schematic, G = 4 and OS = 33).
+
+.. list-table:: Model fit at each corner
+   :header-rows: 1
+
+   * - Corner
+     - agree_pct (%FS)
+     - Fit residual (%FS)
+     - gain
+     - kx3 = ky3
+     - rinx (ohm)
+     - Pole (MHz)
+   * - tt
+     - 0.030
+     - 0.009
+     - 1.0149
+     - -0.0023
+     - 3147
+     - 14.4
+   * - ss_cold
+     - 0.023
+     - 0.011
+     - 0.9879
+     - -0.0033
+     - 2781
+     - 15.0
+   * - ss_hot
+     - 0.070
+     - 0.048
+     - 1.0551
+     - 0.0006
+     - 3866
+     - 10.6
+   * - ff_cold
+     - 0.034
+     - 0.034
+     - 0.9761
+     - -0.0044
+     - 2676
+     - 19.9
+   * - ff_hot
+     - 0.070
+     - 0.042
+     - 1.0518
+     - -0.0003
+     - 3762
+     - 13.6
+
+The gain term carries the gain drift of the corners (-2.4 to +5.5 % from its
+tt value), and the model reproduces the transistors' error at each corner
+within 0.07 %FS. The x and y parameters agree to five digits because the
+macro is symmetric in its inputs. Swapping ix and iy swaps squarers 3 and 4,
+which are drawn alike. The power-factor record at tt gives a THD of 0.020,
+0.038 and 0.063 % at iy = 2, 5 and 8 uA. The distortion grows with iy because
+the input bends and the even error terms grow with the product's amplitude.
