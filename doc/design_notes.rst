@@ -1013,5 +1013,10 @@ tt value), and the model reproduces the transistors' error at each corner
 within 0.07 %FS. The x and y parameters agree to five digits because the
 macro is symmetric in its inputs. Swapping ix and iy swaps squarers 3 and 4,
 which are drawn alike. The power-factor record at tt gives a THD of 0.020,
-0.038 and 0.063 % at iy = 2, 5 and 8 uA. The distortion grows with iy because
-the input bends and the even error terms grow with the product's amplitude.
+0.038 and 0.063 % at iy = 2, 5 and 8 uA. Most of it comes from the parts of
+IOUT that stay constant over a step (the offset, iy's own error term, and the
+current that IX loses into its source's 1 Mohm, times iy), which become a
+square wave once unfolded with the line's polarity. They partly cancel and
+grow with iy. The same equations evaluated in Python give 0.015, 0.044 and
+0.069 %, and 0.049, 0.025 and 0.030 % with the offset and iy's error term
+left out.
