@@ -1017,6 +1017,7 @@ which are drawn alike. The power-factor record at tt gives a THD of 0.020,
 IOUT that stay constant over a step (the offset, iy's own error term, and the
 current that IX loses into its source's 1 Mohm, times iy), which become a
 square wave once unfolded with the line's polarity. They partly cancel and
-grow with iy. The same equations evaluated in Python give 0.015, 0.044 and
-0.069 %, and 0.049, 0.025 and 0.030 % with the offset and iy's error term
-left out.
+grow with iy. A static calculation of the same steps with
+siaq.model_fit.transfer and siaq.thd on the tt card, outside the bench and
+without the pin curvature, gives 0.015, 0.044 and 0.069 %, and 0.049, 0.025
+and 0.030 % with the offset and iy's error term left out.
