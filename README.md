@@ -134,7 +134,7 @@ The Results table above gives every row on the extracted core. signoff/core.toml
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice 45 with libngspice, GNU make, Python 3.11 and the kit under $PDK_ROOT (sky130A). Python packages come from PyPI: numpy, scipy, matplotlib, pytest and gdstk (requirements.txt). The drawn core also needs Magic, Netgen and KLayout, which signoff runs.
+The project needs these tools on the PATH: ngspice 45 with libngspice, OpenVAF (for the Verilog-A model), GNU make, Python 3.11 and the kit under $PDK_ROOT (sky130A). Python packages come from PyPI: numpy, scipy, matplotlib, pytest and gdstk (requirements.txt). The drawn core also needs Magic, Netgen and KLayout, which signoff runs.
 
 The sign-off tool `signoff` judges the project against the specification. It is required, and only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed items that all stand in signoff/pending.
 
@@ -143,9 +143,10 @@ The sign-off tool `signoff` judges the project against the specification. It is 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, siaq_top wires them |
-| benches/ | ngspice decks and the command benches (trim and grid, loop gain, headroom, law study) |
-| siaq/ | measurement, trim and ngspice session code |
-| scripts/ | gm/ID tables, Pelgrom constants and the mismatch budget, the supply path table, the gain drift split, the crossing runs, the demo, the README results table, the DAC netlist generator, the core layout and its plot |
+| benches/ | ngspice decks and the command benches (trim and grid, model fit, trim steps, input impedance, loop gain, headroom, law study) |
+| model/ | the Verilog-A model |
+| siaq/ | measurement, trim, model fit, THD and ngspice session code |
+| scripts/ | gm/ID tables, Pelgrom constants and the mismatch budget, the supply path table, the gain drift split, the crossing runs, the demo, the results tables of the README and the datasheet, the datasheet's figures, the DAC netlist generator, the core layout and its plot |
 | tests/ | unit tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | doc/ | datasheet, design notes, failures and attempts, design review, figures, and design experiments kept as patches |
