@@ -270,7 +270,7 @@ Crossing runs mixed two designs
 Trim and impedance decks spent their time on cold starts
     dac_step.sp solved 37 operating points and zin.sp 20 ac analyses, each
     from a cold start with gmin stepping on the extracted core, and took 382
-    and 208 s at tt (signoff sim, ten benches sharing the machine). Fix: both
+    and 208 s at tt (signoff sim, eight benches run at once). Fix: both
     are command benches on a deck settled once with its own nodesets
     (benches/dac_step.py and benches/zin.py), 79 s each on the same run, with
     the same figures within 0.06 nA and 0.07 ohm. The start-up deck still
