@@ -105,15 +105,14 @@ Written by scripts/datasheet_figures.py from the dc sweeps of the model bench ru
 Results
 -------
 
-The table below is copied from the last whole sign-off run, ``signoff run
-signoff/siaq.toml`` on commit c47fe1b in CI. In that run every transistor row
-simulates siaq_core extracted from its layout, inside the schematics of the
-bias array, the splitter and the two trim DACs. The model rows were not
-measured in that run. Their figures come from the five ``make datasheet`` runs
-on commit 2fce614, the agreement as the worst of the five corners and the THD
-at tt. Rows that are missed stand in signoff/pending with their reasons, and
-the attempts made at them are kept in *SIAQ design failures and recorded
-attempts*.
+The table below is copied by scripts/results_table.py from the last whole
+sign-off run, whose commit its first line names. In that run every transistor
+row simulates siaq_core extracted from its layout, inside the schematics of
+the bias array, the splitter and the two trim DACs. The Source column says
+whether a figure comes from the transistors or from the Verilog-A model, and
+By corner gives each corner's figure where a row has no single one. Rows that
+are missed stand in signoff/pending with their reasons, and the attempts made
+at them are kept in *SIAQ design failures and recorded attempts*.
 
 .. results:begin
 
@@ -303,8 +302,8 @@ attempts*.
 .. results:end
 
 The start-up bench gives no value at ss_hot and ff_hot, where the settled
-output misses the product by more than 5 %FS because of the gain drift. At the
-other corners the figures are in signoff/pending. The trim step and range rows
+output misses the product by more than 5 %FS because of the gain drift, and
+the By corner column gives its figure at the other corners. The trim step and range rows
 are simulated at each process corner, with the supply at 1.8 V and the
 temperature at 27 C.
 
