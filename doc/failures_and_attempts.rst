@@ -274,7 +274,11 @@ Trim and impedance decks spent their time on cold starts
     are command benches on a deck settled once with its own nodesets
     (benches/dac_step.py and benches/zin.py), 79 s each on the same run, with
     the same figures within 0.06 nA and 0.07 ohm. The start-up deck still
-    takes 480 s at tt, most of it in its eight 40 us transients.
+    takes 480 s at tt, in its eight 40 us transients at a 10 ns step. Saving
+    only i(vmeas) changed nothing (476 s). A 50 ns step took 167 s at tt and
+    moved its figure from 6.81 to 6.90 us, but at ss_cold the output then
+    wandered by 23 to 40 nA from its operating point and the figure read
+    35.0 us against 15.8, so the deck keeps its 10 ns step.
 
 Model pins as plain resistances
     The first model took each input pin as a level behind its small-signal
