@@ -116,188 +116,243 @@ at them are kept in *SIAQ design failures and recorded attempts*.
 
 .. results:begin
 
-.. list-table:: Specified rows
+Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on commit 2a62c32, with siaq_core extracted from its layout inside the schematics of the other blocks.
+
+.. list-table::
    :header-rows: 1
-   :widths: 40 12 10 12 14 12
 
    * - Row
      - Limit
      - Worst
-     - At
-     - From
+     - Unit
+     - Where
      - Status
-   * - Multiplication error after trim, ix and iy over -10 to 10 uA, at tt
-     - 1.5 %FS max
+     - By corner
+     - Source
+   * - error_typical
+     - at most 1.5
      - 0.6076
+     - %FS
      - tt
-     - extracted core
-     - met
-   * - Multiplication error at every corner, trim codes from tt
-     - 5 %FS max
+     - met on the schematic
+     - tt 0.6076
+     - transistors, extracted core
+   * - error_corners
+     - at most 5
      - 6.3702
+     - %FS
      - ff_hot
-     - extracted core
-     - missed
-   * - Share of 40 mismatch samples at ss, each trimmed at 1.8 V and 27 C,
-       within 5 %FS at 1.62 V and -40 C
-     - 0.95 min (38 of 40)
-     - 0 (0 of 40)
-     - ss_cold
-     - extracted core
-     - missed
-   * - Squarer input impedance from DC to 1 MHz, largest of the four
-     - 250 ohm max
-     - 192.62
-     - ss_hot
-     - extracted core
-     - met
-   * - Output impedance at 1 kHz, least over an IOUT voltage of 0.5 to 1.2 V
-     - 20 Mohm min
-     - 34.703
-     - ss_cold
-     - extracted core
-     - met
-   * - Small-signal -3 dB bandwidth from iy, ix at 10 uA
-     - 10 MHz min
-     - 10.377
-     - ss_hot
-     - extracted core
-     - met
-   * - Supply current at tt, largest over the input range
-     - 0.9 mA max
-     - 0.96388
-     - tt
-     - extracted core
-     - missed
-   * - Phase margin of the feedback loop around each squarer input
-     - 55 deg min
-     - 62.21
-     - ff_cold
-     - extracted core
-     - met
-   * - Start-up after a 5 us supply ramp, to within 1 %FS of a settled output
-       that lies within 5 %FS of the product
-     - 10 us max
-     - no value
-     - ss_hot, ff_hot
-     - extracted core
-     - not measured
-   * - Largest difference in error over the grid between the model and the
-       transistors, same corner
-     - 0.5 %FS max
-     - 0.0701
-     - ff_hot
-     - model and extracted core, ``make datasheet``
-     - met
-   * - Stretch: multiplication error at every corner, trim codes from tt
-     - 3 %FS max
-     - 6.3702
-     - ff_hot
-     - extracted core
-     - missed (stretch)
-   * - Stretch: ix feedthrough with iy at zero, at 100 kHz
-     - -40 dB max
-     - -40.753
-     - ff_hot
-     - extracted core
-     - met (stretch)
-   * - THD of the current reference in the power-factor record, worst of the
-       three iy steps
-     - none
-     - 0.0629 %
-     - tt
-     - model, ``make datasheet``
-     - printed (stretch)
-   * - Supply current at every corner, printed only
-     - 0.9 mA max
-     - 0.99484
-     - ff_cold
-     - extracted core
-     - missed (stretch)
-   * - Phase margin of each squarer's translinear loop
-     - 55 deg min
-     - 56.8
-     - ff_hot
-     - extracted core
-     - met
-   * - Phase margin of the two gain-boost loops of the output cascodes
-     - 55 deg min
-     - 85.78
-     - ff_cold
-     - extracted core
-     - met
-   * - Phase margin of the gain servo's integrator loop
-     - 55 deg min
-     - 63.2
-     - ss_hot
-     - extracted core
-     - met
-   * - Phase margin of the gain servo's replica translinear loop
-     - 55 deg min
-     - 58.99
-     - ff_hot
-     - extracted core
-     - met
-   * - Offset trim step at IOUT, at 1.8 V and 27 C
-     - 45 to 55 nA
-     - 54.121
-     - ff_hot
-     - extracted core
-     - met
-   * - Offset trim range at IOUT each way, at 1.8 V and 27 C
-     - 1.55 uA min
-     - 1.6172
-     - ss_cold
-     - extracted core
-     - met
-   * - Smallest gain trim step, at 1.8 V and 27 C
-     - 0.8 % min
-     - 0.98689
-     - ss_cold
-     - extracted core
-     - met
-   * - Largest gain trim step, at 1.8 V and 27 C
-     - 1.2 % max
-     - 1.177
-     - ff_hot
-     - extracted core
-     - met
-   * - Lowest IOUT pin voltage over the grid with the bench load
-     - 0.5 V min
-     - 0.666
-     - ff_hot
-     - extracted core
-     - met
-   * - Highest IOUT pin voltage over the grid with the bench load
-     - 1.2 V max
-     - 0.924
-     - ss_cold
-     - extracted core
-     - met
-   * - Distance of the codes found at tt from the nominal codes, in steps
-     - 0 max
+     - missed on the schematic
+     - tt 0.6076, ss_cold 3.853, ss_hot 5.323, ff_cold 4.633, ff_hot 6.37
+     - transistors, extracted core
+   * - mismatch_yield
+     - at least 0.95
      - 0
-     - tt
-     - extracted core
-     - met
-   * - Gain error at each corner with the codes from tt
-     - 2.15 % max
-     - 4.6945
+     -
+     - ss_cold, mean of 40 samples
+     - missed on the schematic
+     - ss_cold 0 (mean of 40 samples)
+     - transistors, extracted core
+   * - squarer_zin
+     - at most 250
+     - 192.63
+     - ohm
      - ss_hot
-     - extracted core
-     - missed
-   * - Largest residual of the grid after a bilinear fit (square-law shape)
-     - 0.5 %FS max
-     - 0.547
+     - met on the schematic
+     - tt 121, ss_cold 159.4, ss_hot 192.6, ff_cold 90.45, ff_hot 145.7
+     - transistors, extracted core
+   * - output_zout
+     - at least 20
+     - 34.703
+     - Mohm
+     - ss_cold
+     - met on the schematic
+     - tt 356.1, ss_cold 34.7, ss_hot 237.3, ff_cold 202.1, ff_hot 325.9
+     - transistors, extracted core
+   * - bandwidth
+     - at least 10
+     - 10.377
+     - MHz
+     - ss_hot
+     - met on the schematic
+     - tt 14, ss_cold 14.63, ss_hot 10.38, ff_cold 18.8, ff_hot 13.11
+     - transistors, extracted core
+   * - supply_current
+     - at most 0.9
+     - 0.96388
+     - mA
+     - tt
+     - missed on the schematic
+     - tt 0.9639
+     - transistors, extracted core
+   * - squarer_phase_margin
+     - at least 55
+     - 62.21
+     - deg
      - ff_cold
-     - extracted core
-     - missed
-   * - Least VDS - VDsat of every transistor that must stay saturated
-     - 50 mV min
-     - 59.7
+     - met on the schematic
+     - tt 63.95, ss_cold 63.05, ss_hot 66.19, ff_cold 62.21, ff_hot 64.91
+     - transistors, extracted core
+   * - startup
+     - at most 10
+     -
+     - us
+     -
+     - not measured
+     - tt 6.811 (log), ss_cold 15.79 (log), ss_hot no value, ff_cold 6.873 (log), ff_hot no value
+     - transistors, extracted core
+   * - model_agreement
+     - at most 0.5
+     - 0.0701
+     - %FS
      - ff_hot
-     - extracted core
-     - met
+     - met on the schematic
+     - tt 0.0301, ss_cold 0.0233, ss_hot 0.0695, ff_cold 0.0335, ff_hot 0.0701
+     - model against the transistors
+   * - error_corners_stretch
+     - at most 3
+     - 6.3702
+     - %FS
+     - ff_hot
+     - missed on the schematic (stretch)
+     - tt 0.6076, ss_cold 3.853, ss_hot 5.323, ff_cold 4.633, ff_hot 6.37
+     - transistors, extracted core
+   * - ix_feedthrough
+     - at most -40
+     - -40.753
+     - dB
+     - ff_hot
+     - met on the schematic (stretch)
+     - tt -73.65, ss_cold -42.4, ss_hot -49.45, ff_cold -53.74, ff_hot -40.75
+     - transistors, extracted core
+   * - record_thd
+     - no limit
+     - 0.0629
+     - %
+     - tt
+     - measured on the schematic (stretch)
+     - tt 0.0629
+     - model
+   * - supply_current_corners
+     - at most 0.9
+     - 0.99484
+     - mA
+     - ff_cold
+     - missed on the schematic (stretch)
+     - tt 0.9639, ss_cold 0.9593, ss_hot 0.9363, ff_cold 0.9948, ff_hot 0.9631
+     - transistors, extracted core
+   * - translinear_phase_margin
+     - at least 55
+     - 56.8
+     - deg
+     - ff_hot
+     - met on the schematic
+     - tt 57.82, ss_cold 60.02, ss_hot 59.98, ff_cold 56.83, ff_hot 56.8
+     - transistors, extracted core
+   * - boost_phase_margin
+     - at least 55
+     - 85.78
+     - deg
+     - ff_cold
+     - met on the schematic
+     - tt 86.23, ss_cold 86.8, ss_hot 86.96, ff_cold 85.78, ff_hot 86.04
+     - transistors, extracted core
+   * - servo_phase_margin
+     - at least 55
+     - 63.2
+     - deg
+     - ss_hot
+     - met on the schematic
+     - tt 70.92, ss_cold 80.12, ss_hot 63.2, ff_cold 76.21, ff_hot 64.4
+     - transistors, extracted core
+   * - replica_phase_margin
+     - at least 55
+     - 58.99
+     - deg
+     - ff_hot
+     - met on the schematic
+     - tt 61.15, ss_cold 64.79, ss_hot 63.32, ff_cold 60.07, ff_hot 58.99
+     - transistors, extracted core
+   * - offset_step
+     - at least 45, at most 55
+     - 54.028
+     - nA
+     - ff_hot temp=27 vdd=1.8
+     - met on the schematic
+     - tt 53.3, ss_cold 52.25, ff_hot 54.03
+     - transistors, extracted core
+   * - offset_range
+     - at least 1.55
+     - 1.6171
+     - uA
+     - ss_cold temp=27 vdd=1.8
+     - met on the schematic
+     - tt 1.649, ss_cold 1.617, ff_hot 1.671
+     - transistors, extracted core
+   * - gain_step_low
+     - at least 0.8
+     - 0.98623
+     - %
+     - ss_cold temp=27 vdd=1.8
+     - met on the schematic
+     - tt 0.9909, ss_cold 0.9862, ff_hot 1.001
+     - transistors, extracted core
+   * - gain_step_high
+     - at most 1.2
+     - 1.1979
+     - %
+     - ff_hot temp=27 vdd=1.8
+     - met on the schematic
+     - tt 1.136, ss_cold 1.119, ff_hot 1.198
+     - transistors, extracted core
+   * - iout_pin_low
+     - at least 0.5
+     - 0.666
+     - V
+     - ff_hot
+     - met on the schematic
+     - tt 0.725, ss_cold 0.775, ss_hot 0.701, ff_cold 0.742, ff_hot 0.666
+     - transistors, extracted core
+   * - iout_pin_high
+     - at most 1.2
+     - 0.924
+     - V
+     - ss_cold
+     - met on the schematic
+     - tt 0.902, ss_cold 0.924, ss_hot 0.912, ff_cold 0.899, ff_hot 0.889
+     - transistors, extracted core
+   * - trim_code_drift
+     - at most 0
+     - 0
+     -
+     - tt
+     - met on the schematic
+     - tt 0
+     - transistors, extracted core
+   * - squarer_gain_held
+     - at most 2.15
+     - 4.6945
+     - %
+     - ss_hot
+     - missed on the schematic
+     - tt 0.5043, ss_cold 2.218, ss_hot 4.694, ff_cold 3.506, ff_hot 4.273
+     - transistors, extracted core
+   * - squarer_shape
+     - at most 0.5
+     - 0.547
+     - %FS
+     - ff_cold
+     - missed on the schematic
+     - tt 0.2789, ss_cold 0.3112, ss_hot 0.1864, ff_cold 0.547, ff_hot 0.2155
+     - transistors, extracted core
+   * - headroom
+     - at least 50
+     - 59.7
+     - mV
+     - ff_hot
+     - met on the schematic
+     - tt 81.9, ss_cold 77.3, ss_hot 62.6, ff_cold 68.8, ff_hot 59.7
+     - transistors, extracted core
 
 .. results:end
 

@@ -300,11 +300,12 @@ Model pin with a second root
 
 Record sources in the grid's dc sweep
     The power-factor record's sources were first behavioural current sources
-    (10 uA |sin| and a pwl(time) of the iy steps) left in the model's deck.
-    In the grid's dc sweep the iy source read its last value, 8 uA, at every
-    point, and the model grid missed by 80 %FS. Fix: independent pwl sources,
-    which a dc analysis reads at their dc value of zero, the line as a pwl
-    with a point every 25 us and a point on every zero crossing.
+    (10 uA times the magnitude of a sine, and a pwl(time) of the iy steps)
+    left in the model's deck. In the grid's dc sweep the iy source read its
+    last value, 8 uA, at every point, and the model grid missed by 80 %FS.
+    Fix: independent pwl sources, which a dc analysis reads at their dc value
+    of zero, the line as a pwl with a point every 25 us and a point on every
+    zero crossing.
 
 Recorded attempts at missed rows
 --------------------------------

@@ -20,41 +20,74 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI run of commit c47fe1b on a clean clone (57 minutes for the whole CI job on 8 cores; the run of 9dbada3, with the same circuits, gave the same figures in 82 minutes while other runs shared the machine). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics, although the status column that signoff writes says "on the schematic" for every row. Rows that are missed stand in signoff/pending with their reasons. The start-up row reads "not measured" because the bench gives no value at ss_hot and ff_hot, where the settled output misses the product by more than 5 % of full scale. At the other corners it does give figures, and signoff/pending carries them (15.8 µs at ss_cold with every DAC bit set).
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI job of commit 2a62c32 on a clean clone with an empty HOME (25 minutes for the whole job on 8 cores, SIGNOFF OPEN for the macro with 18 of 24 spec items passed and both planted circuit faults caught, SIGNOFF PASS for the core). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics. Rows that are missed stand in signoff/pending with their reasons. The start-up row reads "not measured" because the bench gives no value at ss_hot and ff_hot, where the settled output misses the product by more than 5 % of full scale. By corner gives the figures that its other corners' runs printed.
 
 <!-- results:begin -->
-Made by `signoff run signoff/siaq.toml` on commit c47fe1b, from the schematic netlists, with siaq_core extracted from its layout inside the schematics of the other blocks. Worst is the worst corner or sample; Least and Greatest span the corners.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+Made by `signoff run signoff/siaq.toml` on commit 2a62c32, with siaq_core extracted from its layout inside the schematics of the other blocks (signoff's status column says "on the schematic" for every row). Worst is the worst corner or sample, and By corner gives each corner's figure, marked (log) where signoff recorded no value for the row and the figure is the one that corner's run printed. Source says whether a figure comes from the transistors or from the Verilog-A model. The rows are explained below the table.
+
+| Row | Limit | Worst | Unit | Where | Status | By corner | Source |
 |---|---|---|---|---|---|---|---|
-| Multiplication error after trim, ix and iy over -10 to 10 uA, typical corner (transistors, extracted core) | at most 1.5 | 0.6076 | %FS | tt | 0.6076 | 0.6076 | met on the schematic |
-| Multiplication error at every corner with the trim codes found at typical (transistors) | at most 5 | 6.3702 | %FS | ff_hot | 0.6076 | 6.3702 | missed on the schematic |
-| Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40) | at least 0.95 | 0 |  | ss_cold, mean of 40 samples | 0 | 0 | missed on the schematic |
-| Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) | at most 250 | 192.62 | ohm | ss_hot | 88.985 | 192.62 | met on the schematic |
-| Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) | at least 20 | 34.703 | Mohm | ss_cold | 34.703 | 356.14 | met on the schematic |
-| Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA (extracted core) | at least 10 | 10.377 | MHz | ss_hot | 10.377 | 18.802 | met on the schematic |
-| Supply current at typical, largest over the input range, taken from a transient (transistors) | at most 0.9 | 0.96388 | mA | tt | 0.96388 | 0.96388 | missed on the schematic |
-| Phase margin of the feedback loop around each squarer input, least of the four | at least 55 | 62.21 | deg | ff_cold | 62.21 | 66.19 | met on the schematic |
-| Time from the end of a 5 us supply ramp until the output stays within 1% of full scale of its settled value, which must lie within 5% of full scale of the product; inputs at zero and at 10 uA | at most 10 |  | us |  |  |  | not measured |
-| Largest difference in multiplication error over the grid between the Verilog-A model and the transistors, same corner | at most 0.5 |  | %FS |  |  |  | not measured |
-| Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical | at most 3 | 6.3702 | %FS | ff_hot | 0.6076 | 6.3702 | missed on the schematic (stretch) |
-| Stretch: ix feedthrough to the output with iy at zero, at 100 kHz | at most -40 | -40.753 | dB | ff_hot | -73.651 | -40.753 | met on the schematic (stretch) |
-| THD of the current reference over a 20 ms record of a 50 Hz rectified sine times a stepped error current (model) | no limit |  | % |  |  |  | not measured (stretch) |
-| Supply current at every corner, largest over the input range, taken from a transient (transistors); printed only | at most 0.9 | 0.99484 | mA | ff_cold | 0.93634 | 0.99484 | missed on the schematic (stretch) |
-| Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four | at least 55 | 56.8 | deg | ff_hot | 56.8 | 60.02 | met on the schematic |
-| Phase margin of the two gain-boost loops of the output cascodes | at least 55 | 85.78 | deg | ff_cold | 85.78 | 86.96 | met on the schematic |
-| Phase margin of the gain servo's integrator loop (integrator node to steering gate) | at least 55 | 63.2 | deg | ss_hot | 63.2 | 80.12 | met on the schematic |
-| Phase margin of the gain servo's replica translinear loop (replica loop node to follower gate) | at least 55 | 58.99 | deg | ff_hot | 58.99 | 64.79 | met on the schematic |
-| Offset trim step at IOUT at the trim condition, 50 +- 5 nA | at least 45, at most 55 | 54.121 | nA | ff_hot temp=27 vdd=1.8 | 52.25 | 54.121 | met on the schematic |
-| Offset trim range at IOUT each way at the trim condition, 1.55 uA or more | at least 1.55 | 1.6172 | uA | ss_cold temp=27 vdd=1.8 | 1.6172 | 1.6737 | met on the schematic |
-| Smallest gain trim step at the trim condition, 1 +- 0.2 % | at least 0.8 | 0.98689 | % | ss_cold temp=27 vdd=1.8 | 0.98689 | 0.99795 | met on the schematic |
-| Largest gain trim step at the trim condition, 1 +- 0.2 % | at most 1.2 | 1.177 | % | ff_hot temp=27 vdd=1.8 | 1.1211 | 1.177 | met on the schematic |
-| Lowest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at least 0.5 | 0.666 | V | ff_hot | 0.666 | 0.775 | met on the schematic |
-| Highest IOUT pin voltage over the grid with the bench load, inside the output compliance range | at most 1.2 | 0.924 | V | ss_cold | 0.889 | 0.924 | met on the schematic |
-| Distance of the trim codes found at typical from the committed nominal codes (gain steps plus offset steps) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Gain error of the multiplier at each corner with the typical codes (budget: trim step and law drift) | at most 2.15 | 4.6945 | % | ss_hot | 0.5043 | 4.6945 | missed on the schematic |
-| Largest residual of the grid after a bilinear fit, at each corner (square-law shape) | at most 0.5 | 0.547 | %FS | ff_cold | 0.1864 | 0.547 | missed on the schematic |
-| Least VDS - VDsat over every transistor that must stay saturated, loop sinks included, at four input points, at the nominal codes and with every DAC bit set (switches and code inverters, which work in triode, are left out) | at least 50 | 59.7 | mV | ff_hot | 59.7 | 81.9 | met on the schematic |
+| error_typical | at most 1.5 | 0.6076 | %FS | tt | met on the schematic | tt 0.6076 | transistors, extracted core |
+| error_corners | at most 5 | 6.3702 | %FS | ff_hot | missed on the schematic | tt 0.6076, ss_cold 3.853, ss_hot 5.323, ff_cold 4.633, ff_hot 6.37 | transistors, extracted core |
+| mismatch_yield | at least 0.95 | 0 |  | ss_cold, mean of 40 samples | missed on the schematic | ss_cold 0 (mean of 40 samples) | transistors, extracted core |
+| squarer_zin | at most 250 | 192.63 | ohm | ss_hot | met on the schematic | tt 121, ss_cold 159.4, ss_hot 192.6, ff_cold 90.45, ff_hot 145.7 | transistors, extracted core |
+| output_zout | at least 20 | 34.703 | Mohm | ss_cold | met on the schematic | tt 356.1, ss_cold 34.7, ss_hot 237.3, ff_cold 202.1, ff_hot 325.9 | transistors, extracted core |
+| bandwidth | at least 10 | 10.377 | MHz | ss_hot | met on the schematic | tt 14, ss_cold 14.63, ss_hot 10.38, ff_cold 18.8, ff_hot 13.11 | transistors, extracted core |
+| supply_current | at most 0.9 | 0.96388 | mA | tt | missed on the schematic | tt 0.9639 | transistors, extracted core |
+| squarer_phase_margin | at least 55 | 62.21 | deg | ff_cold | met on the schematic | tt 63.95, ss_cold 63.05, ss_hot 66.19, ff_cold 62.21, ff_hot 64.91 | transistors, extracted core |
+| startup | at most 10 |  | us |  | not measured | tt 6.811 (log), ss_cold 15.79 (log), ss_hot no value, ff_cold 6.873 (log), ff_hot no value | transistors, extracted core |
+| model_agreement | at most 0.5 | 0.0701 | %FS | ff_hot | met on the schematic | tt 0.0301, ss_cold 0.0233, ss_hot 0.0695, ff_cold 0.0335, ff_hot 0.0701 | model against the transistors |
+| error_corners_stretch | at most 3 | 6.3702 | %FS | ff_hot | missed on the schematic (stretch) | tt 0.6076, ss_cold 3.853, ss_hot 5.323, ff_cold 4.633, ff_hot 6.37 | transistors, extracted core |
+| ix_feedthrough | at most -40 | -40.753 | dB | ff_hot | met on the schematic (stretch) | tt -73.65, ss_cold -42.4, ss_hot -49.45, ff_cold -53.74, ff_hot -40.75 | transistors, extracted core |
+| record_thd | no limit | 0.0629 | % | tt | measured on the schematic (stretch) | tt 0.0629 | model |
+| supply_current_corners | at most 0.9 | 0.99484 | mA | ff_cold | missed on the schematic (stretch) | tt 0.9639, ss_cold 0.9593, ss_hot 0.9363, ff_cold 0.9948, ff_hot 0.9631 | transistors, extracted core |
+| translinear_phase_margin | at least 55 | 56.8 | deg | ff_hot | met on the schematic | tt 57.82, ss_cold 60.02, ss_hot 59.98, ff_cold 56.83, ff_hot 56.8 | transistors, extracted core |
+| boost_phase_margin | at least 55 | 85.78 | deg | ff_cold | met on the schematic | tt 86.23, ss_cold 86.8, ss_hot 86.96, ff_cold 85.78, ff_hot 86.04 | transistors, extracted core |
+| servo_phase_margin | at least 55 | 63.2 | deg | ss_hot | met on the schematic | tt 70.92, ss_cold 80.12, ss_hot 63.2, ff_cold 76.21, ff_hot 64.4 | transistors, extracted core |
+| replica_phase_margin | at least 55 | 58.99 | deg | ff_hot | met on the schematic | tt 61.15, ss_cold 64.79, ss_hot 63.32, ff_cold 60.07, ff_hot 58.99 | transistors, extracted core |
+| offset_step | at least 45, at most 55 | 54.028 | nA | ff_hot temp=27 vdd=1.8 | met on the schematic | tt 53.3, ss_cold 52.25, ff_hot 54.03 | transistors, extracted core |
+| offset_range | at least 1.55 | 1.6171 | uA | ss_cold temp=27 vdd=1.8 | met on the schematic | tt 1.649, ss_cold 1.617, ff_hot 1.671 | transistors, extracted core |
+| gain_step_low | at least 0.8 | 0.98623 | % | ss_cold temp=27 vdd=1.8 | met on the schematic | tt 0.9909, ss_cold 0.9862, ff_hot 1.001 | transistors, extracted core |
+| gain_step_high | at most 1.2 | 1.1979 | % | ff_hot temp=27 vdd=1.8 | met on the schematic | tt 1.136, ss_cold 1.119, ff_hot 1.198 | transistors, extracted core |
+| iout_pin_low | at least 0.5 | 0.666 | V | ff_hot | met on the schematic | tt 0.725, ss_cold 0.775, ss_hot 0.701, ff_cold 0.742, ff_hot 0.666 | transistors, extracted core |
+| iout_pin_high | at most 1.2 | 0.924 | V | ss_cold | met on the schematic | tt 0.902, ss_cold 0.924, ss_hot 0.912, ff_cold 0.899, ff_hot 0.889 | transistors, extracted core |
+| trim_code_drift | at most 0 | 0 |  | tt | met on the schematic | tt 0 | transistors, extracted core |
+| squarer_gain_held | at most 2.15 | 4.6945 | % | ss_hot | missed on the schematic | tt 0.5043, ss_cold 2.218, ss_hot 4.694, ff_cold 3.506, ff_hot 4.273 | transistors, extracted core |
+| squarer_shape | at most 0.5 | 0.547 | %FS | ff_cold | missed on the schematic | tt 0.2789, ss_cold 0.3112, ss_hot 0.1864, ff_cold 0.547, ff_hot 0.2155 | transistors, extracted core |
+| headroom | at least 50 | 59.7 | mV | ff_hot | met on the schematic | tt 81.9, ss_cold 77.3, ss_hot 62.6, ff_cold 68.8, ff_hot 59.7 | transistors, extracted core |
+
+| Row | What it holds |
+|---|---|
+| error_typical | Multiplication error after trim, ix and iy over -10 to 10 uA, typical corner (transistors, extracted core) |
+| error_corners | Multiplication error at every corner with the trim codes found at typical (transistors) |
+| mismatch_yield | Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40) |
+| squarer_zin | Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) |
+| output_zout | Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) |
+| bandwidth | Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA (extracted core) |
+| supply_current | Supply current at typical, largest over the input range, taken from a transient (transistors) |
+| squarer_phase_margin | Phase margin of the feedback loop around each squarer input, least of the four |
+| startup | Time from the end of a 5 us supply ramp until the output stays within 1% of full scale of its settled value, which must lie within 5% of full scale of the product; inputs at zero and at 10 uA |
+| model_agreement | Largest difference in multiplication error over the grid between the Verilog-A model and the transistors, same corner |
+| error_corners_stretch | Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical |
+| ix_feedthrough | Stretch: ix feedthrough to the output with iy at zero, at 100 kHz |
+| record_thd | THD of the current reference over a 20 ms record of a 50 Hz rectified sine times a stepped error current (model) |
+| supply_current_corners | Supply current at every corner, largest over the input range, taken from a transient (transistors); printed only |
+| translinear_phase_margin | Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four |
+| boost_phase_margin | Phase margin of the two gain-boost loops of the output cascodes |
+| servo_phase_margin | Phase margin of the gain servo's integrator loop (integrator node to steering gate) |
+| replica_phase_margin | Phase margin of the gain servo's replica translinear loop (replica loop node to follower gate) |
+| offset_step | Offset trim step at IOUT at the trim condition, 50 +- 5 nA |
+| offset_range | Offset trim range at IOUT each way at the trim condition, 1.55 uA or more |
+| gain_step_low | Smallest gain trim step at the trim condition, 1 +- 0.2 % |
+| gain_step_high | Largest gain trim step at the trim condition, 1 +- 0.2 % |
+| iout_pin_low | Lowest IOUT pin voltage over the grid with the bench load, inside the output compliance range |
+| iout_pin_high | Highest IOUT pin voltage over the grid with the bench load, inside the output compliance range |
+| trim_code_drift | Distance of the trim codes found at typical from the committed nominal codes (gain steps plus offset steps) |
+| squarer_gain_held | Gain error of the multiplier at each corner with the typical codes (budget: trim step and law drift) |
+| squarer_shape | Largest residual of the grid after a bilinear fit, at each corner (square-law shape) |
+| headroom | Least VDS - VDsat over every transistor that must stay saturated, loop sinks included, at four input points, at the nominal codes and with every DAC bit set (switches and code inverters, which work in triode, are left out) |
+
 <!-- results:end -->
 
 ## Pins
@@ -85,7 +118,7 @@ make check     # unit tests, then the whole sign-off run
 
 `make demo` runs on the schematic: every block, the core included, comes from cells/, and no extracted netlist is used. It trims at tt, 1.8 V and 27 °C, prints the codes it found and the largest error over the grid, and writes build/demo/error_surface.png. Its figure is therefore not the one of the typical error row, which simulates the extracted core.
 
-`make check` runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml (49 minutes of its spec rows and 5 of its fault on 8 cores in the CI run of commit c47fe1b, the 40 mismatch samples, the start-up transients and the loop bench taking most of it) and on signoff/core.toml (about 4 minutes). That CI run took 57 minutes in all. CI runs `.ci/run`, which installs make and Python's venv where they are missing, checks that the tools below are on the PATH, runs `make check` and prints signoff/pending. Python packages go into a virtual environment under build/venv.
+`make check` compiles the model, runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml and on signoff/core.toml side by side, and prints both logs when both have ended. In the CI job of commit 2a62c32 the macro's spec rows took 21 minutes and its two faults 3 minutes, with the 40 mismatch samples and the five start-up transients (eight 40 µs runs at a 10 ns step a corner, about 10 minutes each) taking most of it, while the core's checks took about 3 minutes beside them. The whole job took 25 minutes. CI runs `.ci/run`, which installs make and Python's venv where they are missing, checks that the tools below are on the PATH, runs `make check` and prints signoff/pending. Python packages go into a virtual environment under build/venv.
 
 The sign-off run also plants two circuit faults, each a patch applied to a copy, and checks that the typical error row catches each. In tests/faults/splitter_copy_width.patch one of the splitter's copy units into squarer 2 is drawn twice as wide. In tests/faults/gain_dac_fixed_unit.patch the last unit of the gain DAC's fixed branch has its drain on the reference diode, which lowers I_G by about 18 % and moves the model's fitted gain from 1.015 to 0.833 at tt (`signoff sim signoff/siaq.toml model --corner tt` on a patched copy of commit 2fce614, against 1.015 unpatched in `make datasheet` on the same commit; the typical error row read 14.35 %FS there). Both faults sit outside siaq_core because the core is simulated from its extraction, which a schematic patch does not reach.
 
