@@ -273,7 +273,16 @@ Trim and impedance decks spent their time on cold starts
     and 208 s at tt (signoff sim, eight benches run at once). Fix: both
     are command benches on a deck settled once with its own nodesets
     (benches/dac_step.py and benches/zin.py), 79 s each on the same run, with
-    the same figures within 0.06 nA and 0.07 ohm. The start-up deck still
+    the same figures at tt within 0.06 nA and 0.07 ohm. At ff_hot the largest
+    gain step moved from 1.177 to 1.198 % (limit 1.2) and the offset step
+    from 54.12 to 54.03 nA. Both decks were rerun on the header and netlists
+    of that corner from the CI job of 2a62c32: the plain deck, whose every
+    operating point is a cold start with gmin stepping, gives 1.177 %, and
+    the command bench gives 1.198 % whether its points come from a dc sweep
+    or from separate operating points, at reltol 1e-3 or 1e-5. So the gain at
+    code 15 depends on where the solver starts, which fits the servo sitting
+    near the end of its range at the top code (the servo range is open in
+    signoff/pending with start-up). The start-up deck still
     takes 480 s at tt, in its eight 40 us transients at a 10 ns step. Saving
     only i(vmeas) changed nothing (476 s). A 50 ns step took 167 s at tt and
     moved its figure from 6.81 to 6.90 us, but at ss_cold the output then
