@@ -279,9 +279,10 @@ Trim and impedance decks spent their time on cold starts
     of that corner from the CI job of 2a62c32: the plain deck, whose every
     operating point is a cold start with gmin stepping, gives 1.177 %, and
     the command bench gives 1.198 % whether its points come from a dc sweep
-    or from separate operating points, at reltol 1e-3 or 1e-5. So the gain at
-    code 15 depends on where the solver starts, which fits the servo sitting
-    near the end of its range at the top code (the servo range is open in
+    or from separate operating points, at reltol 1e-3 or 1e-5, and its
+    largest step is the one from code 14 to 15. So the gain near the top
+    code depends on where the solver starts, which fits the servo sitting
+    near the end of its range there (the servo range is open in
     signoff/pending with start-up). The start-up deck still
     takes 480 s at tt, in its eight 40 us transients at a 10 ns step. Saving
     only i(vmeas) changed nothing (476 s). A 50 ns step took 167 s at tt and
