@@ -9,8 +9,6 @@ import grid
 from siaq import trim
 from siaq.testbench import corner, nominal_codes
 
-FULL_SCALE = trim.FULL_SCALE
-
 
 def main():
     here = corner()

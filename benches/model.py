@@ -158,7 +158,7 @@ def main():
     vin = {pin: bench.spice.value(f"v({pin})") for pin in ("ix", "iy")}
 
     np.savez(folder / "runs.npz", **{f"{run.swept}_{run.level * 1e6:+.0f}": np.column_stack(
-        [run.source, run.x, run.y, run.iout]) for run in runs}, grid=measured.iout)
+        [run.source, run.x, run.y, run.iout]) for run in runs})
 
     # parameters, each from its own run
     fit = model_fit.fit_transfer(runs)

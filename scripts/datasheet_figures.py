@@ -16,9 +16,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from siaq.model_fit import pin_voltage  # noqa: E402
+from siaq.testbench import BenchError, nominal_codes  # noqa: E402
+
 FIGURES = ROOT / "doc" / "figures"
 DATASHEET = ROOT / "doc" / "datasheet.rst"
-CODES = ROOT / "benches" / "trim_codes.spice"
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 RECORD_CORNER = "tt"
@@ -49,8 +53,6 @@ RECORD_TABLE = ("record.csv", ("time_s", "ix_ua", "iy_ua", "iout_ua", "unfolded_
 # dc sweeps of benches/model.py: source, x, y, iout in A, the other input at -10, 0 and 10 uA
 SWEEPS = tuple(f"{pin}_{level}" for pin in ("ix", "iy") for level in ("-10", "+0", "+10"))
 SWEEP_POINTS = 41
-SOURCE_RESISTANCE = 1e6
-RETURN_LEVEL = 0.65
 
 # card parameter, shown as, unit, scale from the card's own unit
 PARAMETERS = (
@@ -193,7 +195,7 @@ def read_levels(path):
             raise RunError(f"{path}: sweep {name} is {sweep.shape}, expected {SWEEP_POINTS} finite rows of 4")
         pin = name.split("_")[0]
         current = sweep[:, 1] if pin == "ix" else sweep[:, 2]
-        levels[name] = RETURN_LEVEL + (sweep[:, 0] - current) * SOURCE_RESISTANCE
+        levels[name] = pin_voltage(sweep[:, 0], current)
     middle = SWEEP_POINTS // 2
     for name in ("ix_+0", "iy_+0"):
         if abs(sweeps[name][middle, 0]) > 1e-12:
@@ -259,15 +261,6 @@ def read_run(runs, corner):
         run["record"] = read_table(path, header, 1000)
         rising(run["record"]["time_s"], path, "time_s")
     return run
-
-
-def nominal_codes():
-    if not CODES.is_file():
-        raise RunError(f"{CODES}: missing, run make trim")
-    values = dict(re.findall(r"\b(gain_code|offset_code)=(\d+)\b", CODES.read_text()))
-    if set(values) != {"gain_code", "offset_code"}:
-        raise RunError(f"{CODES}: no gain_code and offset_code")
-    return int(values["gain_code"]), int(values["offset_code"])
 
 
 def git(*arguments):
@@ -499,7 +492,10 @@ def main():
 
     try:
         runs = {corner: read_run(args.runs, corner) for corner in CORNERS}
-        codes = nominal_codes()
+        try:
+            codes = nominal_codes()
+        except BenchError as error:
+            raise RunError(str(error)) from None
         revision = run_commit(args.runs)
         if not DATASHEET.is_file():
             raise RunError(f"{DATASHEET}: missing")

@@ -73,7 +73,10 @@ def by_corner(run, name, figure, corners, values):
 
 def table(run):
     lines = (run / "table.md").read_text().strip().splitlines()
-    header, rule, body = lines[0], lines[1], lines[2:]
+    header, body = lines[0], lines[2:]
+    titles = [cell.strip() for cell in header.strip().strip("|").split("|")]
+    if titles != ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]:
+        raise SystemExit(f"table.md has the columns {titles}, which this script does not read")
     values = defaultdict(dict)
     for row in csv.DictReader((run / "values.csv").open()):
         values[row["row"]][row["where"]] = row["value"]
@@ -89,9 +92,6 @@ def table(run):
         # Least and Greatest give way to the figure at each corner
         table_rows.append([name, *cells[1:5], cells[7], by_corner(run, name, figure, corners, values), SOURCES.get(name, TRANSISTORS)])
         abouts.append(cells[0])
-    titles = [cell.strip() for cell in header.strip().strip("|").split("|")]
-    if titles != ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]:
-        raise SystemExit(f"table.md has the columns {titles}, which this script does not read")
     columns = ["Row", *titles[1:5], titles[7], "By corner", "Source"]
     return columns, table_rows, abouts
 

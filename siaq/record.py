@@ -1,6 +1,5 @@
 """Power-factor record on the model: a rectified line times a stepped error current."""
 
-import os
 import re
 from dataclasses import dataclass
 
@@ -8,7 +7,7 @@ import numpy as np
 
 from siaq import thd
 from siaq.model_fit import model_card
-from siaq.testbench import CODES, TESTBENCH, BenchError
+from siaq import testbench
 
 LINE_PEAK = 10e-6
 CYCLE = 1 / thd.LINE_FREQUENCY
@@ -73,22 +72,8 @@ def deck(parameters, title="SIAQ model on the testbench", extra=()):
 
     A bench resistor stands for the bias pin's 10 uA sink, so the testbench's bias source has a load.
     """
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        raise BenchError("SIGNOFF_HEADER is not set; run through signoff or siaq.testbench.local_environment")
-    return [
-        f"* {title}",
-        f".include {header}",
-        f".include {CODES}",
-        f".include {TESTBENCH}",
-        "N1 ix iy iout 0 siaqm",
-        model_card("siaqm", parameters),
-        "rbias_model ibias 0 65k",
-        *stimulus_lines(),
-        *extra,
-        ".options reltol=1e-5 abstol=1e-14",
-        ".end",
-    ]
+    return testbench.deck(title, "N1 ix iy iout 0 siaqm", [model_card("siaqm", parameters), "rbias_model ibias 0 65k",
+                                                          *stimulus_lines(), *extra], cells=False)
 
 
 def _saves(spice):

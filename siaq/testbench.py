@@ -79,15 +79,20 @@ def nominal_codes(path=CODES):
     return gain_code, offset_code
 
 
-def deck(title, dut=DUT, extra=()):
-    """Lines of a top-level deck around the sign-off header and netlist."""
+def deck(title, dut=DUT, extra=(), cells=True):
+    """Lines of a top-level deck around the sign-off header and netlist.
+
+    With cells=False the deck takes the header alone, for a dut that is no cell of the macro.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
+    if not header or (cells and not netlist):
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set by signoff")
-    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
-    for name in HIERARCHY:
-        lines += (ROOT / name).read_text().splitlines()
+    lines = [f"* {title}", f".include {header}"]
+    if cells:
+        lines.append(f".include {netlist}")
+        for name in HIERARCHY:
+            lines += (ROOT / name).read_text().splitlines()
     lines += [f".include {CODES}", f".include {TESTBENCH}", dut, *extra]
     lines += [".options reltol=1e-5 abstol=1e-14", ".end"]
     return lines
