@@ -116,7 +116,7 @@ at them are kept in *SIAQ design failures and recorded attempts*.
 
 .. results:begin
 
-Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on commit 2a62c32, with siaq_core extracted from its layout inside the schematics of the other blocks.
+Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on commit a3f9273, with siaq_core extracted from its layout inside the schematics of the other blocks.
 
 .. list-table::
    :header-rows: 1

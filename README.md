@@ -20,11 +20,11 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI job of commit 2a62c32 on a clean clone with an empty HOME (25 minutes for the whole job on 8 cores, SIGNOFF OPEN for the macro with 18 of 24 spec items passed and both planted circuit faults caught, SIGNOFF PASS for the core). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics. Rows that are missed stand in signoff/pending with their reasons. The start-up row reads "not measured" because the bench gives no value at ss_hot and ff_hot, where the settled output misses the product by more than 5 % of full scale. By corner gives the figures that its other corners' runs printed.
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI job of commit a3f9273 on a clean clone with an empty HOME (26 minutes for the whole job on 8 cores, SIGNOFF OPEN for the macro with 18 of 24 spec items passed and both planted circuit faults caught, SIGNOFF PASS for the core). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics. Rows that are missed stand in signoff/pending with their reasons. The start-up row reads "not measured" because the bench gives no value at ss_hot and ff_hot, where the settled output misses the product by more than 5 % of full scale. By corner gives the figures that its other corners' runs printed.
 
 <!-- results:begin -->
 
-Made by `signoff run signoff/siaq.toml` on commit 2a62c32, with siaq_core extracted from its layout inside the schematics of the other blocks (signoff's status column says "on the schematic" for every row). Worst is the worst corner or sample, and By corner gives each corner's figure, marked (log) where signoff recorded no value for the row and the figure is the one that corner's run printed. Source says whether a figure comes from the transistors or from the Verilog-A model. The rows are explained below the table.
+Made by `signoff run signoff/siaq.toml` on commit a3f9273, with siaq_core extracted from its layout inside the schematics of the other blocks (signoff's status column says "on the schematic" for every row). Worst is the worst corner or sample, and By corner gives each corner's figure, marked (log) where signoff recorded no value for the row and the figure is the one that corner's run printed. Source says whether a figure comes from the transistors or from the Verilog-A model. The rows are explained below the table.
 
 | Row | Limit | Worst | Unit | Where | Status | By corner | Source |
 |---|---|---|---|---|---|---|---|
@@ -118,7 +118,7 @@ make check     # unit tests, then the whole sign-off run
 
 `make demo` runs on the schematic: every block, the core included, comes from cells/, and no extracted netlist is used. It trims at tt, 1.8 V and 27 °C, prints the codes it found and the largest error over the grid, and writes build/demo/error_surface.png. Its figure is therefore not the one of the typical error row, which simulates the extracted core.
 
-`make check` compiles the model, runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml and on signoff/core.toml side by side, and prints both logs when both have ended. In the CI job of commit 2a62c32 the macro's spec rows took 21 minutes and its two faults 3 minutes, with the 40 mismatch samples and the five start-up transients (eight 40 µs runs at a 10 ns step a corner, about 10 minutes each) taking most of it, while the core's checks took about 3 minutes beside them. The whole job took 25 minutes. CI runs `.ci/run`, which installs make and Python's venv where they are missing, checks that the tools below are on the PATH, runs `make check` and prints signoff/pending. Python packages go into a virtual environment under build/venv.
+`make check` compiles the model, runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml and on signoff/core.toml side by side, and prints both logs when both have ended. In the CI job of commit a3f9273 the macro's spec rows took 22 minutes and its two faults 3 minutes, with the 40 mismatch samples and the five start-up transients (eight 40 µs runs at a 10 ns step a corner, about 10 minutes each) taking most of it, while the core's checks took about 3 minutes beside them. The whole job took 26 minutes (25 minutes on 2a62c32, with the same figures). CI runs `.ci/run`, which installs make and Python's venv where they are missing, checks that the tools below are on the PATH, runs `make check` and prints signoff/pending. Python packages go into a virtual environment under build/venv.
 
 The sign-off run also plants two circuit faults, each a patch applied to a copy, and checks that the typical error row catches each. In tests/faults/splitter_copy_width.patch one of the splitter's copy units into squarer 2 is drawn twice as wide. In tests/faults/gain_dac_fixed_unit.patch the last unit of the gain DAC's fixed branch has its drain on the reference diode, which lowers I_G by about 18 % and moves the model's fitted gain from 1.015 to 0.833 at tt (`signoff sim signoff/siaq.toml model --corner tt` on a patched copy of commit 2fce614, against 1.015 unpatched in `make datasheet` on the same commit; the typical error row read 14.35 %FS there). Both faults sit outside siaq_core because the core is simulated from its extraction, which a schematic patch does not reach.
 
