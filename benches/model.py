@@ -31,6 +31,8 @@ FORCED_LEVELS = np.array([0.5, 0.6, 0.7, 0.8, ROUT_LEVEL, 0.9, 1.0, 1.1, 1.2])
 
 PIN_SWEEP = "ac dec 10 1 100meg"
 RESPONSE_SWEEP = "ac dec 20 1k 1g"
+# iy levels of the bandwidth row; the pole is fitted where the transistors are slowest
+RESPONSE_LEVELS = (-10, -5, 0, 5, 10)
 RECORD_CORNER = "tt"
 POLE_ROUNDS = 3
 
@@ -85,15 +87,17 @@ def pin_impedances(spice):
     return result
 
 
-def iy_response(spice):
-    """Output current for 1 A of ac on iy, ix at 10 uA."""
+def iy_response(spice, level=0.0):
+    """Output current for 1 A of ac on iy, ix at 10 uA and iy at level."""
     spice.alter("iix", FULL_SCALE, "dc")
+    spice.alter("iiy", level, "dc")
     spice.alter("iiy", 1.0, "acmag")
     spice.run(RESPONSE_SWEEP)
     response = np.abs(complex_vector(spice, "i(vmeas)"))
     result = frequency(spice), response
     spice.command(f"destroy {spice.current_plot()}")
     spice.alter("iiy", 0.0, "acmag")
+    spice.alter("iiy", 0.0, "dc")
     spice.alter("iix", 0.0, "dc")
     return result
 
@@ -126,14 +130,14 @@ def compile_model(folder):
     return osdi
 
 
-def fit_pole(spice, parameters, target):
+def fit_pole(spice, parameters, target, level):
     """Move the model's pole until its iy response has the transistors' -3 dB frequency."""
     for _ in range(POLE_ROUNDS):
-        found = model_fit.corner_frequency(*iy_response(spice))
+        found = model_fit.corner_frequency(*iy_response(spice, level))
         parameters["fpole"] *= target / found
         # altermod takes one parameter a command: ngspice 45 drops the rest without a word
         spice.command(f"altermod siaqm fpole={parameters['fpole']!r}")
-    found = model_fit.corner_frequency(*iy_response(spice))
+    found = model_fit.corner_frequency(*iy_response(spice, level))
     if abs(found / target - 1) > 0.01:
         raise RuntimeError(f"model pole did not reach {target:.4g} Hz, gave {found:.4g} Hz")
     return found
@@ -150,7 +154,10 @@ def main():
     measured, _, levels = bench.grid()
     runs = sweeps(bench.spice)
     pins = pin_impedances(bench.spice)
-    response_frequency, response = iy_response(bench.spice)
+    responses = {level: iy_response(bench.spice, level * 1e-6) for level in RESPONSE_LEVELS}
+    bandwidths = {level: model_fit.corner_frequency(*response) for level, response in responses.items()}
+    slowest = min(bandwidths, key=bandwidths.get)
+    response_frequency, response = responses[slowest]
     zout = output_impedance(bench.spice)
     bench.spice.alter("iix", 0.0, "dc")
     bench.spice.alter("iiy", 0.0, "dc")
@@ -173,20 +180,20 @@ def main():
                            f"p{name}2": curvature[0], f"p{name}3": curvature[1]})
     parameters["rout"] = float(zout[np.flatnonzero(FORCED_LEVELS == ROUT_LEVEL)[0]])
     parameters["vout0"] = ROUT_LEVEL
-    bandwidth = model_fit.corner_frequency(response_frequency, response)
+    bandwidth = bandwidths[slowest]
     parameters["fpole"] = bandwidth
     NgSpice().command(f"osdi {osdi}")
 
     # the model over the same grid, and the record
     model_bench = grid.Bench(here.vdd, lines=record.deck(parameters, extra=grid.path_sources()))
-    model_bandwidth = fit_pole(model_bench.spice, parameters, bandwidth)
+    model_bandwidth = fit_pole(model_bench.spice, parameters, bandwidth, slowest * 1e-6)
     card = model_fit.model_card("siaqm", parameters)
     (folder / "siaq_model.spice").write_text(
         f"* SIAQ model parameters at {here.name}, {here.vdd} V, {here.temp} C, nominal codes\n"
         f"* fitted by benches/model.py from transistor runs at this corner\n{card}\n")
     predicted, _, _ = model_bench.grid()
     agreement = model_fit.agreement(predicted, measured)
-    model_frequency, model_response_values = iy_response(model_bench.spice)
+    model_frequency, model_response_values = iy_response(model_bench.spice, slowest * 1e-6)
     power_factor = record.run(model_bench.spice) if here.name == RECORD_CORNER else None
 
     # data for the datasheet's curves
@@ -218,6 +225,7 @@ def main():
     print(f"pole_mhz = {parameters['fpole'] / 1e6:.3f}")
     print(f"bw_transistor_mhz = {bandwidth / 1e6:.3f}")
     print(f"bw_model_mhz = {model_bandwidth / 1e6:.3f}")
+    print(f"bw_iy_ua = {slowest}")
     print(f"vout_min_v = {levels['vout_min_v']:.3f}")
     print(f"vout_max_v = {levels['vout_max_v']:.3f}")
     if power_factor is not None:

@@ -71,7 +71,7 @@ XNc1 FC F VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 p
 XNc2 FC F VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNck DIF VCNO FC VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* weak-inversion pfet units, 40/4 at 2.75 uA (gm/ID = 12 to 19, VDsat 0.08 to 0.11 V)
+* weak-inversion pfet units, 60/4 at 4.2 uA, the density of XPw (VDsat 0.08 to 0.11 V)
 * VCW comes from a strongly inverted lvt diode, so each unit keeps VSD near 0.17 to
 * 0.25 V and its cascode the rest of the 0.42 V left at IOUT = 1.2 V and VDD = 1.62 V.
 XPw CW PW VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -82,29 +82,35 @@ XNw3 PW NR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 XPv VCW VCW VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNv VCW NR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* standing current, 2 units into SUMP
-XPs1 CS PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPs2 CS PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPsk SUMP VCW CS VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* standing current, 2 units into SUMP, 8.4 uA
+* The difference diode carries this less IOUT / 2.5, so it keeps about 4 uA at full-scale
+* positive output, where 5.6 uA left it 1.4 uA at ss_hot and the bandwidth at 7 MHz.
+XPs1 CS PW VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPs2 CS PW VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPsk SUMP VCW CS VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * output source, 5 units, 2.5 times the standing current
-XPo1 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPo2 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPo3 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPo4 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPo5 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPok IOUT BPB CO VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XPo1 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPo2 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPo3 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPo4 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPo5 CO PW VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XPok IOUT BPB CO VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
-* difference diode, 2 units, and its 2.5x copy at IOUT (1 to 10 uA in the diode)
-XNe1 SDD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNe2 SDD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNek DIF BDB SDD VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNo1 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNo2 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNo3 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNo4 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNo5 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNok IOUT BOB SOD VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* difference diode, 2 units, and its 2.5x copy at IOUT (4 to 13 uA in the diode)
+* Short 2.4/1.2 units keep the seven gates on DIF small for the pole at low current, and
+* W/L = 2 keeps DIF low enough for XPgp at ff, 125 C and 1.62 V, where 1.8/1.2 left it
+* 31 mV over VDsat. L = 1.2 and the wide output cascode still hold 20 Mohm at IOUT = 0.5 V
+* at ss_cold, where units of 1.5/1 under a 20 um cascode gave 14 Mohm.
+XNe1 SDD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNe2 SDD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNek DIF BDB SDD VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XNo1 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNo2 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNo3 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNo4 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNo5 SOD DIF VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1.2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XNok IOUT BOB SOD VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * nfet cascode boosters, one common-source stage each at 0.16 uA
 * The stage's VGS sets SDD and SOD. At 6/1 it is 0.27 V at ff_hot, 80 mV above the

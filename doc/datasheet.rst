@@ -70,7 +70,7 @@ no trim removes that.
 
 .. input-levels:begin
 
-Written by scripts/datasheet_figures.py from the dc sweeps of the model bench runs of ``make datasheet`` on commit 2fce614 (extracted core).
+Written by scripts/datasheet_figures.py from the dc sweeps of the model bench runs of ``make datasheet`` on commit c37dd90 (extracted core).
 
 .. list-table:: Input pin level V_IN
    :header-rows: 1
@@ -80,25 +80,25 @@ Written by scripts/datasheet_figures.py from the dc sweeps of the model bench ru
      - IY at zero input (V)
      - Either pin, -10 to 10 uA on both inputs (V)
    * - tt, 1.8 V, 27 C
-     - 0.655
-     - 0.655
-     - 0.615 to 0.682
+     - 0.656
+     - 0.656
+     - 0.618 to 0.682
    * - ss_cold, 1.62 V, -40 C
-     - 0.707
-     - 0.707
-     - 0.671 to 0.731
+     - 0.708
+     - 0.708
+     - 0.673 to 0.731
    * - ss_hot, 1.62 V, 125 C
-     - 0.620
-     - 0.620
-     - 0.571 to 0.654
+     - 0.624
+     - 0.624
+     - 0.576 to 0.655
    * - ff_cold, 1.98 V, -40 C
-     - 0.678
-     - 0.678
-     - 0.644 to 0.701
+     - 0.679
+     - 0.679
+     - 0.646 to 0.701
    * - ff_hot, 1.98 V, 125 C
-     - 0.591
-     - 0.591
-     - 0.544 to 0.624
+     - 0.594
+     - 0.594
+     - 0.548 to 0.624
 
 .. input-levels:end
 
@@ -439,8 +439,10 @@ other blocks, at the nominal codes, and fits the model at the same corner.
 
 .. figure:: figures/iy_response.png
 
-   Response from iy to IOUT with ix at 10 uA, transistors with the extracted
-   core (solid, with their -3 dB frequency) and the model (dotted). ``make
+   Response from iy to IOUT with ix at 10 uA and iy at the level of the
+   five (-10, -5, 0, 5 and 10 uA) where the transistors are slowest,
+   transistors with the extracted core (solid, with their -3 dB frequency)
+   and the model (dotted). ``make
    datasheet`` on commit 2fce614, model bench at the five corners.
 
 .. figure:: figures/power_factor_record.png
@@ -528,7 +530,8 @@ benches/model.py fits every parameter from transistor runs at the same corner:
        zero, vout0 held at 0.85 V
    * - fpole
      - moved until the model's -3 dB frequency from iy, with ix at 10 uA, is
-       within 1 % of the transistors'
+       within 1 % of the transistors' least over iy at -10, -5, 0, 5 and
+       10 uA, read at that iy
 
 The bench then runs the model over the same 21 by 21 grid as the transistors,
 and the largest difference in error is the agreement row. The fitted values
@@ -537,7 +540,7 @@ because the macro is symmetric in ix and iy and no mismatch is simulated here.
 
 .. model-parameters:begin
 
-Written by scripts/datasheet_figures.py from the model bench runs of ``make datasheet`` on commit 2fce614.
+Written by scripts/datasheet_figures.py from the model bench runs of ``make datasheet`` on commit c37dd90.
 
 .. list-table:: Model parameters at each corner, nominal codes
    :header-rows: 1
@@ -552,151 +555,151 @@ Written by scripts/datasheet_figures.py from the model bench runs of ``make data
      - ff_hot, 1.98 V, 125 C
    * - gain
      -
-     - 1.015
-     - 0.9879
+     - 1.016
+     - 0.9884
      - 1.055
-     - 0.9761
+     - 0.977
      - 1.052
    * - c0 (as offset at IOUT)
      - nA
-     - 0.3048
-     - -13.86
-     - -33.36
-     - 44.86
-     - -11.95
+     - -15
+     - -31.92
+     - -51.21
+     - 36.93
+     - -31.06
    * - kx2
      - 10^-3
-     - -0.06198
-     - -0.2002
-     - -0.09595
-     - -0.02241
-     - 0.2727
+     - -0.06114
+     - -0.2017
+     - -0.08561
+     - -0.02416
+     - 0.2522
    * - kx3
      - 10^-3
-     - -2.33
-     - -3.265
-     - 0.5835
-     - -4.415
-     - -0.3466
+     - -2.087
+     - -3.106
+     - 0.9642
+     - -4.153
+     - 0.09365
    * - ky2
      - 10^-3
-     - -0.06198
-     - -0.2002
-     - -0.09595
-     - -0.02241
-     - 0.2727
+     - -0.06114
+     - -0.2017
+     - -0.08561
+     - -0.02416
+     - 0.2522
    * - ky3
      - 10^-3
-     - -2.33
-     - -3.265
-     - 0.5835
-     - -4.415
-     - -0.3466
+     - -2.087
+     - -3.106
+     - 0.9642
+     - -4.153
+     - 0.09365
    * - ex1
      - 10^-3
-     - 0.2944
-     - -1.962
-     - 0.3191
-     - 0.704
-     - 3.158
+     - 0.2859
+     - -2.012
+     - 0.2843
+     - 0.714
+     - 3.119
    * - ex2
      - 10^-3
-     - 0.9344
-     - 0.7361
-     - 0.5677
-     - 1.8
-     - 0.9157
+     - 1.292
+     - 1.014
+     - 0.9243
+     - 2.288
+     - 1.367
    * - ex3
      - 10^-3
-     - -0.001464
-     - 0.009056
-     - -0.01478
-     - -0.001321
-     - -0.02773
+     - -0.001084
+     - 0.006358
+     - -0.009754
+     - -0.001364
+     - -0.01086
    * - ey1
      - 10^-3
-     - 0.2944
-     - -1.962
-     - 0.3191
-     - 0.704
-     - 3.158
+     - 0.2859
+     - -2.012
+     - 0.2843
+     - 0.714
+     - 3.119
    * - ey2
      - 10^-3
-     - 0.9344
-     - 0.7361
-     - 0.5677
-     - 1.8
-     - 0.9157
+     - 1.292
+     - 1.014
+     - 0.9243
+     - 2.288
+     - 1.367
    * - ey3
      - 10^-3
-     - -0.001464
-     - 0.009056
-     - -0.01478
-     - -0.001321
-     - -0.02773
+     - -0.001084
+     - 0.006358
+     - -0.009754
+     - -0.001364
+     - -0.01086
    * - vinx
      - V
-     - 0.6546
-     - 0.7071
-     - 0.6204
-     - 0.6781
-     - 0.591
+     - 0.6563
+     - 0.7084
+     - 0.6235
+     - 0.6789
+     - 0.5933
    * - viny
      - V
-     - 0.6546
-     - 0.7071
-     - 0.6204
-     - 0.6781
-     - 0.591
+     - 0.6563
+     - 0.7084
+     - 0.6235
+     - 0.6789
+     - 0.5933
    * - rinx
      - ohm
-     - 3147
-     - 2781
-     - 3866
-     - 2676
-     - 3762
+     - 3019
+     - 2697
+     - 3666
+     - 2592
+     - 3558
    * - riny
      - ohm
-     - 3147
-     - 2781
-     - 3866
-     - 2676
-     - 3762
+     - 3019
+     - 2697
+     - 3666
+     - 2592
+     - 3558
    * - px2
      -
-     - 0.1748
-     - 0.1823
-     - 0.1784
-     - 0.1729
-     - 0.1717
+     - 0.1829
+     - 0.1912
+     - 0.1878
+     - 0.1817
+     - 0.1814
    * - px3
      -
-     - 0.005365
-     - 0.008962
-     - 0.004294
-     - 0.006736
-     - 0.002163
+     - 0.008477
+     - 0.01234
+     - 0.008204
+     - 0.009883
+     - 0.006064
    * - py2
      -
-     - 0.1748
-     - 0.1823
-     - 0.1784
-     - 0.1729
-     - 0.1717
+     - 0.1829
+     - 0.1912
+     - 0.1878
+     - 0.1817
+     - 0.1814
    * - py3
      -
-     - 0.005365
-     - 0.008962
-     - 0.004294
-     - 0.006736
-     - 0.002163
+     - 0.008477
+     - 0.01234
+     - 0.008204
+     - 0.009883
+     - 0.006064
    * - rout
      - Mohm
-     - 1325
-     - 1017
-     - 1140
-     - 1298
-     - 1159
+     - 663.9
+     - 551.6
+     - 530.5
+     - 680.7
+     - 515.9
    * - vout0 (fixed)
      - V
      - 0.85
@@ -706,25 +709,25 @@ Written by scripts/datasheet_figures.py from the model bench runs of ``make data
      - 0.85
    * - fpole
      - MHz
-     - 14.45
-     - 14.99
-     - 10.61
-     - 19.86
-     - 13.64
+     - 14.4
+     - 15.35
+     - 10.11
+     - 19.9
+     - 12.84
    * - fit residual over the six sweeps
      - %FS
-     - 0.0091
-     - 0.0107
-     - 0.0481
-     - 0.0344
-     - 0.0421
+     - 0.0194
+     - 0.0112
+     - 0.0189
+     - 0.0491
+     - 0.0315
    * - agreement with the transistors over the grid
      - %FS
-     - 0.0301
-     - 0.0233
-     - 0.0695
-     - 0.0335
-     - 0.0701
+     - 0.0262
+     - 0.0201
+     - 0.0606
+     - 0.0475
+     - 0.0595
 
 .. model-parameters:end
 

@@ -198,14 +198,21 @@ Splitter and bias
 The pins IX and IY are low-voltage cascoded nfet_01v8 diodes carrying 20 uA
 plus the input. Every ratio in the splitter is built from identical units
 with a cascode each, because the kit's models are binned by width and ratios
-of unequal widths came out 0.6 to 0.95 % low. The nfet unit is 12/1.65 at
-10 uA (gm/ID about 13) under an lvt 20/1 cascode on VCNS, the pfet unit
-pfet_01v8 28/0.7 (gm/ID about 14) under an lvt 20/0.5 cascode on VCP. A pin
-diode is two units, each nfet copy two units, each pfet mirror feed one unit
-at half current and its copies two units. Squarer 1 takes both pfet copies
-less 40 uA, squarer 2 takes 40 uA less both nfet copies, squarers 3 and 4 take
-one pfet copy less one nfet copy. The pfet unit's area is what its gate net
-can carry with the pole near 40 MHz at ss_hot.
+of unequal widths came out 0.6 to 0.95 % low. The nfet unit is 10/1.1 at
+10 uA under an lvt 20/1 cascode on VCNS, the pfet unit pfet_01v8 28/0.7
+(gm/ID about 15) under an lvt 20/0.5 cascode on VCP. A pin diode is two units,
+each nfet copy two units, each pfet mirror feed one unit at half current and
+its copies two units. Squarer 1 takes both pfet copies less 40 uA, squarer 2
+takes 40 uA less both nfet copies, squarers 3 and 4 take one pfet copy less
+one nfet copy. The pfet unit's area is what its gate net can carry with the
+pole near 40 MHz at ss_hot and iy = 0.
+
+The nfet units are short because each pin is slowest at an input of -10 uA,
+where its diode carries 10 uA for seven gates and the source's 200 fF. With
+them the bandwidth at iy = -10 uA is 10.5 MHz at ss_hot on the schematic,
+against 9.8 MHz with units of 12/1.65. Their width holds the pin at 0.656 V
+at tt. The pfet units keep their length, since at 20/0.5 they copied 20 uA
+less exactly and the ix feedthrough at ff_hot rose by 1.4 dB.
 
 The bias array copies one pfet_01v8 60/4 unit (PH) for every standing
 current: the 20 uA input offsets, the 40 uA complement source at squarer 2,
@@ -224,30 +231,8 @@ complement sink's reference and units are nfet_01v8 96/6 (576 um^2). VCP and
 VCNS are decoupled by 2 pF each, because the splitter's signal currents
 couple into them through the cascode gates.
 
-The IX and IY pins sit at these levels over the input range (schematic, the
-error_held grid of the splitter's own run):
-
-.. list-table:: Input pin level V_IN
-   :header-rows: 1
-
-   * - Corner
-     - At zero input (V)
-     - Over -10 to 10 uA (V)
-   * - tt
-     - 0.655
-     - 0.615 to 0.682
-   * - ss_cold
-     - 0.707
-     - 0.671 to 0.731
-   * - ss_hot
-     - 0.620
-     - 0.571 to 0.654
-   * - ff_cold
-     - 0.678
-     - 0.644 to 0.701
-   * - ff_hot
-     - 0.591
-     - 0.544 to 0.624
+The levels at which the IX and IY pins sit over the corners and the input
+range (V_IN) are given in *SIAQ datasheet*.
 
 Output mirror and trim DACs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -258,11 +243,22 @@ about 2.8 uA (39 uA a side), under one lvt 60/0.5 cascode on VCPO a group,
 feed SUMP and SUMN. A common-gate lvt 80/0.5 device on each sum node passes
 the excess on. SUMN's excess goes into an nfet_01v8 3/2 diode of two units,
 whose 1:1 copy subtracts it at the difference node DIF, where SUMP's excess
-arrives. The difference feeds a two-unit nfet_01v8 3/2 diode, and five units
-sink 2.5 times its current from IOUT. The standing current comes from
-weak-inversion pfet_01v8 40/4 units, two into SUMP and five at IOUT, under
-pfet_01v8_lvt cascodes biased from a strongly inverted lvt diode. The fold's
-sources carry no signal, so their mismatch is offset only.
+arrives. The difference feeds a two-unit nfet_01v8 2.4/1.2 diode, and five
+units sink 2.5 times its current from IOUT. The standing current comes from
+weak-inversion pfet_01v8 60/4 units of 4.2 uA, two into SUMP and five at IOUT,
+under pfet_01v8_lvt cascodes biased from a strongly inverted lvt diode. The
+fold's sources carry no signal, so their mismatch is offset only.
+
+The difference diode carries the standing current less IOUT / 2.5, so its
+current, and the pole at DIF with it, falls as the output rises. At
+ix = iy = 10 uA it keeps 4.1 uA of the 8.4 uA standing current at ss_hot
+(schematic operating point). DIF carries the seven gates of the diode and
+its copy, so the units are short. Their W/L of 2 holds DIF low enough that
+the common-gate device on SUMP keeps its margin at ff, 125 C and 1.62 V with
+IOUT near -10 uA. The diode's cascode (lvt 24/0.5) and
+the output cascode (lvt 60/0.5) are wide, which keeps the output impedance
+at IOUT = 0.5 V at ss_cold with the shorter units. The standing and output
+sources draw 29.7 uA together (``make supply``, schematic, tt).
 
 Three boosters hold the output cascodes: two matched common-source stages on
 the nfet cascodes of the diode and the output (BOA/BOB, BDA/BDB), and a
@@ -525,12 +521,12 @@ out the drift of c. ``make law`` prints the whole sweep.
 Error over the corners
 ----------------------
 
-With the nominal codes from ``make trim`` (G = 4, OS = 33) the typical error
-is 0.61 %FS, and error_held on the extracted core gives 3.85 %FS at ss_cold,
-5.32 at ss_hot, 4.63 at ff_cold and 6.37 at ff_hot, with gain errors of
--2.22, +4.69, -3.51 and +4.27 % (signoff sim at each corner, and the same in
-the CI run of 9dbada3). The square-law shape after a bilinear fit stays within
-0.5 %FS except at ff_cold, 0.547 %FS on the extracted core. The error_corners,
+With the nominal codes from ``make trim`` (G = 4, OS = 34) the typical error
+is 0.64 %FS, and error_held on the extracted core gives 3.90 %FS at ss_cold,
+5.33 at ss_hot, 4.52 at ff_cold and 6.42 at ff_hot, with gain errors of
+2.12, 4.83, 3.37 and 4.41 % in size (whole sign-off run of this design). The
+square-law shape after a bilinear fit stays within 0.5 %FS except at ff_cold,
+0.608 %FS on the extracted core. The error_corners,
 squarer_gain_held and squarer_shape rows are listed in signoff/pending.
 
 Nearly all of the corner error is gain. The servo removes the law's drift, but
@@ -631,8 +627,8 @@ IOUT is 0.75 uA, which the offset trim range needs.
      - 4 x 2 units 28/0.7
      - 0.70
    * - splitter nfet copies
-     - 4 x 2 units 12/1.65
-     - 0.45
+     - 4 x 2 units 10/1.1
+     - 0.63
    * - complement sources and sinks
      - PH units, nfet_01v8 96/6
      - 0.24
@@ -640,22 +636,26 @@ IOUT is 0.75 uA, which the offset trim range needs.
      - 14 + 14 pfet_01v8 16/8
      - 0.16
    * - output mirror nfet fold and difference ratios
-     - nfet_01v8 3/2 units
-     - 0.25
+     - nfet_01v8 3/2 fold units, 2.4/1.2 difference units
+     - 0.50
    * - output standing current against the output source
-     - pfet_01v8 40/4, 2 against 5 units
-     - 0.10
+     - pfet_01v8 60/4, 2 against 5 units
+     - 0.12
    * - total (root sum of squares)
      -
-     - 1.36
+     - 1.50
 
-The table was summed before the PBIAS, PH and complement-sink references were
-cut to one unit each (attempt 1 at supply_current). That cut raises the
-complement's sigma at squarer 1 from 0.38 to 0.53 % and the offset sigma at
-IOUT from about 1.36 to 1.37 uA (a Pelgrom estimate), which is the figure for
-the present design.
+The table was first summed before the PBIAS, PH and complement-sink
+references were cut to one unit each (attempt 1 at supply_current), which
+raised the complement's sigma at squarer 1 from 0.38 to 0.53 % and the total
+from about 1.36 to 1.37 uA. The splitter's nfet line and the output mirror's
+lines were then scaled to the present units by Pelgrom's law, with each
+device's gm/ID from a schematic operating point at tt (16.8 for the splitter's
+nfet unit, 11.8 for the difference diode's unit at 4.2 uA). The total
+includes the reference cut, so about 1.50 uA is the figure for the present
+design.
 
-The offset sigma is nearly twice its allowance, so a slow-process sample's
+The offset sigma is twice its allowance, so a slow-process sample's
 offset often lies beyond the trim range. The two largest lines are devices
 that carry signal and sit inside a pole that the bandwidth budget needs above
 40 MHz. The splitter's pfet copies, for example, would need about four times
@@ -663,12 +663,13 @@ their area for 0.35 uA, which puts their gate net's pole near 8 MHz.
 
 The splitter's diodes and its mirror inputs also give each input an untrimmed
 offset, which shows as linear feedthrough: an error e on one input gives
-e times the other input over 10 uA at IOUT. Their sum is 0.35 uA of sigma on
-each input (pfet mirror input 0.20, pin diode 0.18, mirror feed 0.13, input
-offsets 0.06), which is 3.5 %FS at full scale. Holding it to the yield
-budget's 1.15 %FS at the worst grid point needs about 0.15 % matching on 20 uA
-at the pin, which no passive sizing reaches inside the bandwidth budget. It
-needs driven gate nets or a trim of each input's offset.
+e times the other input over 10 uA at IOUT. Their sum is 0.37 uA of sigma on
+each input (pfet mirror input 0.20, pin diode 0.25, mirror feed 0.18, input
+offsets 0.06, the nfet lines scaled to the present units as above), which is
+3.7 %FS at full scale. Holding it to the yield budget's 1.15 %FS at the worst
+grid point needs about 0.15 % matching on 20 uA at the pin, which no passive
+sizing reaches inside the bandwidth budget. It needs driven gate nets or a
+trim of each input's offset.
 
 The servo's replica error e moves the gain by e / I_x. At a fifth of the
 current its sigma is about 7.6 % of I_x: the four IB units of 60 um^2 give
@@ -682,13 +683,12 @@ attempts*.
 Supply current
 --------------
 
-The macro's own supply current at tt, 1.8 V, 27 C and ix = iy = 10 uA is
-950.9 uA (``make supply``, schematic, codes G = 4, OS = 33, on the design of
-supply attempt 1, which was kept). The script reads every path that leaves
-VDD from the operating point and checks that the paths add up to the supply's
-own current. By block, the bias array takes 417.4 uA,
-the four squarers 219.9, the splitter 149.5, the output mirror 105.8, the
-servo 52.9, the gain DAC 4.4 and the offset DAC 1.0.
+The macro's own supply current at tt, 1.8 V, 27 C and ix = iy = 10 uA is 960.6
+uA (``make supply``, schematic, codes G = 4, OS = 34). The script reads every
+path that leaves VDD from the operating point and checks that the paths add up
+to the supply's own current. By block, the bias array takes 417.4 uA, the four
+squarers 219.9, the splitter 149.5, the output mirror 115.6, the servo 52.9,
+the gain DAC 4.4 and the offset DAC 1.0.
 
 .. list-table:: Supply current by path (make supply, schematic, tt)
    :header-rows: 1
@@ -716,7 +716,7 @@ servo 52.9, the gain DAC 4.4 and the offset DAC 1.0.
      - 39.8
    * - xcore.xout.xpn#, xpp#, xpo#
      - output mirror fold units and output source
-     - 92.4
+     - 99.4
    * - xcore.xsq#.xmsf
      - loop-sink followers, 8 uA each
      - 36.4
@@ -745,11 +745,11 @@ servo 52.9, the gain DAC 4.4 and the offset DAC 1.0.
      - u_ref and gain DAC references
      - 20.0
    * - 41 smaller paths
-     - servo, gain DAC, offset DAC, boosters and bias replicas, each under 6 uA
-     - 66.0
+     - servo, gain DAC, offset DAC, output standing current, boosters and bias replicas, each under 9 uA
+     - 68.8
 
-The limit is 0.9 mA at typical. The idd bench reads 0.964 mA at tt on the
-extracted core (signoff sim idd, and the CI run of c47fe1b), so the
+The limit is 0.9 mA at typical. The idd bench reads 0.974 mA at tt on the
+extracted core (whole sign-off run of this design), so the
 supply_current row is listed in signoff/pending. The fold and loop-node
 sources, 262 uA together, must leave the input cascode about 5 uA at
 u = +20 uA, where Ia = u/2 + sqrt(u^2/4 + IB^2), and the servo sets IB near
@@ -758,25 +758,36 @@ u = +20 uA, where Ia = u/2 + sqrt(u^2/4 + IB^2), and the servo sets IB near
 Bandwidth
 ---------
 
-The bandwidth from iy with ix at 10 uA is 10.377 MHz at ss_hot and up to
-18.802 MHz at the other corners (bw, extracted core, CI run of c47fe1b),
-against 10 MHz. At ss_hot that leaves a margin of about 4 %. The limit there
-is the translinear loops, whose dominant pole is the 7.5 pF at LOOP. The same
-capacitor sets their phase margin, so the two rows trade against each other:
-at the crossing with the MIM capacitors low the bandwidth rises to 13.38 MHz
-and the translinear margin falls to 53.9 degrees (see Crossing runs). The
-other gate nets of the signal path are sized for poles near 40 MHz or above
-at ss_hot. The lowest of them is the splitter's pfet gate net.
+The bandwidth from iy with ix at 10 uA, least over iy at -10, -5, 0, 5 and
+10 uA, is 13.66 MHz at tt, 14.77 at ss_cold, 9.79 at ss_hot, 18.09 at ff_cold
+and 12.00 at ff_hot (bw, extracted core, whole sign-off run of this design),
+against 10 MHz. At every corner the least is at iy = +10 uA, where IOUT is at
+full scale and the difference diode carries least. At ss_hot the row is
+missed by 2 %.
+
+Three parts of the path set it. The squarers' translinear loops are the
+largest: their dominant pole is the 7.5 pF at LOOP, and at 10 MHz at ss_hot
+they keep about 0.76 of their gain with 60 degrees of lag. The same
+capacitor sets their phase margin at ff_hot, so the capacitor can not shrink
+while the drawn wiring on the loops' inner nodes costs about 5 degrees there.
+The capacitor is a MIM, whose high end comes with ss_hot, and at the MIM's
+low end at ss, 125 C and 1.62 V the bandwidth is 11.62 MHz. The output mirror's
+difference diode and the splitter's pin diodes follow. The diode keeps about
+4 uA at full-scale positive output, and the pins' nfet units are short so that
+the IY pin's pole stays high at iy = -10 uA, where its diode carries 10 uA.
+The other gate nets of the signal path are sized for poles near 40 MHz or
+above at ss_hot.
 
 Headroom
 --------
 
 The headroom bench reads the least VDS - VDsat over every device that must
 stay saturated, loop sinks included, at four input points, at the nominal
-codes and with every DAC bit set. On the extracted core (signoff sim headroom
-at each corner, G = 4) the least margin is 81.9 mV at tt, 77.3 at ss_cold,
-62.6 at ss_hot, 68.8 at ff_cold and 59.7 at ff_hot, against 50 mV, the same
-figures as the CI run of 9dbada3.
+codes and with every DAC bit set. On the extracted core (whole sign-off run
+of this design, G = 4) the least margin is 81.9 mV at tt, 77.3 at ss_cold,
+54.0 at ss_hot, 68.8 at ff_cold and 59.7 at ff_hot, against 50 mV. At ss_hot
+the output mirror's 8.4 uA standing current lifts SUMP, which leaves the SUMP
+fold cascode less room.
 
 The tight places are set by the thresholds above. The I_G diode is a cascoded
 lvt diode with only about one VT to share between its own VDsat and its
@@ -788,20 +799,20 @@ In the output mirror, the boosters' nfet_01v8_lvt 6/1 stages lift SDD and SOD
 at 125 C, and the fold cascodes are nfet_01v8 20/0.5, which sit lower on VCNO
 with less VDsat. The boosters' level falls by about 160 mV from cold to hot,
 so at ss_cold the output cascode XNok sits near its knee with IOUT at 0.5 V.
-The output impedance there is 34.7 Mohm on the extracted core (CI run of
-9dbada3), against 20.
+The output impedance there is 30.5 Mohm on the extracted core (whole
+sign-off run of this design), against 20.
 
 Loop margins on the extracted core
 ----------------------------------
 
 Every loop of the macro keeps 55 degrees or more at the five corners on the
 extracted core. benches/loop.py opens each break pair of siaq_body with a
-double-injection probe and reads the least margin over u = -20, 0 and 20 uA
-at each squarer. The translinear loop is the tightest, 56.8 degrees at
-ff_hot. Every figure below comes from the whole sign-off run of the CI job on
-commit 2bd6c0b, the first whole run in which the loop bench reached every
-corner. The README's results table gives the same rows from the later CI run
-of c47fe1b.
+double-injection probe and reads the least margin over u = -20, 0 and 20 uA at
+each squarer. The translinear loop is the tightest, 56.8 degrees at ff_cold in
+the whole sign-off run of this design. Every figure below comes from the whole
+sign-off run of the CI job on commit 2bd6c0b, the first whole run in which the
+loop bench reached every corner, on an earlier design. The README's results
+table gives the same rows for the present design.
 
 .. list-table:: Phase margin in degrees (loop bench, extracted core, G = 6, OS = 33)
    :header-rows: 1
@@ -856,11 +867,13 @@ Crossing runs
 benches/crossings.toml that the sign-off corners leave out: ss at -40 C and
 1.98 V, ff at 125 C and 1.62 V, and the MIM capacitors and poly resistors at
 the end opposite the transistors (ss at 125 C and 1.62 V with low passives, ff
-at -40 C and 1.98 V with high passives). Every figure below comes from one run
-on commit f6050e2, with siaq_core extracted inside the schematics of the other
-blocks, while the CI job shared the machine.
+at -40 C and 1.98 V with high passives). It also runs the bandwidth bench at
+every other crossing of supply and temperature with tt, ss and ff. Every
+figure below comes from one run of ``make crossings`` on this design, with
+siaq_core extracted inside the schematics of the other blocks, while a whole
+sign-off run shared the machine.
 
-.. list-table:: Crossing runs (make crossings, extracted core, G = 5, OS = 33)
+.. list-table:: Crossing runs (make crossings, extracted core, G = 4, OS = 34)
    :header-rows: 1
 
    * - Bench, figure
@@ -869,76 +882,100 @@ blocks, while the CI job shared the machine.
      - ss 125 C, low passives
      - ff -40 C, high passives
    * - error_held, error (%FS, at most 5)
-     - 6.04
-     - 7.27
-     - 4.64
-     - 4.46
+     - 5.54
+     - 7.35
+     - 6.37
+     - 4.65
    * - error_held, gain held (%, at most 2.15)
-     - 5.01
-     - 5.93
-     - 3.89
-     - 3.53
+     - 4.34
+     - 5.81
+     - 5.80
+     - 3.73
    * - error_held, shape (%FS, at most 0.5)
-     - 0.24
-     - 0.25
-     - 0.15
-     - 0.46
+     - 0.27
+     - 0.36
+     - 0.30
+     - 0.52
    * - zin (ohm, at most 250)
-     - 92.7
-     - 153.9
-     - 177.9
-     - 84.5
+     - 97.5
+     - 173.0
+     - 189.3
+     - 94.4
    * - zout (Mohm, at least 20)
-     - 228.5
-     - 174.7
-     - 221.3
-     - 540.2
+     - 28.1
+     - 138.1
+     - 152.2
+     - 158.9
    * - bw (MHz, at least 10)
-     - 15.59
-     - 12.77
-     - 13.38
-     - 15.64
+     - 15.31
+     - 11.44
+     - 11.62
+     - 14.99
    * - loop, translinear (deg, at least 55)
-     - 61.6
-     - 55.5
-     - 53.9
-     - 63.1
+     - 61.4
+     - 55.7
+     - 53.8
+     - 62.9
    * - loop, least other loop (deg)
-     - 63.5 (input)
-     - 59.0 (replica)
-     - 58.5 (replica)
-     - 64.0 (replica)
+     - 63.7 (input)
+     - 59.4 (replica)
+     - 58.9 (replica)
+     - 64.4 (replica)
    * - dac_step, offset step (nA, 45 to 55)
-     - 52.2
+     - 52.3
      - 54.1
-     - 51.1
-     - 55.2
+     - 51.2
+     - 55.1
    * - dac_step, gain steps (%, 0.8 to 1.2)
      - 0.99 to 1.12
-     - 1.03 to 1.20
+     - 1.00 to 1.19
      - 0.98 to 1.12
-     - 1.03 to 1.18
+     - 1.00 to 1.16
    * - headroom (mV, at least 50)
-     - 48.6
-     - -6.2
-     - 5.8
-     - 50.2
+     - 79.8
+     - 56.6
+     - 51.1
+     - 68.8
    * - startup (us, at most 10)
-     - no value (9.42 uA at the 10 uA point)
-     - no value (10.72 uA at the 10 uA point)
-     - 7.02
-     - 7.04
+     - no value
+     - no value
+     - STARTSS
+     - STARTFF
 
-Two rows are missed at a crossing that the sign-off corners meet. The
-Two rows are missed at a crossing that the sign-off corners meet. The
-translinear loop keeps 53.9 degrees at ss, 125 C with the MIM capacitors low,
-because its dominant pole is the 7.5 pF at the loop node and the crossover
-rises with a smaller plate capacitance. The offset step is 55.2 nA at ff,
--40 C with the poly resistors high, 0.2 nA over its limit at the trim
-condition. Both are listed in signoff/pending. The error, gain, headroom and
-start-up misses were those of the sign-off corners on that commit, somewhat
-larger at the supply crossings. Headroom has been met at the corners since,
-and no crossing run is recorded on the present design.
+.. list-table:: Bandwidth at the supply and temperature crossings (make crossings, extracted core)
+   :header-rows: 1
+
+   * - Process
+     - -40 C 1.62 V
+     - -40 C 1.98 V
+     - 125 C 1.62 V
+     - 125 C 1.98 V
+   * - tt
+     - 16.00
+     - 16.62
+     - 10.61
+     - 11.09
+   * - ss
+     - 14.77 (ss_cold)
+     - 15.31
+     - 9.79 (ss_hot)
+     - 10.22
+   * - ff
+     - 17.35
+     - 18.09 (ff_cold)
+     - 11.44
+     - 12.00 (ff_hot)
+
+The bandwidth, in MHz and least over iy, is met at every crossing and missed
+only at ss_hot, which the sign-off run gives. Three rows are missed at a
+crossing that the sign-off corners meet. The translinear loop keeps 53.8
+degrees at ss, 125 C with the MIM capacitors low, because its dominant pole is
+the 7.5 pF at the loop node and the crossover rises with a smaller plate
+capacitance. The offset step is 55.1 nA at ff, -40 C with the poly resistors
+high, 0.1 nA over its limit at the trim condition. The shape is 0.52 %FS at
+ff, -40 C with the passives high. All three are listed in signoff/pending.
+The error, gain and start-up misses are those of the sign-off corners,
+somewhat larger at the supply crossings.
 
 Behavioural model
 -----------------
@@ -1012,12 +1049,11 @@ The gain term carries the gain drift of the corners (-2.4 to +5.5 % from its
 tt value), and the model reproduces the transistors' error at each corner
 within 0.07 %FS. The x and y parameters agree to five digits because the
 macro is symmetric in its inputs. Swapping ix and iy swaps squarers 3 and 4,
-which are drawn alike. The power-factor record at tt gives a THD of 0.020,
-0.038 and 0.063 % at iy = 2, 5 and 8 uA. Most of it comes from the parts of
-IOUT that stay constant over a step (the offset, iy's own error term, and the
-current that IX loses into its source's 1 Mohm, times iy), which become a
-square wave once unfolded with the line's polarity. They partly cancel and
-grow with iy. A static calculation of the same steps with
-siaq.model_fit.transfer and siaq.thd on the tt card, outside the bench and
-without the pin curvature, gives 0.015, 0.044 and 0.069 %, and 0.049, 0.025
-and 0.030 % with the offset and iy's error term left out.
+which are drawn alike. The power-factor record at tt gives a THD of 0.507,
+0.163 and 0.062 % at iy = 2, 5 and 8 uA (model bench in the whole sign-off
+run of this design). Most of it comes from the parts of IOUT that stay
+constant over a step (the offset, iy's own error term, and the current that
+IX loses into its source's 1 Mohm, times iy), which become a square wave once
+unfolded with the line's polarity. The largest of them is the offset that the
+trim leaves, -15.0 nA at tt with OS = 34 (the offset step is 50 nA), so the
+THD falls as iy, and with it the fundamental, grows.

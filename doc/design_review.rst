@@ -327,3 +327,8 @@ clone, which passed. Most fixes are still open, and the table says so.
      - minor
      - corrected in the README, the design notes, this document and the cells' comments. Failures and attempts moved to their own document, and open items stand only in signoff/pending. The gain DAC's generator, its netlist and the DAC benches now call the DAC's current I_G
      - reading
+   * - Bandwidth read at iy = 0 only
+     - iy = +10 uA gives 7.03 MHz at ss_hot
+     - major
+     - iy from -10 to 10 uA in the bench, more standing current, smaller diode and splitter units. Open, 9.79 MHz
+     - bandwidth

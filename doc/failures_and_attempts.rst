@@ -212,6 +212,17 @@ Fold short of current at the top gain code
 Benches and flow
 ~~~~~~~~~~~~~~~~
 
+Bandwidth read at iy = 0 only
+    The bw bench set ix = 10 uA and left iy at zero, where IOUT is zero and
+    the difference diode sits at its standing current, so the row never saw
+    the output mirror near full scale. With iy at +10 uA the diode carried
+    1.4 uA at ss_hot and the bandwidth was 7.03 MHz there (extracted core,
+    ``signoff sim signoff/siaq.toml bw --corner ss_hot`` on c37dd90 with the
+    new bench), against 10.38 MHz at iy = 0. Fix: the bench runs iy at -10,
+    -5, 0, 5 and 10 uA and reports the least, and the model's pole is fitted
+    at the slowest of those levels. The circuit's attempts are under the
+    bandwidth row below.
+
 Input level against the bench source
     An early bench returned the 1 Mohm sources to 0.60 V while the pins sat at
     0.65 V. The 50 nA that this put on each input showed as 0.5 % of linear
@@ -545,6 +556,74 @@ Headroom (headroom, at least 50 mV over VDsat, met)
    ff_hot, the same figures as the CI run of 9dbada3, where the row is
    met. The servo's copies into the replica are closer too, and the
    nominal gain code moved from 5 to 4.
+
+Bandwidth (bandwidth, at least 10 MHz, least over iy from -10 to 10 uA)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the bench over the whole iy range the design of c37dd90 gave 7.03 MHz
+at ss_hot (iy = +10 uA) and 9.56 MHz at iy = -10 uA (extracted core). On the
+schematic at ss_hot a probe of every stage at (10, +10) uA showed the
+difference diode at 1.4 uA (two units of 0.70 uA and 11 uS each), and at
+(10, -10) uA the splitter's outputs 0.89 to 0.95 of their DC value at 10 MHz,
+from the IY diode at 10 uA and the pfet mirror's gate net at 5 uA. The sum
+of the four squarer outputs, the response of an ideal output mirror, was
+11.1 MHz at iy = +10 uA and 9.3 MHz at iy = -10 uA. Each attempt below was
+run with ``signoff sim`` on the extracted core unless it says otherwise.
+
+1. Difference diode and output copy units 3/2 to 1.5/1, standing current
+   and output source 1.5 times wider (60/4 units, 8.4 and 21 uA), splitter
+   nfet units 12/1.65 to 8/1.1 and pfet units 28/0.7 to 20/0.5: 9.84 MHz at
+   ss_hot (iy = +10 uA) and 11.47 MHz at ff, 125 C, 1.62 V, but the output
+   impedance at ss_cold fell to 13.6 Mohm at IOUT = 0.5 V, below its
+   20 Mohm, and the headroom at ss_hot to 51.0 mV. Not kept.
+2. As attempt 1 with difference units of 1.8/1.2 and the diode's and
+   output's nfet cascodes three times wider (lvt 24/0.5 and 60/0.5): 9.71 MHz
+   at ss_hot (iy = +10 uA), 13.45 at tt, 14.56 at ss_cold, 17.60 at ff_cold
+   and 11.88 at ff_hot (whole sign-off run on the uncommitted change), and
+   11.28 MHz at ff, 125 C, 1.62 V, with the output impedance at 30.3 Mohm at
+   ss_cold, the translinear margin at 56.9 degrees at ff_hot and the headroom
+   at 51.9 mV at ss_hot. Kept, with the three changes below.
+3. As attempt 2 with the loop-node MIM capacitors 26.5 um a side instead
+   of 27.5 um, 7 % less: 10.33 MHz at ss_hot, but the translinear margin
+   fell to 54.75 degrees at ff_hot. Not kept.
+
+Attempt 2 then changed in three places for other rows. The 8/1.1 splitter
+units put the pins at 0.670 V at tt, 16 mV above 0.65 V, and the typical
+error rose to 0.81 %FS, so the units are 10/1.1 (0.656 V). The 1.8/1.2
+difference units left the common-gate device XPgp 30.5 mV over VDsat at ff,
+125 C, 1.62 V (``make crossings``), against 56.6 mV before, so the units are
+2.4/1.2 (55.5 mV there on the schematic). The 20/0.5 pfet units raised the ix
+feedthrough at ff_hot from -40.75 to -39.68 dB, because they copy 20 uA less
+exactly, so they are 28/0.7 again (-41.00 dB). The design as it stands gives
+9.79 MHz at ss_hot (iy = +10 uA), 13.66 at tt, 14.77 at ss_cold, 18.09 at
+ff_cold and 12.00 at ff_hot (whole sign-off run on the uncommitted change,
+G = 4 and OS = 34 from make trim). Its supply current at tt is 9.7 uA above
+the design before these attempts (960.6 against 950.9 uA, ``make supply``,
+schematic), and the idd bench reads 0.974 mA against 0.964.
+
+Trials on the schematic at ss_hot, each against 10.75 MHz at (10, +10) uA for
+attempt 2 before its three changes: twice the standing current with the 3/2
+units and the splitter of c37dd90 (10.32 MHz, but 21 Mohm at ss_cold on the
+schematic, where the extracted core reads about three quarters of it),
+common-gate devices 40 or 50 um wide instead of 80 (within 0.05 MHz), the
+booster capacitors halved (0.1 to 0.4 MHz lower), and an nfet_01v8 4/1 in
+triode in series with four of the five loop-node capacitors for a zero (phase
+margin 84 to 110 degrees, but 9.24 MHz, since the input current enters at the
+node that the zero compensates). Stage by stage at 10 MHz in attempt 2, the
+squarers keep 0.76 of their DC gain with about 60 degrees of lag, the sum node
+0.99 with 19 degrees and the output copy 0.96 with 14 degrees. On attempt 1's
+extraction, removing the wiring capacitance of the four loop nodes (437 to 449
+fF each) gave 0.42 MHz back, and that of SUMP (224 fF) 0.33 MHz.
+
+What remains at ss_hot is the squarers' translinear loops. Their crossover
+at ss_hot is about 10 MHz on the schematic and is bounded by the phase
+margin at ff_hot, where the drawn wiring costs about 5 degrees (62.3 on the
+schematic against 56.9 extracted at u = -20 uA, finding on floorplan and
+wiring in *SIAQ design review*). The loop-node MIM capacitors also sit at
+their high end at ss_hot. With them low at the same process, supply and
+temperature the bandwidth is 11.62 MHz (``make crossings``). The row stays
+in signoff/pending with 9.79 MHz. A drawing with less wiring on the loop's
+nodes would let the loop-node capacitors shrink.
 
 Output impedance (output_zout, at least 20 Mohm, met)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -17,6 +17,10 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "crossings"
 CONFIG = "benches/crossings.toml"
 CORNERS = ("ss_cold_high_supply", "ff_hot_low_supply", "ss_hot_low_passives", "ff_cold_high_passives")
+# the bandwidth also at every crossing of supply and temperature with tt, ss and ff
+SUPPLY_CORNERS = ("ss_hot_high_supply", "ff_cold_low_supply", "tt_hot_low_supply", "tt_hot_high_supply",
+                  "tt_cold_low_supply", "tt_cold_high_supply")
+EXTRA_CORNERS = {"bw": SUPPLY_CORNERS}
 
 # the shortest bench of each block, and the whole-macro grid
 BENCHES = ("error_held", "zin", "loop", "zout", "bw", "dac_step", "headroom", "startup")
@@ -26,7 +30,7 @@ WORKERS = 4
 def run_bench(bench):
     lines = []
     failed = False
-    for corner in CORNERS:
+    for corner in CORNERS + EXTRA_CORNERS.get(bench, ()):
         result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
                                 cwd=ROOT, capture_output=True, text=True)
         (OUT / f"{bench}.{corner}.log").write_text(result.stdout + result.stderr)

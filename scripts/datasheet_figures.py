@@ -39,7 +39,7 @@ FINISHED = "Not a sign-off."
 SIZE = (5.0, 3.5)
 DPI = 100
 
-NUMBERS = ("agree_pct", "fit_residual_pct", "bw_transistor_mhz")
+NUMBERS = ("agree_pct", "fit_residual_pct", "bw_transistor_mhz", "bw_iy_ua")
 RECORD_NUMBERS = tuple(f"thd_{step}ua_pct" for step in RECORD_STEPS_UA) + ("thd_pct",)
 
 TABLES = {
@@ -379,7 +379,8 @@ def iy_response(runs, source):
         response = runs[corner]["response"]
         frequency = response["frequency_hz"]
         axes.semilogx(frequency, 20 * np.log10(response["transistor_a_per_a"]), color=COLOURS[corner],
-                      label=f"{corner} ({runs[corner]['numbers']['bw_transistor_mhz']:.1f} MHz)")
+                      label=f"{corner}, iy {runs[corner]['numbers']['bw_iy_ua']:+.0f} uA "
+                            f"({runs[corner]['numbers']['bw_transistor_mhz']:.1f} MHz)")
         axes.semilogx(frequency, 20 * np.log10(response["model_a_per_a"]), color=COLOURS[corner],
                       linestyle=":")
     axes.plot([], [], color="#808080", label="transistors")
@@ -389,7 +390,7 @@ def iy_response(runs, source):
     axes.set_ylim(-30, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|IOUT / iy| (dB)")
-    axes.set_title("Response from iy, ix at 10 uA, extracted core and model", fontsize=9)
+    axes.set_title("Response from iy at its slowest level, ix at 10 uA, extracted core and model", fontsize=9)
     axes.grid(True, which="major", linewidth=0.3)
     axes.legend(fontsize=6.5, frameon=False, loc="lower left")
     return save(figure, "iy_response.png", source)

@@ -96,7 +96,7 @@ Made by `signoff run signoff/siaq.toml` on commit a3f9273, with siaq_core extrac
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply, one ground |
 | IBIAS | input | about 0.65 V | 10 µA sunk, from 10 MΩ ‖ 200 fF to VDD |
-| IX, IY | input | V_IN, 0.655 V at typical, 0.544 to 0.731 V over corners and input | -10 to 10 µA, positive into the pin, from 1 MΩ ‖ 200 fF returned to 0.65 V |
+| IX, IY | input | V_IN, 0.656 V at typical, 0.548 to 0.731 V over corners and input | -10 to 10 µA, positive into the pin, from 1 MΩ ‖ 200 fF returned to 0.65 V |
 | IOUT | output | 0.5 to 1.2 V | ix·iy / 10 µA, positive out of the pin |
 | G[3:0] | input | CMOS static | gain code, offset binary, a higher code lowers the gain by about 1 % a step |
 | OS[5:0] | input | CMOS static | offset code, OS[4:0] times 50 nA at IOUT, OS[5] = 1 negative |
@@ -135,7 +135,7 @@ model/siaq.va is a continuous-time Verilog-A model of the macro at its nominal t
 
 and likewise for y, through one pole (fpole) and in parallel with the output resistance rout. Each input pin is a level (vinx) behind its small-signal resistance (rinx) with a cubic curvature of its own (px2, px3), so the model loses current into a 1 MΩ source as the macro does.
 
-benches/model.py is the model bench. At each corner, on the extracted core and the nominal codes, it sweeps each input over -10 to 10 µA with the other at -10, 0 and 10 µA and fits gain, offset and the cubic terms to those sweeps, reads each pin's resistance and the output resistance from small-signal runs, fits the pole to the iy response, and then runs the model over the 21 × 21 grid and compares it with the transistors' grid at the same corner. It prints agree_pct (the model_agreement row, at most 0.5 %FS) and every fitted parameter, and writes the corner's .model card to its run folder (siaq_model.spice). At tt it also runs the power-factor record on the model: ix = 10 µA·|sin(2π·50 Hz·t)| with iy stepped to 2, 5 and 8 µA, each held for two line cycles, and prints thd_pct, the THD of the reference unfolded with the line's polarity over harmonics 2 to 40, read over the last whole cycle of each step, worst of the steps. The record is on the model and the agreement compares model and transistors; every other row of the results is the transistors'. The fitted parameters at each corner are in the datasheet.
+benches/model.py is the model bench. At each corner, on the extracted core and the nominal codes, it sweeps each input over -10 to 10 µA with the other at -10, 0 and 10 µA and fits gain, offset and the cubic terms to those sweeps, reads each pin's resistance and the output resistance from small-signal runs, fits the pole to the slowest of the iy responses with iy at -10, -5, 0, 5 and 10 µA (ix at 10 µA, the bandwidth row's points), and then runs the model over the 21 × 21 grid and compares it with the transistors' grid at the same corner. It prints agree_pct (the model_agreement row, at most 0.5 %FS) and every fitted parameter, and writes the corner's .model card to its run folder (siaq_model.spice). At tt it also runs the power-factor record on the model: ix = 10 µA·|sin(2π·50 Hz·t)| with iy stepped to 2, 5 and 8 µA, each held for two line cycles, and prints thd_pct, the THD of the reference unfolded with the line's polarity over harmonics 2 to 40, read over the last whole cycle of each step, worst of the steps. The record is on the model and the agreement compares model and transistors; every other row of the results is the transistors'. The fitted parameters at each corner are in the datasheet.
 
 ## Layout
 
