@@ -70,7 +70,7 @@ no trim removes that.
 
 .. input-levels:begin
 
-Written by scripts/datasheet_figures.py from the dc sweeps of the model bench runs of ``make datasheet`` on commit c37dd90 (extracted core).
+Written by scripts/datasheet_figures.py from the dc sweeps of the model bench runs of ``make datasheet`` on commit 7c7fa01 (extracted core).
 
 .. list-table:: Input pin level V_IN
    :header-rows: 1
@@ -401,7 +401,7 @@ Main curves
 -----------
 
 Every curve below was written by scripts/datasheet_figures.py from the model
-bench (benches/model.py) of ``make datasheet`` on commit 2fce614. The bench
+bench (benches/model.py) of ``make datasheet`` on commit 7c7fa01. The bench
 simulates siaq_core extracted from its layout, inside the schematics of the
 other blocks, at the nominal codes, and fits the model at the same corner.
 
@@ -409,32 +409,32 @@ other blocks, at the nominal codes, and fits the model at the same corner.
 
    Multiplication error after trim over the 21 by 21 grid at tt, 1.8 V and
    27 C, transistors with the extracted core. ``make datasheet`` on commit
-   2fce614, model bench at tt. The surface is mostly a gain residue, positive
+   7c7fa01, model bench at tt. The surface is mostly a gain residue, positive
    where ix and iy have the same sign, with a smaller even part on top. That
-   is why the largest error, 0.61 %FS at ix = iy = 10 uA, is about four times
+   is why the largest error, 0.64 %FS at ix = iy = 10 uA, is nearly twice
    the error at the opposite corners of the grid.
 
 .. figure:: figures/error_corners.png
 
    Largest error over the grid at each corner with the codes from tt, from
    the transistors (extracted core) and from the model fitted at that corner.
-   ``make datasheet`` on commit 2fce614, model bench at the five corners. The
+   ``make datasheet`` on commit 7c7fa01, model bench at the five corners. The
    transistor figures are those of the error row at every corner. Most of
-   each is gain error, as the model's gain term of 0.976 to 1.055 over the
+   each is gain error, as the model's gain term of 0.977 to 1.055 over the
    corners shows (parameter table below).
 
 .. figure:: figures/pin_impedance.png
 
    Impedance of the IX and IY pins from 1 Hz to 100 MHz with both inputs at
    zero, transistors with the extracted core. ``make datasheet`` on commit
-   2fce614, model bench at the five corners. The bench source's own 1 Mohm
+   7c7fa01, model bench at the five corners. The bench source's own 1 Mohm
    in parallel with 200 fF is taken out.
 
 .. figure:: figures/output_impedance.png
 
    Output impedance at 1 kHz against the IOUT pin voltage with both inputs at
    zero, transistors with the extracted core. ``make datasheet`` on commit
-   2fce614, model bench at the five corners. The output impedance row also
+   7c7fa01, model bench at the five corners. The output impedance row also
    takes full-scale inputs and reads lower there.
 
 .. figure:: figures/iy_response.png
@@ -442,15 +442,15 @@ other blocks, at the nominal codes, and fits the model at the same corner.
    Response from iy to IOUT with ix at 10 uA and iy at the level of the
    five (-10, -5, 0, 5 and 10 uA) where the transistors are slowest,
    transistors with the extracted core (solid, with their -3 dB frequency)
-   and the model (dotted). ``make
-   datasheet`` on commit 2fce614, model bench at the five corners.
+   and the model (dotted). ``make datasheet`` on commit 7c7fa01, model bench
+   at the five corners.
 
 .. figure:: figures/power_factor_record.png
 
    Power-factor record on the model at tt, 1.8 V and 27 C, with a 50 Hz
    rectified line of 10 uA peak on ix and iy stepped to 2, 5 and 8 uA, each
    held for two line cycles. IOUT is shown unfolded with the line's
-   polarity. ``make datasheet`` on commit 2fce614, model bench at tt.
+   polarity. ``make datasheet`` on commit 7c7fa01, model bench at tt.
 
 Layout
 ------
@@ -540,7 +540,7 @@ because the macro is symmetric in ix and iy and no mismatch is simulated here.
 
 .. model-parameters:begin
 
-Written by scripts/datasheet_figures.py from the model bench runs of ``make datasheet`` on commit c37dd90.
+Written by scripts/datasheet_figures.py from the model bench runs of ``make datasheet`` on commit 7c7fa01.
 
 .. list-table:: Model parameters at each corner, nominal codes
    :header-rows: 1
@@ -745,7 +745,7 @@ two line cycles. IOUT is unfolded with the line's polarity, and the THD of
 harmonics 2 to 40 is taken over the last whole line cycle of each step, when
 the step has settled.
 
-.. list-table:: THD of the current reference, model at tt, ``make datasheet`` on commit 2fce614
+.. list-table:: THD of the current reference, model at tt, ``make datasheet`` on commit 7c7fa01
    :header-rows: 1
 
    * - iy

@@ -996,8 +996,10 @@ cubic curvature of its own (px, py).
 
 benches/model.py fits the model at every corner on the extracted core and
 compares it with the transistors' grid. The figures below come from the five
-runs of ``make datasheet`` on commit 2fce614 (model bench, siaq_core
-extracted, the other blocks on the schematic, G = 4 and OS = 33).
+runs of ``make datasheet`` on commit 7c7fa01 (model bench, siaq_core
+extracted, the other blocks on the schematic, G = 4 and OS = 34). The pole is
+fitted where the transistors are slowest over iy, at iy = +10 uA at every
+corner.
 
 .. list-table:: Model fit at each corner
    :header-rows: 1
@@ -1010,42 +1012,42 @@ extracted, the other blocks on the schematic, G = 4 and OS = 33).
      - rinx (ohm)
      - Pole (MHz)
    * - tt
-     - 0.030
-     - 0.009
-     - 1.0149
-     - -0.0023
-     - 3147
+     - 0.026
+     - 0.019
+     - 1.0155
+     - -0.0021
+     - 3019
      - 14.4
    * - ss_cold
-     - 0.023
+     - 0.020
      - 0.011
-     - 0.9879
-     - -0.0033
-     - 2781
-     - 15.0
+     - 0.9884
+     - -0.0031
+     - 2697
+     - 15.4
    * - ss_hot
-     - 0.070
-     - 0.048
-     - 1.0551
-     - 0.0006
-     - 3866
-     - 10.6
+     - 0.061
+     - 0.019
+     - 1.0554
+     - 0.0010
+     - 3666
+     - 10.1
    * - ff_cold
-     - 0.034
-     - 0.034
-     - 0.9761
-     - -0.0044
-     - 2676
+     - 0.048
+     - 0.049
+     - 0.9770
+     - -0.0042
+     - 2592
      - 19.9
    * - ff_hot
-     - 0.070
-     - 0.042
-     - 1.0518
-     - -0.0003
-     - 3762
-     - 13.6
+     - 0.060
+     - 0.032
+     - 1.0521
+     - 0.0001
+     - 3558
+     - 12.8
 
-The gain term carries the gain drift of the corners (-2.4 to +5.5 % from its
+The gain term carries the gain drift of the corners (-3.8 to +3.9 % from its
 tt value), and the model reproduces the transistors' error at each corner
 within 0.07 %FS. The x and y parameters agree to five digits because the
 macro is symmetric in its inputs. Swapping ix and iy swaps squarers 3 and 4,
