@@ -390,7 +390,7 @@ def iy_response(runs, source):
     axes.set_ylim(-30, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|IOUT / iy| (dB)")
-    axes.set_title("Response from iy at its slowest level, ix at 10 uA, extracted core and model", fontsize=9)
+    axes.set_title("Response from iy at its slowest level, ix at 10 uA", fontsize=9)
     axes.grid(True, which="major", linewidth=0.3)
     axes.legend(fontsize=6.5, frameon=False, loc="lower left")
     return save(figure, "iy_response.png", source)
