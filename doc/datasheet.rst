@@ -112,7 +112,9 @@ the bias array, the splitter and the two trim DACs. The Source column says
 whether a figure comes from the transistors or from the Verilog-A model, and
 By corner gives each corner's figure where a row has no single one. Rows that
 are missed stand in signoff/pending with their reasons, and the attempts made
-at them are kept in *SIAQ design failures and recorded attempts*.
+at them are kept in *SIAQ design failures and recorded attempts*. A second
+table says what each row holds, with the conditions that a row's figure
+covers.
 
 .. results:begin
 

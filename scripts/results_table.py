@@ -24,6 +24,15 @@ MARKERS = {README: ("<!-- results:begin -->", "<!-- results:end -->"),
 
 # where each row's figure comes from; every other row is the transistors'
 SOURCES = {"record_thd": "model", "model_agreement": "model against the transistors"}
+
+# rows whose locked description leaves out a condition that a user needs; every other
+# row is described by its about text
+DESCRIPTIONS = {
+    "ix_feedthrough": "Stretch: ix feedthrough to the output at 100 kHz with iy at zero and ix at zero. "
+                      "With ix at +5 to +10 uA it misses -40 dB at ff_hot.",
+    "bandwidth": "Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 "
+                 "to 10 uA (extracted core). With iy at +10 uA it is below 10 MHz at ss_hot (1.62 V, 125 C).",
+}
 TRANSISTORS = "transistors, extracted core"
 
 
@@ -91,7 +100,7 @@ def table(run):
         name, figure, corners = specs[cells[0]]
         # Least and Greatest give way to the figure at each corner
         table_rows.append([name, *cells[1:5], cells[7], by_corner(run, name, figure, corners, values), SOURCES.get(name, TRANSISTORS)])
-        abouts.append(cells[0])
+        abouts.append(DESCRIPTIONS.get(name, cells[0]))
     columns = ["Row", *titles[1:5], titles[7], "By corner", "Source"]
     return columns, table_rows, abouts
 
@@ -110,13 +119,17 @@ def markdown(columns, table_rows, abouts, commit):
     return lines
 
 
-def restructured(columns, table_rows, commit):
+def restructured(columns, table_rows, abouts, commit):
     lines = [f"Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on commit {commit}, "
              "with siaq_core extracted from its layout inside the schematics of the other blocks.", "",
              ".. list-table::", "   :header-rows: 1", ""]
     for row in [columns, *table_rows]:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" if cell else "     -" for cell in row[1:]]
+    lines += ["", ".. list-table:: What each row holds", "   :header-rows: 1", "",
+              "   * - Row", "     - What it holds"]
+    for row, about in zip(table_rows, abouts):
+        lines += [f"   * - {row[0]}", f"     - {about}"]
     return lines
 
 
@@ -140,7 +153,7 @@ def main():
                             text=True, check=True).stdout.strip()
     columns, table_rows, abouts = table(run)
     replace(README, ["", *markdown(columns, table_rows, abouts, commit), ""])
-    replace(DATASHEET, ["", *restructured(columns, table_rows, commit), ""])
+    replace(DATASHEET, ["", *restructured(columns, table_rows, abouts, commit), ""])
     print(f"README.md and doc/datasheet.rst results updated from the run of commit {commit} in {source}")
 
 

@@ -64,13 +64,13 @@ Made by `signoff run signoff/siaq.toml` on commit a3f9273, with siaq_core extrac
 | mismatch_yield | Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40) |
 | squarer_zin | Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) |
 | output_zout | Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) |
-| bandwidth | Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA (extracted core) |
+| bandwidth | Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 to 10 uA (extracted core). With iy at +10 uA it is below 10 MHz at ss_hot (1.62 V, 125 C). |
 | supply_current | Supply current at typical, largest over the input range, taken from a transient (transistors) |
 | squarer_phase_margin | Phase margin of the feedback loop around each squarer input, least of the four |
 | startup | Time from the end of a 5 us supply ramp until the output stays within 1% of full scale of its settled value, which must lie within 5% of full scale of the product; inputs at zero and at 10 uA |
 | model_agreement | Largest difference in multiplication error over the grid between the Verilog-A model and the transistors, same corner |
 | error_corners_stretch | Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical |
-| ix_feedthrough | Stretch: ix feedthrough to the output with iy at zero, at 100 kHz |
+| ix_feedthrough | Stretch: ix feedthrough to the output at 100 kHz with iy at zero and ix at zero. With ix at +5 to +10 uA it misses -40 dB at ff_hot. |
 | record_thd | THD of the current reference over a 20 ms record of a 50 Hz rectified sine times a stepped error current (model) |
 | supply_current_corners | Supply current at every corner, largest over the input range, taken from a transient (transistors); printed only |
 | translinear_phase_margin | Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four |
