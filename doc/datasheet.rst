@@ -118,7 +118,7 @@ covers.
 
 .. results:begin
 
-Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on commit a3f9273, with siaq_core extracted from its layout inside the schematics of the other blocks.
+Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on commit af0070b, with siaq_core extracted from its layout inside the schematics of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -133,19 +133,19 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
      - Source
    * - error_typical
      - at most 1.5
-     - 0.6076
+     - 0.6413
      - %FS
      - tt
      - met on the schematic
-     - tt 0.6076
+     - tt 0.6413
      - transistors, extracted core
    * - error_corners
      - at most 5
-     - 6.3702
+     - 6.4167
      - %FS
      - ff_hot
      - missed on the schematic
-     - tt 0.6076, ss_cold 3.853, ss_hot 5.323, ff_cold 4.633, ff_hot 6.37
+     - tt 0.6413, ss_cold 3.902, ss_hot 5.334, ff_cold 4.518, ff_hot 6.417
      - transistors, extracted core
    * - mismatch_yield
      - at least 0.95
@@ -157,43 +157,43 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
      - transistors, extracted core
    * - squarer_zin
      - at most 250
-     - 192.63
+     - 194.18
      - ohm
      - ss_hot
      - met on the schematic
-     - tt 121, ss_cold 159.4, ss_hot 192.6, ff_cold 90.45, ff_hot 145.7
+     - tt 122.3, ss_cold 160.2, ss_hot 194.2, ff_cold 91.76, ff_hot 147.6
      - transistors, extracted core
    * - output_zout
      - at least 20
-     - 34.703
+     - 30.518
      - Mohm
      - ss_cold
      - met on the schematic
-     - tt 356.1, ss_cold 34.7, ss_hot 237.3, ff_cold 202.1, ff_hot 325.9
+     - tt 244.7, ss_cold 30.52, ss_hot 143.7, ff_cold 161.5, ff_hot 199.2
      - transistors, extracted core
    * - bandwidth
      - at least 10
-     - 10.377
+     - 9.7912
      - MHz
      - ss_hot
-     - met on the schematic
-     - tt 14, ss_cold 14.63, ss_hot 10.38, ff_cold 18.8, ff_hot 13.11
+     - missed on the schematic
+     - tt 13.66, ss_cold 14.77, ss_hot 9.791, ff_cold 18.09, ff_hot 12
      - transistors, extracted core
    * - supply_current
      - at most 0.9
-     - 0.96388
+     - 0.97379
      - mA
      - tt
      - missed on the schematic
-     - tt 0.9639
+     - tt 0.9738
      - transistors, extracted core
    * - squarer_phase_margin
      - at least 55
-     - 62.21
+     - 62.24
      - deg
      - ff_cold
      - met on the schematic
-     - tt 63.95, ss_cold 63.05, ss_hot 66.19, ff_cold 62.21, ff_hot 64.91
+     - tt 63.97, ss_cold 63.06, ss_hot 66.21, ff_cold 62.24, ff_hot 64.95
      - transistors, extracted core
    * - startup
      - at most 10
@@ -201,111 +201,111 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
      - us
      -
      - not measured
-     - tt 6.811 (log), ss_cold 15.79 (log), ss_hot no value, ff_cold 6.873 (log), ff_hot no value
+     - tt 6.788 (log), ss_cold no value, ss_hot no value, ff_cold 6.73 (log), ff_hot no value
      - transistors, extracted core
    * - model_agreement
      - at most 0.5
-     - 0.0701
+     - 0.0606
      - %FS
-     - ff_hot
+     - ss_hot
      - met on the schematic
-     - tt 0.0301, ss_cold 0.0233, ss_hot 0.0695, ff_cold 0.0335, ff_hot 0.0701
+     - tt 0.0262, ss_cold 0.0201, ss_hot 0.0606, ff_cold 0.0475, ff_hot 0.0595
      - model against the transistors
    * - error_corners_stretch
      - at most 3
-     - 6.3702
+     - 6.4167
      - %FS
      - ff_hot
      - missed on the schematic (stretch)
-     - tt 0.6076, ss_cold 3.853, ss_hot 5.323, ff_cold 4.633, ff_hot 6.37
+     - tt 0.6413, ss_cold 3.902, ss_hot 5.334, ff_cold 4.518, ff_hot 6.417
      - transistors, extracted core
    * - ix_feedthrough
      - at most -40
-     - -40.753
+     - -40.998
      - dB
      - ff_hot
      - met on the schematic (stretch)
-     - tt -73.65, ss_cold -42.4, ss_hot -49.45, ff_cold -53.74, ff_hot -40.75
+     - tt -68.19, ss_cold -42.19, ss_hot -50.41, ff_cold -53.44, ff_hot -41
      - transistors, extracted core
    * - record_thd
      - no limit
-     - 0.0629
+     - 0.5068
      - %
      - tt
      - measured on the schematic (stretch)
-     - tt 0.0629
+     - tt 0.5068
      - model
    * - supply_current_corners
      - at most 0.9
-     - 0.99484
+     - 1.0052
      - mA
      - ff_cold
      - missed on the schematic (stretch)
-     - tt 0.9639, ss_cold 0.9593, ss_hot 0.9363, ff_cold 0.9948, ff_hot 0.9631
+     - tt 0.9738, ss_cold 0.9702, ss_hot 0.9457, ff_cold 1.005, ff_hot 0.9721
      - transistors, extracted core
    * - translinear_phase_margin
      - at least 55
-     - 56.8
-     - deg
-     - ff_hot
-     - met on the schematic
-     - tt 57.82, ss_cold 60.02, ss_hot 59.98, ff_cold 56.83, ff_hot 56.8
-     - transistors, extracted core
-   * - boost_phase_margin
-     - at least 55
-     - 85.78
+     - 56.84
      - deg
      - ff_cold
      - met on the schematic
-     - tt 86.23, ss_cold 86.8, ss_hot 86.96, ff_cold 85.78, ff_hot 86.04
+     - tt 57.82, ss_cold 60.01, ss_hot 59.98, ff_cold 56.84, ff_hot 56.89
+     - transistors, extracted core
+   * - boost_phase_margin
+     - at least 55
+     - 87.24
+     - deg
+     - ff_cold
+     - met on the schematic
+     - tt 87.53, ss_cold 87.99, ss_hot 88.06, ff_cold 87.24, ff_hot 87.38
      - transistors, extracted core
    * - servo_phase_margin
      - at least 55
-     - 63.2
+     - 63.28
      - deg
      - ss_hot
      - met on the schematic
-     - tt 70.92, ss_cold 80.12, ss_hot 63.2, ff_cold 76.21, ff_hot 64.4
+     - tt 70.98, ss_cold 80.1, ss_hot 63.28, ff_cold 76.25, ff_hot 64.55
      - transistors, extracted core
    * - replica_phase_margin
      - at least 55
-     - 58.99
+     - 58.97
      - deg
      - ff_hot
      - met on the schematic
-     - tt 61.15, ss_cold 64.79, ss_hot 63.32, ff_cold 60.07, ff_hot 58.99
+     - tt 61.13, ss_cold 64.77, ss_hot 63.3, ff_cold 60.06, ff_hot 58.97
      - transistors, extracted core
    * - offset_step
      - at least 45, at most 55
-     - 54.028
+     - 54.081
      - nA
      - ff_hot temp=27 vdd=1.8
      - met on the schematic
-     - tt 53.3, ss_cold 52.25, ff_hot 54.03
+     - tt 53.34, ss_cold 52.28, ff_hot 54.08
      - transistors, extracted core
    * - offset_range
      - at least 1.55
-     - 1.6171
+     - 1.6178
      - uA
      - ss_cold temp=27 vdd=1.8
      - met on the schematic
-     - tt 1.649, ss_cold 1.617, ff_hot 1.671
+     - tt 1.65, ss_cold 1.618, ff_hot 1.671
      - transistors, extracted core
    * - gain_step_low
      - at least 0.8
-     - 0.98623
+     - 0.98606
      - %
      - ss_cold temp=27 vdd=1.8
      - met on the schematic
-     - tt 0.9909, ss_cold 0.9862, ff_hot 1.001
+     - tt 0.9905, ss_cold 0.9861, ff_hot 1
      - transistors, extracted core
    * - gain_step_high
      - at most 1.2
-     - 1.1979
+     - 1.1923
      - %
      - ff_hot temp=27 vdd=1.8
      - met on the schematic
-     - tt 1.136, ss_cold 1.119, ff_hot 1.198
+     - tt 1.134, ss_cold 1.118, ff_hot 1.192
      - transistors, extracted core
    * - iout_pin_low
      - at least 0.5
@@ -321,7 +321,7 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
      - V
      - ss_cold
      - met on the schematic
-     - tt 0.902, ss_cold 0.924, ss_hot 0.912, ff_cold 0.899, ff_hot 0.889
+     - tt 0.902, ss_cold 0.924, ss_hot 0.912, ff_cold 0.9, ff_hot 0.889
      - transistors, extracted core
    * - trim_code_drift
      - at most 0
@@ -333,28 +333,90 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
      - transistors, extracted core
    * - squarer_gain_held
      - at most 2.15
-     - 4.6945
+     - 4.8303
      - %
      - ss_hot
      - missed on the schematic
-     - tt 0.5043, ss_cold 2.218, ss_hot 4.694, ff_cold 3.506, ff_hot 4.273
+     - tt 0.6236, ss_cold 2.124, ss_hot 4.83, ff_cold 3.373, ff_hot 4.412
      - transistors, extracted core
    * - squarer_shape
      - at most 0.5
-     - 0.547
+     - 0.6081
      - %FS
      - ff_cold
      - missed on the schematic
-     - tt 0.2789, ss_cold 0.3112, ss_hot 0.1864, ff_cold 0.547, ff_hot 0.2155
+     - tt 0.324, ss_cold 0.347, ss_hot 0.2842, ff_cold 0.6081, ff_hot 0.3286
      - transistors, extracted core
    * - headroom
      - at least 50
-     - 59.7
+     - 54
      - mV
-     - ff_hot
+     - ss_hot
      - met on the schematic
-     - tt 81.9, ss_cold 77.3, ss_hot 62.6, ff_cold 68.8, ff_hot 59.7
+     - tt 81.9, ss_cold 77.3, ss_hot 54, ff_cold 68.8, ff_hot 59.7
      - transistors, extracted core
+
+.. list-table:: What each row holds
+   :header-rows: 1
+
+   * - Row
+     - What it holds
+   * - error_typical
+     - Multiplication error after trim, ix and iy over -10 to 10 uA, typical corner (transistors, extracted core)
+   * - error_corners
+     - Multiplication error at every corner with the trim codes found at typical (transistors)
+   * - mismatch_yield
+     - Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40)
+   * - squarer_zin
+     - Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core)
+   * - output_zout
+     - Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core)
+   * - bandwidth
+     - Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 to 10 uA (extracted core). With iy at +10 uA it is below 10 MHz at ss_hot (1.62 V, 125 C).
+   * - supply_current
+     - Supply current at typical, largest over the input range, taken from a transient (transistors)
+   * - squarer_phase_margin
+     - Phase margin of the feedback loop around each squarer input, least of the four
+   * - startup
+     - Time from the end of a 5 us supply ramp until the output stays within 1% of full scale of its settled value, which must lie within 5% of full scale of the product; inputs at zero and at 10 uA
+   * - model_agreement
+     - Largest difference in multiplication error over the grid between the Verilog-A model and the transistors, same corner
+   * - error_corners_stretch
+     - Stretch: multiplication error within 3% of full scale at every corner, trim codes from typical
+   * - ix_feedthrough
+     - Stretch: ix feedthrough to the output at 100 kHz with iy at zero and ix at zero. With ix at +5 to +10 uA it misses -40 dB at ff_hot.
+   * - record_thd
+     - THD of the current reference over a 20 ms record of a 50 Hz rectified sine times a stepped error current (model)
+   * - supply_current_corners
+     - Supply current at every corner, largest over the input range, taken from a transient (transistors); printed only
+   * - translinear_phase_margin
+     - Phase margin of each squarer's translinear loop (loop node to loop-sink gate), least of the four
+   * - boost_phase_margin
+     - Phase margin of the two gain-boost loops of the output cascodes
+   * - servo_phase_margin
+     - Phase margin of the gain servo's integrator loop (integrator node to steering gate)
+   * - replica_phase_margin
+     - Phase margin of the gain servo's replica translinear loop (replica loop node to follower gate)
+   * - offset_step
+     - Offset trim step at IOUT at the trim condition, 50 +- 5 nA
+   * - offset_range
+     - Offset trim range at IOUT each way at the trim condition, 1.55 uA or more
+   * - gain_step_low
+     - Smallest gain trim step at the trim condition, 1 +- 0.2 %
+   * - gain_step_high
+     - Largest gain trim step at the trim condition, 1 +- 0.2 %
+   * - iout_pin_low
+     - Lowest IOUT pin voltage over the grid with the bench load, inside the output compliance range
+   * - iout_pin_high
+     - Highest IOUT pin voltage over the grid with the bench load, inside the output compliance range
+   * - trim_code_drift
+     - Distance of the trim codes found at typical from the committed nominal codes (gain steps plus offset steps)
+   * - squarer_gain_held
+     - Gain error of the multiplier at each corner with the typical codes (budget: trim step and law drift)
+   * - squarer_shape
+     - Largest residual of the grid after a bilinear fit, at each corner (square-law shape)
+   * - headroom
+     - Least VDS - VDsat over every transistor that must stay saturated, loop sinks included, at four input points, at the nominal codes and with every DAC bit set (switches and code inverters, which work in triode, are left out)
 
 .. results:end
 

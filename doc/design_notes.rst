@@ -939,8 +939,8 @@ sign-off run shared the machine.
    * - startup (us, at most 10)
      - no value
      - no value
-     - STARTSS
-     - STARTFF
+     - no value
+     - 8.06
 
 .. list-table:: Bandwidth at the supply and temperature crossings (make crossings, extracted core)
    :header-rows: 1

@@ -438,6 +438,22 @@ operating point shows why: 1.74 of the 1.9 uA tail of the steering pair goes
 to SD, so at G = 15 and ss_cold the servo sits near the top of its IB range,
 where the pair has little gain left. No attempt at either part is recorded.
 
+With the bandwidth attempts kept (G = 4, OS = 34) the bench gives 6.79 us at
+tt and 6.73 us at ff_cold, a value at none of the other corners. At ss_hot
+and ff_hot the settled output is 5.4 and 6.3 %FS above the product. At
+ss_cold the zero-input runs end 120 nA or more from the operating point after
+40 us, so the bench gives no time there either, where it gave 15.8 us before
+(whole sign-off run of 7c7fa01's tree). A probe of the nominal-code
+transient at ss_cold (extracted core, scratch deck outside the project)
+shows IOUT at -190 nA at 20 us and -164 nA at 40 us against -14 nA at both
+times on c37dd90, while the servo's integrator node moves from 0.50 to
+0.84 V between 10 and 40 us in both designs. The output at zero input now
+follows the servo's IB while it settles. The cause was not found in this
+work. At zero input SUMP sits 20 mV above SUMN at ss_cold, against 12 mV
+before (schematic operating points), from the larger standing current in
+SUMP's common-gate device, which puts the squarers' output copies at
+different drain voltages, but that alone was not shown to give 150 nA.
+
 Mismatch yield (mismatch_yield, at least 38 of 40 within 5 %FS)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

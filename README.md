@@ -20,42 +20,42 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI job of commit a3f9273 on a clean clone with an empty HOME (26 minutes for the whole job on 8 cores, SIGNOFF OPEN for the macro with 18 of 24 spec items passed and both planted circuit faults caught, SIGNOFF PASS for the core). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics. Rows that are missed stand in signoff/pending with their reasons. The start-up row reads "not measured" because the bench gives no value at ss_hot and ff_hot, where the settled output misses the product by more than 5 % of full scale. By corner gives the figures that its other corners' runs printed.
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI job of commit af0070b on a clean clone with an empty HOME (32 minutes for the whole job on 8 cores, SIGNOFF OPEN for the macro with 17 of 24 spec items passed and both planted circuit faults caught, SIGNOFF PASS for the core). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics. Rows that are missed stand in signoff/pending with their reasons. The start-up row reads "not measured" because the bench gives no value at ss_cold, ss_hot and ff_hot: at ss_hot and ff_hot the settled output misses the product by more than 5 % of full scale, and at ss_cold the output at zero input has not settled after 40 µs. By corner gives the figures that its other corners' runs printed.
 
 <!-- results:begin -->
 
-Made by `signoff run signoff/siaq.toml` on commit a3f9273, with siaq_core extracted from its layout inside the schematics of the other blocks (signoff's status column says "on the schematic" for every row). Worst is the worst corner or sample, and By corner gives each corner's figure, marked (log) where signoff recorded no value for the row and the figure is the one that corner's run printed. Source says whether a figure comes from the transistors or from the Verilog-A model. The rows are explained below the table.
+Made by `signoff run signoff/siaq.toml` on commit af0070b, with siaq_core extracted from its layout inside the schematics of the other blocks (signoff's status column says "on the schematic" for every row). Worst is the worst corner or sample, and By corner gives each corner's figure, marked (log) where signoff recorded no value for the row and the figure is the one that corner's run printed. Source says whether a figure comes from the transistors or from the Verilog-A model. The rows are explained below the table.
 
 | Row | Limit | Worst | Unit | Where | Status | By corner | Source |
 |---|---|---|---|---|---|---|---|
-| error_typical | at most 1.5 | 0.6076 | %FS | tt | met on the schematic | tt 0.6076 | transistors, extracted core |
-| error_corners | at most 5 | 6.3702 | %FS | ff_hot | missed on the schematic | tt 0.6076, ss_cold 3.853, ss_hot 5.323, ff_cold 4.633, ff_hot 6.37 | transistors, extracted core |
+| error_typical | at most 1.5 | 0.6413 | %FS | tt | met on the schematic | tt 0.6413 | transistors, extracted core |
+| error_corners | at most 5 | 6.4167 | %FS | ff_hot | missed on the schematic | tt 0.6413, ss_cold 3.902, ss_hot 5.334, ff_cold 4.518, ff_hot 6.417 | transistors, extracted core |
 | mismatch_yield | at least 0.95 | 0 |  | ss_cold, mean of 40 samples | missed on the schematic | ss_cold 0 (mean of 40 samples) | transistors, extracted core |
-| squarer_zin | at most 250 | 192.63 | ohm | ss_hot | met on the schematic | tt 121, ss_cold 159.4, ss_hot 192.6, ff_cold 90.45, ff_hot 145.7 | transistors, extracted core |
-| output_zout | at least 20 | 34.703 | Mohm | ss_cold | met on the schematic | tt 356.1, ss_cold 34.7, ss_hot 237.3, ff_cold 202.1, ff_hot 325.9 | transistors, extracted core |
-| bandwidth | at least 10 | 10.377 | MHz | ss_hot | met on the schematic | tt 14, ss_cold 14.63, ss_hot 10.38, ff_cold 18.8, ff_hot 13.11 | transistors, extracted core |
-| supply_current | at most 0.9 | 0.96388 | mA | tt | missed on the schematic | tt 0.9639 | transistors, extracted core |
-| squarer_phase_margin | at least 55 | 62.21 | deg | ff_cold | met on the schematic | tt 63.95, ss_cold 63.05, ss_hot 66.19, ff_cold 62.21, ff_hot 64.91 | transistors, extracted core |
-| startup | at most 10 |  | us |  | not measured | tt 6.811 (log), ss_cold 15.79 (log), ss_hot no value, ff_cold 6.873 (log), ff_hot no value | transistors, extracted core |
-| model_agreement | at most 0.5 | 0.0701 | %FS | ff_hot | met on the schematic | tt 0.0301, ss_cold 0.0233, ss_hot 0.0695, ff_cold 0.0335, ff_hot 0.0701 | model against the transistors |
-| error_corners_stretch | at most 3 | 6.3702 | %FS | ff_hot | missed on the schematic (stretch) | tt 0.6076, ss_cold 3.853, ss_hot 5.323, ff_cold 4.633, ff_hot 6.37 | transistors, extracted core |
-| ix_feedthrough | at most -40 | -40.753 | dB | ff_hot | met on the schematic (stretch) | tt -73.65, ss_cold -42.4, ss_hot -49.45, ff_cold -53.74, ff_hot -40.75 | transistors, extracted core |
-| record_thd | no limit | 0.0629 | % | tt | measured on the schematic (stretch) | tt 0.0629 | model |
-| supply_current_corners | at most 0.9 | 0.99484 | mA | ff_cold | missed on the schematic (stretch) | tt 0.9639, ss_cold 0.9593, ss_hot 0.9363, ff_cold 0.9948, ff_hot 0.9631 | transistors, extracted core |
-| translinear_phase_margin | at least 55 | 56.8 | deg | ff_hot | met on the schematic | tt 57.82, ss_cold 60.02, ss_hot 59.98, ff_cold 56.83, ff_hot 56.8 | transistors, extracted core |
-| boost_phase_margin | at least 55 | 85.78 | deg | ff_cold | met on the schematic | tt 86.23, ss_cold 86.8, ss_hot 86.96, ff_cold 85.78, ff_hot 86.04 | transistors, extracted core |
-| servo_phase_margin | at least 55 | 63.2 | deg | ss_hot | met on the schematic | tt 70.92, ss_cold 80.12, ss_hot 63.2, ff_cold 76.21, ff_hot 64.4 | transistors, extracted core |
-| replica_phase_margin | at least 55 | 58.99 | deg | ff_hot | met on the schematic | tt 61.15, ss_cold 64.79, ss_hot 63.32, ff_cold 60.07, ff_hot 58.99 | transistors, extracted core |
-| offset_step | at least 45, at most 55 | 54.028 | nA | ff_hot temp=27 vdd=1.8 | met on the schematic | tt 53.3, ss_cold 52.25, ff_hot 54.03 | transistors, extracted core |
-| offset_range | at least 1.55 | 1.6171 | uA | ss_cold temp=27 vdd=1.8 | met on the schematic | tt 1.649, ss_cold 1.617, ff_hot 1.671 | transistors, extracted core |
-| gain_step_low | at least 0.8 | 0.98623 | % | ss_cold temp=27 vdd=1.8 | met on the schematic | tt 0.9909, ss_cold 0.9862, ff_hot 1.001 | transistors, extracted core |
-| gain_step_high | at most 1.2 | 1.1979 | % | ff_hot temp=27 vdd=1.8 | met on the schematic | tt 1.136, ss_cold 1.119, ff_hot 1.198 | transistors, extracted core |
+| squarer_zin | at most 250 | 194.18 | ohm | ss_hot | met on the schematic | tt 122.3, ss_cold 160.2, ss_hot 194.2, ff_cold 91.76, ff_hot 147.6 | transistors, extracted core |
+| output_zout | at least 20 | 30.518 | Mohm | ss_cold | met on the schematic | tt 244.7, ss_cold 30.52, ss_hot 143.7, ff_cold 161.5, ff_hot 199.2 | transistors, extracted core |
+| bandwidth | at least 10 | 9.7912 | MHz | ss_hot | missed on the schematic | tt 13.66, ss_cold 14.77, ss_hot 9.791, ff_cold 18.09, ff_hot 12 | transistors, extracted core |
+| supply_current | at most 0.9 | 0.97379 | mA | tt | missed on the schematic | tt 0.9738 | transistors, extracted core |
+| squarer_phase_margin | at least 55 | 62.24 | deg | ff_cold | met on the schematic | tt 63.97, ss_cold 63.06, ss_hot 66.21, ff_cold 62.24, ff_hot 64.95 | transistors, extracted core |
+| startup | at most 10 |  | us |  | not measured | tt 6.788 (log), ss_cold no value, ss_hot no value, ff_cold 6.73 (log), ff_hot no value | transistors, extracted core |
+| model_agreement | at most 0.5 | 0.0606 | %FS | ss_hot | met on the schematic | tt 0.0262, ss_cold 0.0201, ss_hot 0.0606, ff_cold 0.0475, ff_hot 0.0595 | model against the transistors |
+| error_corners_stretch | at most 3 | 6.4167 | %FS | ff_hot | missed on the schematic (stretch) | tt 0.6413, ss_cold 3.902, ss_hot 5.334, ff_cold 4.518, ff_hot 6.417 | transistors, extracted core |
+| ix_feedthrough | at most -40 | -40.998 | dB | ff_hot | met on the schematic (stretch) | tt -68.19, ss_cold -42.19, ss_hot -50.41, ff_cold -53.44, ff_hot -41 | transistors, extracted core |
+| record_thd | no limit | 0.5068 | % | tt | measured on the schematic (stretch) | tt 0.5068 | model |
+| supply_current_corners | at most 0.9 | 1.0052 | mA | ff_cold | missed on the schematic (stretch) | tt 0.9738, ss_cold 0.9702, ss_hot 0.9457, ff_cold 1.005, ff_hot 0.9721 | transistors, extracted core |
+| translinear_phase_margin | at least 55 | 56.84 | deg | ff_cold | met on the schematic | tt 57.82, ss_cold 60.01, ss_hot 59.98, ff_cold 56.84, ff_hot 56.89 | transistors, extracted core |
+| boost_phase_margin | at least 55 | 87.24 | deg | ff_cold | met on the schematic | tt 87.53, ss_cold 87.99, ss_hot 88.06, ff_cold 87.24, ff_hot 87.38 | transistors, extracted core |
+| servo_phase_margin | at least 55 | 63.28 | deg | ss_hot | met on the schematic | tt 70.98, ss_cold 80.1, ss_hot 63.28, ff_cold 76.25, ff_hot 64.55 | transistors, extracted core |
+| replica_phase_margin | at least 55 | 58.97 | deg | ff_hot | met on the schematic | tt 61.13, ss_cold 64.77, ss_hot 63.3, ff_cold 60.06, ff_hot 58.97 | transistors, extracted core |
+| offset_step | at least 45, at most 55 | 54.081 | nA | ff_hot temp=27 vdd=1.8 | met on the schematic | tt 53.34, ss_cold 52.28, ff_hot 54.08 | transistors, extracted core |
+| offset_range | at least 1.55 | 1.6178 | uA | ss_cold temp=27 vdd=1.8 | met on the schematic | tt 1.65, ss_cold 1.618, ff_hot 1.671 | transistors, extracted core |
+| gain_step_low | at least 0.8 | 0.98606 | % | ss_cold temp=27 vdd=1.8 | met on the schematic | tt 0.9905, ss_cold 0.9861, ff_hot 1 | transistors, extracted core |
+| gain_step_high | at most 1.2 | 1.1923 | % | ff_hot temp=27 vdd=1.8 | met on the schematic | tt 1.134, ss_cold 1.118, ff_hot 1.192 | transistors, extracted core |
 | iout_pin_low | at least 0.5 | 0.666 | V | ff_hot | met on the schematic | tt 0.725, ss_cold 0.775, ss_hot 0.701, ff_cold 0.742, ff_hot 0.666 | transistors, extracted core |
-| iout_pin_high | at most 1.2 | 0.924 | V | ss_cold | met on the schematic | tt 0.902, ss_cold 0.924, ss_hot 0.912, ff_cold 0.899, ff_hot 0.889 | transistors, extracted core |
+| iout_pin_high | at most 1.2 | 0.924 | V | ss_cold | met on the schematic | tt 0.902, ss_cold 0.924, ss_hot 0.912, ff_cold 0.9, ff_hot 0.889 | transistors, extracted core |
 | trim_code_drift | at most 0 | 0 |  | tt | met on the schematic | tt 0 | transistors, extracted core |
-| squarer_gain_held | at most 2.15 | 4.6945 | % | ss_hot | missed on the schematic | tt 0.5043, ss_cold 2.218, ss_hot 4.694, ff_cold 3.506, ff_hot 4.273 | transistors, extracted core |
-| squarer_shape | at most 0.5 | 0.547 | %FS | ff_cold | missed on the schematic | tt 0.2789, ss_cold 0.3112, ss_hot 0.1864, ff_cold 0.547, ff_hot 0.2155 | transistors, extracted core |
-| headroom | at least 50 | 59.7 | mV | ff_hot | met on the schematic | tt 81.9, ss_cold 77.3, ss_hot 62.6, ff_cold 68.8, ff_hot 59.7 | transistors, extracted core |
+| squarer_gain_held | at most 2.15 | 4.8303 | % | ss_hot | missed on the schematic | tt 0.6236, ss_cold 2.124, ss_hot 4.83, ff_cold 3.373, ff_hot 4.412 | transistors, extracted core |
+| squarer_shape | at most 0.5 | 0.6081 | %FS | ff_cold | missed on the schematic | tt 0.324, ss_cold 0.347, ss_hot 0.2842, ff_cold 0.6081, ff_hot 0.3286 | transistors, extracted core |
+| headroom | at least 50 | 54 | mV | ss_hot | met on the schematic | tt 81.9, ss_cold 77.3, ss_hot 54, ff_cold 68.8, ff_hot 59.7 | transistors, extracted core |
 
 | Row | What it holds |
 |---|---|
@@ -118,13 +118,13 @@ make check     # unit tests, then the whole sign-off run
 
 `make demo` runs on the schematic: every block, the core included, comes from cells/, and no extracted netlist is used. It trims at tt, 1.8 V and 27 °C, prints the codes it found and the largest error over the grid, and writes build/demo/error_surface.png. Its figure is therefore not the one of the typical error row, which simulates the extracted core.
 
-`make check` compiles the model, runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml and on signoff/core.toml side by side, and prints both logs when both have ended. In the CI job of commit a3f9273 the macro's spec rows took 22 minutes and its two faults 3 minutes, with the 40 mismatch samples and the five start-up transients (eight 40 µs runs at a 10 ns step a corner, about 10 minutes each) taking most of it, while the core's checks took about 3 minutes beside them. The whole job took 26 minutes (25 minutes on 2a62c32, with the same figures). CI runs `.ci/run`, which installs make and Python's venv where they are missing, checks that the tools below are on the PATH, runs `make check` and prints signoff/pending. Python packages go into a virtual environment under build/venv.
+`make check` compiles the model, runs `python3 -m pytest -q tests`, draws the core and then runs `signoff run` on signoff/siaq.toml and on signoff/core.toml side by side, and prints both logs when both have ended. In the CI job of commit af0070b the macro's spec rows took 27 minutes and its two faults 4 minutes, with the 40 mismatch samples and the five start-up transients taking most of it, while the core's checks took about 3 minutes beside them. The whole job took 32 minutes. CI runs `.ci/run`, which installs make and Python's venv where they are missing, checks that the tools below are on the PATH, runs `make check` and prints signoff/pending. Python packages go into a virtual environment under build/venv.
 
 The sign-off run also plants two circuit faults, each a patch applied to a copy, and checks that the typical error row catches each. In tests/faults/splitter_copy_width.patch one of the splitter's copy units into squarer 2 is drawn twice as wide. In tests/faults/gain_dac_fixed_unit.patch the last unit of the gain DAC's fixed branch has its drain on the reference diode, which lowers I_G by about 18 % and moves the model's fitted gain from 1.015 to 0.833 at tt (`signoff sim signoff/siaq.toml model --corner tt` on a patched copy of commit 2fce614, against 1.015 unpatched in `make datasheet` on the same commit; the typical error row read 14.35 %FS there). Both faults sit outside siaq_core because the core is simulated from its extraction, which a schematic patch does not reach.
 
 The two trim DACs also have block benches, benches/dac_gain.sp and benches/dac_offset.sp, plain ngspice decks run by hand from the repository root (`ngspice -b benches/dac_gain.sp`). They are not part of the sign-off run.
 
-Other targets: `make model` compiles the Verilog-A model, `make datasheet` runs the model bench at the five corners and draws the datasheet's curves, `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make supply` prints the supply current path by path, `make pelgrom` and `make budget` give the Pelgrom constants and the mismatch budget, `make crossings` runs the blocks' shortest benches at the supply and passive crossings, `make law` prints the law coefficient of the squarer's matched loop over inversion level at the five corners, and `make gain-drift` splits the gain's drift over the corners into its ratios on the schematic.
+Other targets: `make model` compiles the Verilog-A model, `make datasheet` runs the model bench at the five corners and draws the datasheet's curves, `make gmid` builds the gm/ID tables and their figures, `make trim` writes the nominal trim codes, `make supply` prints the supply current path by path, `make pelgrom` and `make budget` give the Pelgrom constants and the mismatch budget, `make crossings` runs the blocks' shortest benches at the supply and passive crossings and the bandwidth at every crossing of supply and temperature with tt, ss and ff, `make law` prints the law coefficient of the squarer's matched loop over inversion level at the five corners, and `make gain-drift` splits the gain's drift over the corners into its ratios on the schematic.
 
 ## Model
 
