@@ -25,10 +25,14 @@ XM3o OUT G1 X VSS sky130_fd_pr__nfet_01v8_lvt w=9.75 l=3 nf=1 ad=2.83 as=2.83 pd
 * Ib return, folded through nfets
 * IF brings 33 uA, M4 takes Ib, and the rest is copied out of the input node, so that
 * Ia - Ib = u at the loop node and the copy doubles as the cascode's standing current.
-* Strong inversion (gm/ID = 7 at 17 uA) keeps IF high enough for M4 at 125 C, and
-* L = 2 keeps the fold's pole near 100 MHz at 5 uA.
-XNq IF IF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XNqc IN IF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* Strong inversion (gm/ID = 7 at 17 uA) keeps IF high enough for M4 at 125 C. The fold
+* is in the translinear loop's second path (X, G2, M4, IF, IN, LOOP), which is strongest
+* when M4 carries most of the current (u = -20 uA, the fold at 7 uA). 1.5/1 has under a
+* third of the gate load of 2.5/2, which gave the loop about 2.6 degrees more margin at ff,
+* and a VGS 15 mV lower at 27 uA at ss_hot, where 1.25/1 sat 43 mV higher and left the
+* IF sources 49 mV over VDsat. The price is 1.8 times the copy's sigma.
+XNq IF IF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNqc IN IF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * loop sink behind a follower
 * The follower drops LOOP by one VGS, so the loop node clears the input cascode while
@@ -40,12 +44,14 @@ XNsf SG SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=
 XNsb SB SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPsb SB PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs X SG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* dominant pole of the translinear loop, 7.5 pF, crossover near 16 MHz
-XCla LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-XClb LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-XClc LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-XCld LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
-XCle LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+* dominant pole of the translinear loop, 7.4 pF at typical
+* Sized together with the drawn core's wiring on LOOP (about 0.44 pF) for the loop margin
+* at ff with the MIM low and the bandwidth at ss, 125 C with the MIM high.
+XCla LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XClb LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XClc LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCld LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCle LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * ground-side node, flipped voltage follower from the servo's FV reference
 * Mf runs at 5 uA in weak inversion, Mfb sinks IB + Ib + 5 uA (22 to 42 uA).

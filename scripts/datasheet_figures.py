@@ -173,6 +173,11 @@ def rising(values, path, name):
         raise RunError(f"{path}: {name} does not rise")
 
 
+def not_falling(values, path, name):
+    if np.any(np.diff(values) < 0):
+        raise RunError(f"{path}: {name} falls")
+
+
 def positive(values, path, name):
     if np.any(values <= 0):
         raise RunError(f"{path}: {name} holds a value that is not positive")
@@ -259,7 +264,8 @@ def read_run(runs, corner):
         name, header = RECORD_TABLE
         path = folder / name
         run["record"] = read_table(path, header, 1000)
-        rising(run["record"]["time_s"], path, "time_s")
+        # the transient may land twice on the time of an iy step
+        not_falling(run["record"]["time_s"], path, "time_s")
     return run
 
 
