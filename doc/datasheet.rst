@@ -70,7 +70,7 @@ no trim removes that.
 
 .. input-levels:begin
 
-Written by scripts/datasheet_figures.py from the dc sweeps of the model bench runs of ``make datasheet`` on commit 7c7fa01 (extracted core).
+Written by scripts/datasheet_figures.py from the dc sweeps of the model bench runs of ``make datasheet`` on commit 75d90e1 (extracted core).
 
 .. list-table:: Input pin level V_IN
    :header-rows: 1
@@ -118,7 +118,7 @@ covers.
 
 .. results:begin
 
-Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on commit af0070b, with siaq_core extracted from its layout inside the schematics of the other blocks.
+Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on commit 75d90e1, with siaq_core extracted from its layout inside the schematics of the other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -133,19 +133,19 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
      - Source
    * - error_typical
      - at most 1.5
-     - 0.6413
+     - 0.5921
      - %FS
      - tt
      - met on the schematic
-     - tt 0.6413
+     - tt 0.5921
      - transistors, extracted core
    * - error_corners
      - at most 5
-     - 6.4167
+     - 5.9527
      - %FS
-     - ff_hot
+     - ff_cold
      - missed on the schematic
-     - tt 0.6413, ss_cold 3.902, ss_hot 5.334, ff_cold 4.518, ff_hot 6.417
+     - tt 0.5921, ss_cold 4.876, ss_hot 4.925, ff_cold 5.953, ff_hot 5.779
      - transistors, extracted core
    * - mismatch_yield
      - at least 0.95
@@ -157,43 +157,43 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
      - transistors, extracted core
    * - squarer_zin
      - at most 250
-     - 194.18
+     - 203.91
      - ohm
      - ss_hot
      - met on the schematic
-     - tt 122.3, ss_cold 160.2, ss_hot 194.2, ff_cold 91.76, ff_hot 147.6
+     - tt 128.8, ss_cold 168.8, ss_hot 203.9, ff_cold 97.51, ff_hot 155.3
      - transistors, extracted core
    * - output_zout
      - at least 20
-     - 30.518
+     - 30.671
      - Mohm
      - ss_cold
      - met on the schematic
-     - tt 244.7, ss_cold 30.52, ss_hot 143.7, ff_cold 161.5, ff_hot 199.2
+     - tt 245.6, ss_cold 30.67, ss_hot 144.2, ff_cold 162.4, ff_hot 200.1
      - transistors, extracted core
    * - bandwidth
      - at least 10
-     - 9.7912
+     - 10.431
      - MHz
      - ss_hot
-     - missed on the schematic
-     - tt 13.66, ss_cold 14.77, ss_hot 9.791, ff_cold 18.09, ff_hot 12
+     - met on the schematic
+     - tt 14.6, ss_cold 15.9, ss_hot 10.43, ff_cold 19.5, ff_hot 12.83
      - transistors, extracted core
    * - supply_current
      - at most 0.9
-     - 0.97379
+     - 0.97618
      - mA
      - tt
      - missed on the schematic
-     - tt 0.9738
+     - tt 0.9762
      - transistors, extracted core
    * - squarer_phase_margin
      - at least 55
-     - 62.24
+     - 61.95
      - deg
      - ff_cold
      - met on the schematic
-     - tt 63.97, ss_cold 63.06, ss_hot 66.21, ff_cold 62.24, ff_hot 64.95
+     - tt 63.71, ss_cold 62.56, ss_hot 66.02, ff_cold 61.95, ff_hot 64.88
      - transistors, extracted core
    * - startup
      - at most 10
@@ -201,127 +201,127 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
      - us
      -
      - not measured
-     - tt 6.788 (log), ss_cold no value, ss_hot no value, ff_cold 6.73 (log), ff_hot no value
+     - tt 6.77 (log), ss_cold no value, ss_hot 7.201 (log), ff_cold 6.761 (log), ff_hot no value
      - transistors, extracted core
    * - model_agreement
      - at most 0.5
-     - 0.0606
+     - 0.0608
      - %FS
-     - ss_hot
+     - ff_cold
      - met on the schematic
-     - tt 0.0262, ss_cold 0.0201, ss_hot 0.0606, ff_cold 0.0475, ff_hot 0.0595
+     - tt 0.0264, ss_cold 0.0203, ss_hot 0.0574, ff_cold 0.0608, ff_hot 0.0591
      - model against the transistors
    * - error_corners_stretch
      - at most 3
-     - 6.4167
+     - 5.9527
      - %FS
-     - ff_hot
+     - ff_cold
      - missed on the schematic (stretch)
-     - tt 0.6413, ss_cold 3.902, ss_hot 5.334, ff_cold 4.518, ff_hot 6.417
+     - tt 0.5921, ss_cold 4.876, ss_hot 4.925, ff_cold 5.953, ff_hot 5.779
      - transistors, extracted core
    * - ix_feedthrough
      - at most -40
-     - -40.998
+     - -41.051
      - dB
      - ff_hot
      - met on the schematic (stretch)
-     - tt -68.19, ss_cold -42.19, ss_hot -50.41, ff_cold -53.44, ff_hot -41
+     - tt -68.67, ss_cold -42.28, ss_hot -50.45, ff_cold -53.56, ff_hot -41.05
      - transistors, extracted core
    * - record_thd
      - no limit
-     - 0.5068
+     - 0.2612
      - %
      - tt
      - measured on the schematic (stretch)
-     - tt 0.5068
+     - tt 0.2612
      - model
    * - supply_current_corners
      - at most 0.9
-     - 1.0052
+     - 1.0079
      - mA
      - ff_cold
      - missed on the schematic (stretch)
-     - tt 0.9738, ss_cold 0.9702, ss_hot 0.9457, ff_cold 1.005, ff_hot 0.9721
+     - tt 0.9762, ss_cold 0.9727, ss_hot 0.9478, ff_cold 1.008, ff_hot 0.9743
      - transistors, extracted core
    * - translinear_phase_margin
      - at least 55
-     - 56.84
+     - 58.16
      - deg
-     - ff_cold
+     - ff_hot
      - met on the schematic
-     - tt 57.82, ss_cold 60.01, ss_hot 59.98, ff_cold 56.84, ff_hot 56.89
+     - tt 59.51, ss_cold 61.79, ss_hot 61.26, ff_cold 58.7, ff_hot 58.16
      - transistors, extracted core
    * - boost_phase_margin
      - at least 55
-     - 87.24
+     - 87.2
      - deg
      - ff_cold
      - met on the schematic
-     - tt 87.53, ss_cold 87.99, ss_hot 88.06, ff_cold 87.24, ff_hot 87.38
+     - tt 87.5, ss_cold 87.96, ss_hot 88.03, ff_cold 87.2, ff_hot 87.35
      - transistors, extracted core
    * - servo_phase_margin
      - at least 55
-     - 63.28
+     - 64.25
      - deg
      - ss_hot
      - met on the schematic
-     - tt 70.98, ss_cold 80.1, ss_hot 63.28, ff_cold 76.25, ff_hot 64.55
+     - tt 72.43, ss_cold 82.36, ss_hot 64.25, ff_cold 77.98, ff_hot 65.48
      - transistors, extracted core
    * - replica_phase_margin
      - at least 55
-     - 58.97
+     - 58.84
      - deg
      - ff_hot
      - met on the schematic
-     - tt 61.13, ss_cold 64.77, ss_hot 63.3, ff_cold 60.06, ff_hot 58.97
+     - tt 61.08, ss_cold 64.78, ss_hot 63.22, ff_cold 60, ff_hot 58.84
      - transistors, extracted core
    * - offset_step
      - at least 45, at most 55
-     - 54.081
+     - 54.047
      - nA
      - ff_hot temp=27 vdd=1.8
      - met on the schematic
-     - tt 53.34, ss_cold 52.28, ff_hot 54.08
+     - tt 53.32, ss_cold 52.27, ff_hot 54.05
      - transistors, extracted core
    * - offset_range
      - at least 1.55
-     - 1.6178
+     - 1.6172
      - uA
      - ss_cold temp=27 vdd=1.8
      - met on the schematic
-     - tt 1.65, ss_cold 1.618, ff_hot 1.671
+     - tt 1.649, ss_cold 1.617, ff_hot 1.67
      - transistors, extracted core
    * - gain_step_low
      - at least 0.8
-     - 0.98606
+     - 0.97969
      - %
      - ss_cold temp=27 vdd=1.8
      - met on the schematic
-     - tt 0.9905, ss_cold 0.9861, ff_hot 1
+     - tt 0.984, ss_cold 0.9797, ff_hot 0.9942
      - transistors, extracted core
    * - gain_step_high
      - at most 1.2
-     - 1.1923
+     - 1.1917
      - %
      - ff_hot temp=27 vdd=1.8
      - met on the schematic
-     - tt 1.134, ss_cold 1.118, ff_hot 1.192
+     - tt 1.127, ss_cold 1.11, ff_hot 1.192
      - transistors, extracted core
    * - iout_pin_low
      - at least 0.5
-     - 0.666
+     - 0.667
      - V
      - ff_hot
      - met on the schematic
-     - tt 0.725, ss_cold 0.775, ss_hot 0.701, ff_cold 0.742, ff_hot 0.666
+     - tt 0.726, ss_cold 0.775, ss_hot 0.702, ff_cold 0.743, ff_hot 0.667
      - transistors, extracted core
    * - iout_pin_high
      - at most 1.2
-     - 0.924
+     - 0.923
      - V
      - ss_cold
      - met on the schematic
-     - tt 0.902, ss_cold 0.924, ss_hot 0.912, ff_cold 0.9, ff_hot 0.889
+     - tt 0.901, ss_cold 0.923, ss_hot 0.912, ff_cold 0.898, ff_hot 0.888
      - transistors, extracted core
    * - trim_code_drift
      - at most 0
@@ -333,27 +333,27 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
      - transistors, extracted core
    * - squarer_gain_held
      - at most 2.15
-     - 4.8303
+     - 4.5732
      - %
-     - ss_hot
+     - ff_cold
      - missed on the schematic
-     - tt 0.6236, ss_cold 2.124, ss_hot 4.83, ff_cold 3.373, ff_hot 4.412
+     - tt 0.1974, ss_cold 3.197, ss_hot 4.351, ff_cold 4.573, ff_hot 3.681
      - transistors, extracted core
    * - squarer_shape
      - at most 0.5
-     - 0.6081
+     - 0.6779
      - %FS
      - ff_cold
      - missed on the schematic
-     - tt 0.324, ss_cold 0.347, ss_hot 0.2842, ff_cold 0.6081, ff_hot 0.3286
+     - tt 0.357, ss_cold 0.3621, ss_hot 0.2922, ff_cold 0.6779, ff_hot 0.3401
      - transistors, extracted core
    * - headroom
      - at least 50
-     - 54
+     - 55.6
      - mV
      - ss_hot
      - met on the schematic
-     - tt 81.9, ss_cold 77.3, ss_hot 54, ff_cold 68.8, ff_hot 59.7
+     - tt 85.1, ss_cold 79.5, ss_hot 55.6, ff_cold 71.7, ff_hot 61.6
      - transistors, extracted core
 
 .. list-table:: What each row holds
@@ -372,7 +372,7 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
    * - output_zout
      - Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core)
    * - bandwidth
-     - Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 to 10 uA (extracted core). With iy at +10 uA it is below 10 MHz at ss_hot (1.62 V, 125 C).
+     - Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 to 10 uA (extracted core). At every corner the least is at iy = +10 uA.
    * - supply_current
      - Supply current at typical, largest over the input range, taken from a transient (transistors)
    * - squarer_phase_margin
@@ -420,9 +420,10 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
 
 .. results:end
 
-The start-up bench gives no value at ss_hot and ff_hot, where the settled
-output misses the product by more than 5 %FS because of the gain drift, and
-the By corner column gives its figure at the other corners. The trim step and range rows
+The start-up bench gives no value at ff_hot, where the settled output
+misses the product by more than 5 %FS because of the gain drift, and at
+ss_cold, where the output at zero input has not settled after 40 us. The By
+corner column gives its figure at the other corners. The trim step and range rows
 are simulated at each process corner, with the supply at 1.8 V and the
 temperature at 27 C.
 
@@ -455,7 +456,7 @@ Trim is done once, at 1.8 V and 27 C, with the application's own IBIAS source:
    IOUT nearest zero.
 
 For example, OS = 33 (OS[5] = 1, magnitude 1) subtracts 50 nA at IOUT. The
-nominal codes found at tt on the extracted core are G = 4 and OS = 33. They
+nominal codes found at tt on the extracted core are G = 6 and OS = 34. They
 are written to benches/trim_codes.spice by ``make trim``, and the rows held at
 every corner and the curves below use them. siaq/trim.py carries out both
 searches on a testbench. It starts from the nominal codes and walks by secant
@@ -465,7 +466,7 @@ Main curves
 -----------
 
 Every curve below was written by scripts/datasheet_figures.py from the model
-bench (benches/model.py) of ``make datasheet`` on commit 7c7fa01. The bench
+bench (benches/model.py) of ``make datasheet`` on commit 75d90e1. The bench
 simulates siaq_core extracted from its layout, inside the schematics of the
 other blocks, at the nominal codes, and fits the model at the same corner.
 
@@ -473,32 +474,32 @@ other blocks, at the nominal codes, and fits the model at the same corner.
 
    Multiplication error after trim over the 21 by 21 grid at tt, 1.8 V and
    27 C, transistors with the extracted core. ``make datasheet`` on commit
-   7c7fa01, model bench at tt. The surface is mostly a gain residue, positive
-   where ix and iy have the same sign, with a smaller even part on top. That
-   is why the largest error, 0.64 %FS at ix = iy = 10 uA, is nearly twice
-   the error at the opposite corners of the grid.
+   75d90e1, model bench at tt. The largest error, 0.59 %FS, stands at the
+   two corners where ix and iy have opposite signs. At the corners where
+   they share a sign it is -0.08 and -0.17 %FS, and along the axes it stays
+   within 0.11 %FS.
 
 .. figure:: figures/error_corners.png
 
    Largest error over the grid at each corner with the codes from tt, from
    the transistors (extracted core) and from the model fitted at that corner.
-   ``make datasheet`` on commit 7c7fa01, model bench at the five corners. The
+   ``make datasheet`` on commit 75d90e1, model bench at the five corners. The
    transistor figures are those of the error row at every corner. Most of
-   each is gain error, as the model's gain term of 0.977 to 1.055 over the
+   each is gain error, as the model's gain term of 0.965 to 1.051 over the
    corners shows (parameter table below).
 
 .. figure:: figures/pin_impedance.png
 
    Impedance of the IX and IY pins from 1 Hz to 100 MHz with both inputs at
    zero, transistors with the extracted core. ``make datasheet`` on commit
-   7c7fa01, model bench at the five corners. The bench source's own 1 Mohm
+   75d90e1, model bench at the five corners. The bench source's own 1 Mohm
    in parallel with 200 fF is taken out.
 
 .. figure:: figures/output_impedance.png
 
    Output impedance at 1 kHz against the IOUT pin voltage with both inputs at
    zero, transistors with the extracted core. ``make datasheet`` on commit
-   7c7fa01, model bench at the five corners. The output impedance row also
+   75d90e1, model bench at the five corners. The output impedance row also
    takes full-scale inputs and reads lower there.
 
 .. figure:: figures/iy_response.png
@@ -506,7 +507,7 @@ other blocks, at the nominal codes, and fits the model at the same corner.
    Response from iy to IOUT with ix at 10 uA and iy at the level of the
    five (-10, -5, 0, 5 and 10 uA) where the transistors are slowest,
    transistors with the extracted core (solid, with their -3 dB frequency)
-   and the model (dotted). ``make datasheet`` on commit 7c7fa01, model bench
+   and the model (dotted). ``make datasheet`` on commit 75d90e1, model bench
    at the five corners.
 
 .. figure:: figures/power_factor_record.png
@@ -514,7 +515,7 @@ other blocks, at the nominal codes, and fits the model at the same corner.
    Power-factor record on the model at tt, 1.8 V and 27 C, with a 50 Hz
    rectified line of 10 uA peak on ix and iy stepped to 2, 5 and 8 uA, each
    held for two line cycles. IOUT is shown unfolded with the line's
-   polarity. ``make datasheet`` on commit 7c7fa01, model bench at tt.
+   polarity. ``make datasheet`` on commit 75d90e1, model bench at tt.
 
 Layout
 ------
@@ -604,7 +605,7 @@ because the macro is symmetric in ix and iy and no mismatch is simulated here.
 
 .. model-parameters:begin
 
-Written by scripts/datasheet_figures.py from the model bench runs of ``make datasheet`` on commit 7c7fa01.
+Written by scripts/datasheet_figures.py from the model bench runs of ``make datasheet`` on commit 75d90e1.
 
 .. list-table:: Model parameters at each corner, nominal codes
    :header-rows: 1
@@ -619,88 +620,88 @@ Written by scripts/datasheet_figures.py from the model bench runs of ``make data
      - ff_hot, 1.98 V, 125 C
    * - gain
      -
-     - 1.016
-     - 0.9884
-     - 1.055
-     - 0.977
-     - 1.052
+     - 1.008
+     - 0.9777
+     - 1.051
+     - 0.9652
+     - 1.045
    * - c0 (as offset at IOUT)
      - nA
-     - -15
-     - -31.92
-     - -51.21
-     - 36.93
-     - -31.06
+     - -6.578
+     - -24.79
+     - -45.16
+     - 50.97
+     - -22.75
    * - kx2
      - 10^-3
-     - -0.06114
-     - -0.2017
-     - -0.08561
-     - -0.02416
-     - 0.2522
+     - -0.06228
+     - -0.1976
+     - -0.08558
+     - -0.02889
+     - 0.2391
    * - kx3
      - 10^-3
-     - -2.087
-     - -3.106
-     - 0.9642
-     - -4.153
-     - 0.09365
+     - -2.294
+     - -3.209
+     - 0.9393
+     - -4.449
+     - -0.09158
    * - ky2
      - 10^-3
-     - -0.06114
-     - -0.2017
-     - -0.08561
-     - -0.02416
-     - 0.2522
+     - -0.06228
+     - -0.1976
+     - -0.08558
+     - -0.02889
+     - 0.2391
    * - ky3
      - 10^-3
-     - -2.087
-     - -3.106
-     - 0.9642
-     - -4.153
-     - 0.09365
+     - -2.294
+     - -3.209
+     - 0.9393
+     - -4.449
+     - -0.09158
    * - ex1
      - 10^-3
-     - 0.2859
-     - -2.012
-     - 0.2843
-     - 0.714
-     - 3.119
+     - 0.2839
+     - -1.992
+     - 0.2822
+     - 0.7081
+     - 3.098
    * - ex2
      - 10^-3
-     - 1.292
-     - 1.014
-     - 0.9243
-     - 2.288
-     - 1.367
+     - 1.422
+     - 1.086
+     - 0.9943
+     - 2.623
+     - 1.535
    * - ex3
      - 10^-3
-     - -0.001084
-     - 0.006358
-     - -0.009754
-     - -0.001364
-     - -0.01086
+     - -0.001079
+     - 0.00604
+     - -0.008967
+     - -0.001293
+     - -0.008467
    * - ey1
      - 10^-3
-     - 0.2859
-     - -2.012
-     - 0.2843
-     - 0.714
-     - 3.119
+     - 0.2839
+     - -1.992
+     - 0.2822
+     - 0.7081
+     - 3.098
    * - ey2
      - 10^-3
-     - 1.292
-     - 1.014
-     - 0.9243
-     - 2.288
-     - 1.367
+     - 1.422
+     - 1.086
+     - 0.9943
+     - 2.623
+     - 1.535
    * - ey3
      - 10^-3
-     - -0.001084
-     - 0.006358
-     - -0.009754
-     - -0.001364
-     - -0.01086
+     - -0.001079
+     - 0.00604
+     - -0.008967
+     - -0.001293
+     - -0.008467
    * - vinx
      - V
      - 0.6563
@@ -742,7 +743,7 @@ Written by scripts/datasheet_figures.py from the model bench runs of ``make data
      - 0.01234
      - 0.008204
      - 0.009883
-     - 0.006064
+     - 0.006063
    * - py2
      -
      - 0.1829
@@ -756,14 +757,14 @@ Written by scripts/datasheet_figures.py from the model bench runs of ``make data
      - 0.01234
      - 0.008204
      - 0.009883
-     - 0.006064
+     - 0.006063
    * - rout
      - Mohm
-     - 663.9
-     - 551.6
-     - 530.5
-     - 680.7
-     - 515.9
+     - 665.1
+     - 552.3
+     - 531.4
+     - 682.1
+     - 516.8
    * - vout0 (fixed)
      - V
      - 0.85
@@ -773,25 +774,25 @@ Written by scripts/datasheet_figures.py from the model bench runs of ``make data
      - 0.85
    * - fpole
      - MHz
-     - 14.4
-     - 15.35
-     - 10.11
-     - 19.9
-     - 12.84
+     - 15.51
+     - 16.62
+     - 10.81
+     - 21.83
+     - 13.88
    * - fit residual over the six sweeps
      - %FS
-     - 0.0194
-     - 0.0112
-     - 0.0189
-     - 0.0491
-     - 0.0315
+     - 0.0233
+     - 0.0130
+     - 0.0200
+     - 0.0623
+     - 0.0383
    * - agreement with the transistors over the grid
      - %FS
-     - 0.0262
-     - 0.0201
-     - 0.0606
-     - 0.0475
-     - 0.0595
+     - 0.0264
+     - 0.0203
+     - 0.0574
+     - 0.0608
+     - 0.0591
 
 .. model-parameters:end
 
@@ -809,17 +810,17 @@ two line cycles. IOUT is unfolded with the line's polarity, and the THD of
 harmonics 2 to 40 is taken over the last whole line cycle of each step, when
 the step has settled.
 
-.. list-table:: THD of the current reference, model at tt, ``make datasheet`` on commit 7c7fa01
+.. list-table:: THD of the current reference, model at tt, ``make datasheet`` on commit 75d90e1
    :header-rows: 1
 
    * - iy
      - THD
    * - 2 uA
-     - 0.0198 %
+     - 0.2612 %
    * - 5 uA
-     - 0.0380 %
+     - 0.0594 %
    * - 8 uA
-     - 0.0629 %
+     - 0.0215 %
 
 Operating notes
 ---------------

@@ -43,7 +43,7 @@ VDsat that the sink needs.
 
 Ia - Ib = u is closed at LOOP without a pfet in the signal path. IF brings a
 33 uA source from the bias array, M4 takes Ib from it, and the nfet_01v8
-mirror Nq/Nqc (2.5/2) sinks the rest, 33 uA - Ib, from IN. That sink is also
+mirror Nq/Nqc (1.5/1) sinks the rest, 33 uA - Ib, from IN. That sink is also
 the cascode's standing current (8 to 31 uA), so IN needs no separate sink. A
 second 33 uA source from the bias array feeds LOOP, which gives
 
@@ -60,8 +60,8 @@ LOOP moves by about 60 mV.
 Every IB is five pfet_01v8 15/4 units under a pfet_01v8_lvt 16/0.5 cascode, on
 the gate PB that the gain servo sets. The cascode gate VCB comes from the gain
 DAC, a narrow pfet_01v8_lvt diode at 1 uA that tracks the cascodes' VSG plus
-about 0.1 V. LOOP carries 7.5 pF (five MIM squares of 27.5 um), the
-translinear loop's dominant pole.
+about 0.1 V. LOOP carries 7.4 pF at typical (five MIM squares of 27 um),
+the translinear loop's dominant pole.
 
 Note that the loop devices have no cascodes. M1 and M2 sit at VDS = VGS, M3 at
 LOOP and M3o at OUT, and the replica's devices at other levels again, so the
@@ -521,12 +521,12 @@ out the drift of c. ``make law`` prints the whole sweep.
 Error over the corners
 ----------------------
 
-With the nominal codes from ``make trim`` (G = 4, OS = 34) the typical error
-is 0.64 %FS, and error_held on the extracted core gives 3.90 %FS at ss_cold,
-5.33 at ss_hot, 4.52 at ff_cold and 6.42 at ff_hot, with gain errors of
-2.12, 4.83, 3.37 and 4.41 % in size (whole sign-off run of this design). The
+With the nominal codes from ``make trim`` (G = 6, OS = 34) the typical error
+is 0.59 %FS, and error_held on the extracted core gives 4.88 %FS at ss_cold,
+4.93 at ss_hot, 5.95 at ff_cold and 5.78 at ff_hot, with gain errors of
+3.20, 4.35, 4.57 and 3.68 % in size (whole sign-off run of this design). The
 square-law shape after a bilinear fit stays within 0.5 %FS except at ff_cold,
-0.608 %FS on the extracted core. The error_corners,
+0.678 %FS on the extracted core. The error_corners,
 squarer_gain_held and squarer_shape rows are listed in signoff/pending.
 
 Nearly all of the corner error is gain. The servo removes the law's drift, but
@@ -615,8 +615,8 @@ IOUT is 0.75 uA, which the offset trim range needs.
      - M1 to M4, 29 um^2
      - 0.45
    * - squarer Ib folds
-     - Nq, Nqc, 5 um^2
-     - 0.47
+     - Nq, Nqc, 1.5 um^2
+     - 0.86
    * - squarer IB copies
      - 5 units pfet_01v8 15/4
      - 0.20
@@ -643,7 +643,7 @@ IOUT is 0.75 uA, which the offset trim range needs.
      - 0.12
    * - total (root sum of squares)
      -
-     - 1.50
+     - 1.66
 
 The table was first summed before the PBIAS, PH and complement-sink
 references were cut to one unit each (attempt 1 at supply_current), which
@@ -651,11 +651,12 @@ raised the complement's sigma at squarer 1 from 0.38 to 0.53 % and the total
 from about 1.36 to 1.37 uA. The splitter's nfet line and the output mirror's
 lines were then scaled to the present units by Pelgrom's law, with each
 device's gm/ID from a schematic operating point at tt (16.8 for the splitter's
-nfet unit, 11.8 for the difference diode's unit at 4.2 uA). The total
-includes the reference cut, so about 1.50 uA is the figure for the present
-design.
+nfet unit, 11.8 for the difference diode's unit at 4.2 uA). The squarers' Ib
+fold line was scaled in the same way from 0.47 uA at 2.5/2 to its present
+1.5/1 units, 0.3 times the area at about the same VGS. The total includes the
+reference cut, so about 1.66 uA is the figure for the present design.
 
-The offset sigma is twice its allowance, so a slow-process sample's
+The offset sigma is more than twice its allowance, so a slow-process sample's
 offset often lies beyond the trim range. The two largest lines are devices
 that carry signal and sit inside a pole that the bandwidth budget needs above
 40 MHz. The splitter's pfet copies, for example, would need about four times
@@ -683,12 +684,12 @@ attempts*.
 Supply current
 --------------
 
-The macro's own supply current at tt, 1.8 V, 27 C and ix = iy = 10 uA is 960.6
-uA (``make supply``, schematic, codes G = 4, OS = 34). The script reads every
+The macro's own supply current at tt, 1.8 V, 27 C and ix = iy = 10 uA is 963.0
+uA (``make supply``, schematic, codes G = 6, OS = 34). The script reads every
 path that leaves VDD from the operating point and checks that the paths add up
-to the supply's own current. By block, the bias array takes 417.4 uA, the four
-squarers 219.9, the splitter 149.5, the output mirror 115.6, the servo 52.9,
-the gain DAC 4.4 and the offset DAC 1.0.
+to the supply's own current. By block, the bias array takes 417.5 uA, the four
+squarers 221.9, the splitter 149.5, the output mirror 115.6, the servo 53.1,
+the gain DAC 4.7 and the offset DAC 1.0.
 
 .. list-table:: Supply current by path (make supply, schematic, tt)
    :header-rows: 1
@@ -704,7 +705,7 @@ the gain DAC 4.4 and the offset DAC 1.0.
      - 130.9
    * - xcore.xsq#.xmb# and xmb#e
      - squarer IB units, two IB a squarer set by the servo
-     - 109.1
+     - 111.0
    * - xsplit.xpxm#, xpym#, xpxma, xpyma
      - splitter pfet mirrors, input plus its 20 uA offset
      - 149.4
@@ -737,7 +738,7 @@ the gain DAC 4.4 and the offset DAC 1.0.
      - 20.4
    * - xcore.xservo.xpx#
      - servo's I_G diode
-     - 10.2
+     - 10.1
    * - xbias.xpna
      - complement sink reference, one unit
      - 10.0
@@ -746,9 +747,9 @@ the gain DAC 4.4 and the offset DAC 1.0.
      - 20.0
    * - 41 smaller paths
      - servo, gain DAC, offset DAC, output standing current, boosters and bias replicas, each under 9 uA
-     - 68.8
+     - 69.8
 
-The limit is 0.9 mA at typical. The idd bench reads 0.974 mA at tt on the
+The limit is 0.9 mA at typical. The idd bench reads 0.976 mA at tt on the
 extracted core (whole sign-off run of this design), so the
 supply_current row is listed in signoff/pending. The fold and loop-node
 sources, 262 uA together, must leave the input cascode about 5 uA at
@@ -759,24 +760,24 @@ Bandwidth
 ---------
 
 The bandwidth from iy with ix at 10 uA, least over iy at -10, -5, 0, 5 and
-10 uA, is 13.66 MHz at tt, 14.77 at ss_cold, 9.79 at ss_hot, 18.09 at ff_cold
-and 12.00 at ff_hot (bw, extracted core, whole sign-off run of this design),
-against 10 MHz. At every corner the least is at iy = +10 uA, where IOUT is at
-full scale and the difference diode carries least. At ss_hot the row is
-missed by 2 %.
+10 uA, is 14.60 MHz at tt, 15.90 at ss_cold, 10.43 at ss_hot, 19.50 at
+ff_cold and 12.83 at ff_hot (bw, extracted core, whole sign-off run of this
+design), against 10 MHz. At every corner the least is at iy = +10 uA, where
+IOUT is at full scale.
 
-Three parts of the path set it. The squarers' translinear loops are the
-largest: their dominant pole is the 7.5 pF at LOOP, and at 10 MHz at ss_hot
-they keep about 0.76 of their gain with 60 degrees of lag. The same
-capacitor sets their phase margin at ff_hot, so the capacitor can not shrink
-while the drawn wiring on the loops' inner nodes costs about 5 degrees there.
-The capacitor is a MIM, whose high end comes with ss_hot, and at the MIM's
-low end at ss, 125 C and 1.62 V the bandwidth is 11.62 MHz. The output mirror's
-difference diode and the splitter's pin diodes follow. The diode keeps about
-4 uA at full-scale positive output, and the pins' nfet units are short so that
-the IY pin's pole stays high at iy = -10 uA, where its diode carries 10 uA.
-The other gate nets of the signal path are sized for poles near 40 MHz or
-above at ss_hot.
+There the signal passes squarers 1 and 2, at u = +20 and -20 uA. Each output
+carries u/2 and an even part, and only the even parts add at SUMP, so the sum
+is the difference of two larger responses: at ss_hot the two outputs move by
+0.71 and -0.29 times iy, and fall by 3 dB at 14.6 and 17.5 MHz, but their sum
+at 11.3 MHz (a probe of each output copy on the extracted core, G = 6). The
+sum therefore falls off before either output does, and its bandwidth follows the squarers' translinear loops. Their
+dominant pole is the 7.4 pF at LOOP, whose least size the loop margin at ff
+sets (see the loop margins below), and the MIM sits at its high end at
+ss_hot. The output mirror's difference diode and the splitter follow. The
+diode keeps about 4 uA at full-scale positive output, and the pins' nfet
+units are short so that the IY pin's pole stays high at iy = -10 uA, where
+its diode carries 10 uA. The other gate nets of the signal path are sized for
+poles near 40 MHz or above at ss_hot.
 
 Headroom
 --------
@@ -784,8 +785,8 @@ Headroom
 The headroom bench reads the least VDS - VDsat over every device that must
 stay saturated, loop sinks included, at four input points, at the nominal
 codes and with every DAC bit set. On the extracted core (whole sign-off run
-of this design, G = 4) the least margin is 81.9 mV at tt, 77.3 at ss_cold,
-54.0 at ss_hot, 68.8 at ff_cold and 59.7 at ff_hot, against 50 mV. At ss_hot
+of this design, G = 6) the least margin is 85.1 mV at tt, 79.5 at ss_cold,
+55.6 at ss_hot, 71.7 at ff_cold and 61.6 at ff_hot, against 50 mV. At ss_hot
 the output mirror's 8.4 uA standing current lifts SUMP, which leaves the SUMP
 fold cascode less room.
 
@@ -799,7 +800,7 @@ In the output mirror, the boosters' nfet_01v8_lvt 6/1 stages lift SDD and SOD
 at 125 C, and the fold cascodes are nfet_01v8 20/0.5, which sit lower on VCNO
 with less VDsat. The boosters' level falls by about 160 mV from cold to hot,
 so at ss_cold the output cascode XNok sits near its knee with IOUT at 0.5 V.
-The output impedance there is 30.5 Mohm on the extracted core (whole
+The output impedance there is 30.7 Mohm on the extracted core (whole
 sign-off run of this design), against 20.
 
 Loop margins on the extracted core
@@ -808,13 +809,14 @@ Loop margins on the extracted core
 Every loop of the macro keeps 55 degrees or more at the five corners on the
 extracted core. benches/loop.py opens each break pair of siaq_body with a
 double-injection probe and reads the least margin over u = -20, 0 and 20 uA at
-each squarer. The translinear loop is the tightest, 56.8 degrees at ff_cold in
-the whole sign-off run of this design. Every figure below comes from the whole
-sign-off run of the CI job on commit 2bd6c0b, the first whole run in which the
-loop bench reached every corner, on an earlier design. The README's results
-table gives the same rows for the present design.
+each squarer. The translinear loop is the tightest, 58.2 degrees at ff_hot in
+the whole sign-off run of this design, from which every figure below comes.
+Its margin is least at u = -20 uA, where M4 carries most of the current and
+the loop's second path, from X through G2, M4, the Ib fold and IN back to
+LOOP, is strongest. The fold's gate load sets a pole of that path, which is
+why Nq and Nqc are short.
 
-.. list-table:: Phase margin in degrees (loop bench, extracted core, G = 6, OS = 33)
+.. list-table:: Phase margin in degrees (loop bench, extracted core, G = 6, OS = 34)
    :header-rows: 1
 
    * - Corner
@@ -823,42 +825,36 @@ table gives the same rows for the present design.
      - Boosters
      - Servo
      - Replica
-     - Run
    * - tt
-     - 63.8
-     - 58.0
-     - 85.9
-     - 69.9
-     - 60.8
-     - whole run
+     - 63.7
+     - 59.5
+     - 87.5
+     - 72.4
+     - 61.1
    * - ss_cold
-     - 62.5
-     - 60.1
-     - 86.5
-     - 81.4
-     - 64.4
-     - whole run
+     - 62.6
+     - 61.8
+     - 88.0
+     - 82.4
+     - 64.8
    * - ss_hot
-     - 65.9
-     - 60.1
-     - 86.7
-     - 62.5
-     - 62.9
-     - whole run
+     - 66.0
+     - 61.3
+     - 88.0
+     - 64.3
+     - 63.2
    * - ff_cold
-     - 62.2
-     - 57.0
-     - 85.4
-     - 74.7
-     - 59.7
-     - whole run
+     - 62.0
+     - 58.7
+     - 87.2
+     - 78.0
+     - 60.0
    * - ff_hot
      - 64.9
-     - 56.8
-     - 85.7
-     - 63.4
-     - 58.6
-     - whole run
+     - 58.2
+     - 87.4
+     - 65.5
+     - 58.8
 
 Crossing runs
 -------------
@@ -869,11 +865,11 @@ benches/crossings.toml that the sign-off corners leave out: ss at -40 C and
 the end opposite the transistors (ss at 125 C and 1.62 V with low passives, ff
 at -40 C and 1.98 V with high passives). It also runs the bandwidth bench at
 every other crossing of supply and temperature with tt, ss and ff. Every
-figure below comes from one run of ``make crossings`` on this design, with
-siaq_core extracted inside the schematics of the other blocks, while a whole
-sign-off run shared the machine.
+figure below comes from one run of ``make crossings`` on the tree of
+75d90e1, with siaq_core extracted inside the schematics of the other blocks,
+while a whole sign-off run shared the machine.
 
-.. list-table:: Crossing runs (make crossings, extracted core, G = 4, OS = 34)
+.. list-table:: Crossing runs (make crossings, extracted core, G = 6, OS = 34)
    :header-rows: 1
 
    * - Bench, figure
@@ -882,65 +878,65 @@ sign-off run shared the machine.
      - ss 125 C, low passives
      - ff -40 C, high passives
    * - error_held, error (%FS, at most 5)
-     - 5.54
-     - 7.35
-     - 6.37
-     - 4.65
+     - 6.58
+     - 6.76
+     - 5.72
+     - 6.00
    * - error_held, gain held (%, at most 2.15)
-     - 4.34
-     - 5.81
-     - 5.80
-     - 3.73
+     - 5.47
+     - 5.09
+     - 5.25
+     - 4.90
    * - error_held, shape (%FS, at most 0.5)
-     - 0.27
-     - 0.36
-     - 0.30
-     - 0.52
+     - 0.29
+     - 0.42
+     - 0.31
+     - 0.57
    * - zin (ohm, at most 250)
-     - 97.5
-     - 173.0
-     - 189.3
-     - 94.4
+     - 102.6
+     - 182.5
+     - 198.8
+     - 99.8
    * - zout (Mohm, at least 20)
-     - 28.1
-     - 138.1
-     - 152.2
-     - 158.9
+     - 28.3
+     - 138.7
+     - 152.7
+     - 159.7
    * - bw (MHz, at least 10)
-     - 15.31
-     - 11.44
-     - 11.62
-     - 14.99
+     - 16.46
+     - 12.21
+     - 12.49
+     - 16.04
    * - loop, translinear (deg, at least 55)
-     - 61.4
-     - 55.7
-     - 53.8
-     - 62.9
+     - 63.1
+     - 57.1
+     - 55.4
+     - 64.5
    * - loop, least other loop (deg)
-     - 63.7 (input)
-     - 59.4 (replica)
-     - 58.9 (replica)
-     - 64.4 (replica)
+     - 63.3 (input)
+     - 59.3 (replica)
+     - 58.8 (replica)
+     - 64.3 (replica)
    * - dac_step, offset step (nA, 45 to 55)
      - 52.3
-     - 54.1
+     - 54.0
      - 51.2
      - 55.1
    * - dac_step, gain steps (%, 0.8 to 1.2)
-     - 0.99 to 1.12
-     - 1.00 to 1.19
-     - 0.98 to 1.12
-     - 1.00 to 1.16
+     - 0.98 to 1.11
+     - 0.99 to 1.19
+     - 0.98 to 1.11
+     - 0.99 to 1.16
    * - headroom (mV, at least 50)
-     - 79.8
-     - 56.6
-     - 51.1
-     - 68.8
+     - 82.4
+     - 58.5
+     - 51.8
+     - 71.7
    * - startup (us, at most 10)
      - no value
      - no value
      - no value
-     - 8.06
+     - 8.03
 
 .. list-table:: Bandwidth at the supply and temperature crossings (make crossings, extracted core)
    :header-rows: 1
@@ -951,31 +947,30 @@ sign-off run shared the machine.
      - 125 C 1.62 V
      - 125 C 1.98 V
    * - tt
-     - 16.00
-     - 16.62
-     - 10.61
-     - 11.09
+     - 17.22
+     - 17.88
+     - 11.31
+     - 11.85
    * - ss
-     - 14.77 (ss_cold)
-     - 15.31
-     - 9.79 (ss_hot)
-     - 10.22
+     - 15.90 (ss_cold)
+     - 16.46
+     - 10.43 (ss_hot)
+     - 10.89
    * - ff
-     - 17.35
-     - 18.09 (ff_cold)
-     - 11.44
-     - 12.00 (ff_hot)
+     - 18.69
+     - 19.50 (ff_cold)
+     - 12.21
+     - 12.83 (ff_hot)
 
-The bandwidth, in MHz and least over iy, is met at every crossing and missed
-only at ss_hot, which the sign-off run gives. Three rows are missed at a
-crossing that the sign-off corners meet. The translinear loop keeps 53.8
-degrees at ss, 125 C with the MIM capacitors low, because its dominant pole is
-the 7.5 pF at the loop node and the crossover rises with a smaller plate
-capacitance. The offset step is 55.1 nA at ff, -40 C with the poly resistors
-high, 0.1 nA over its limit at the trim condition. The shape is 0.52 %FS at
-ff, -40 C with the passives high. All three are listed in signoff/pending.
-The error, gain and start-up misses are those of the sign-off corners,
-somewhat larger at the supply crossings.
+The bandwidth, in MHz and least over iy, is met at every crossing and is
+least at ss_hot, which the sign-off run gives. The translinear loop keeps 55.4
+degrees at ss, 125 C with the MIM capacitors low, the least of the crossings,
+where its crossover is highest for the loop node's plate capacitance. The
+offset step is 55.1 nA at ff, -40 C with the poly resistors high, 0.09 nA
+over its limit at the trim condition, a row that the sign-off corners meet,
+and the shape is 0.57 %FS there, as at ff_cold. Both are listed in
+signoff/pending. The error, gain and start-up misses are those of the
+sign-off corners, somewhat larger at the supply crossings.
 
 Behavioural model
 -----------------
@@ -996,8 +991,8 @@ cubic curvature of its own (px, py).
 
 benches/model.py fits the model at every corner on the extracted core and
 compares it with the transistors' grid. The figures below come from the five
-runs of ``make datasheet`` on commit 7c7fa01 (model bench, siaq_core
-extracted, the other blocks on the schematic, G = 4 and OS = 34). The pole is
+runs of ``make datasheet`` on commit 75d90e1 (model bench, siaq_core
+extracted, the other blocks on the schematic, G = 6 and OS = 34). The pole is
 fitted where the transistors are slowest over iy, at iy = +10 uA at every
 corner.
 
@@ -1013,49 +1008,50 @@ corner.
      - Pole (MHz)
    * - tt
      - 0.026
-     - 0.019
-     - 1.0155
-     - -0.0021
+     - 0.023
+     - 1.0075
+     - -0.0023
      - 3019
-     - 14.4
+     - 15.5
    * - ss_cold
      - 0.020
-     - 0.011
-     - 0.9884
-     - -0.0031
+     - 0.013
+     - 0.9777
+     - -0.0032
      - 2697
-     - 15.4
+     - 16.6
    * - ss_hot
-     - 0.061
-     - 0.019
-     - 1.0554
-     - 0.0010
+     - 0.057
+     - 0.020
+     - 1.0506
+     - 0.0009
      - 3666
-     - 10.1
+     - 10.8
    * - ff_cold
-     - 0.048
-     - 0.049
-     - 0.9770
-     - -0.0042
+     - 0.061
+     - 0.062
+     - 0.9652
+     - -0.0044
      - 2592
-     - 19.9
+     - 21.8
    * - ff_hot
-     - 0.060
-     - 0.032
-     - 1.0521
-     - 0.0001
+     - 0.059
+     - 0.038
+     - 1.0450
+     - -0.0001
      - 3558
-     - 12.8
+     - 13.9
 
-The gain term carries the gain drift of the corners (-3.8 to +3.9 % from its
+The gain term carries the gain drift of the corners (-4.2 to +4.3 % from its
 tt value), and the model reproduces the transistors' error at each corner
 within 0.07 %FS. The x and y parameters agree to five digits because the
 macro is symmetric in its inputs. Swapping ix and iy swaps squarers 3 and 4,
-which are drawn alike. The power-factor record at tt gives a THD of 0.507,
-0.163 and 0.062 % at iy = 2, 5 and 8 uA (model bench in the whole sign-off
-run of this design). Most of it comes from the parts of IOUT that stay
+which are drawn alike. The power-factor record at tt gives a THD of 0.261,
+0.059 and 0.022 % at iy = 2, 5 and 8 uA (model bench of ``make datasheet``
+on commit 75d90e1). Most of it comes from the parts of IOUT that stay
 constant over a step (the offset, iy's own error term, and the current that
 IX loses into its source's 1 Mohm, times iy), which become a square wave once
 unfolded with the line's polarity. The largest of them is the offset that the
-trim leaves, -15.0 nA at tt with OS = 34 (the offset step is 50 nA), so the
+trim leaves, -6.6 nA at tt with OS = 34 in the model's fit (the offset step
+is 50 nA), so the
 THD falls as iy, and with it the fundamental, grows.

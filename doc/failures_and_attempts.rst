@@ -476,8 +476,9 @@ raises the offset sigma at IOUT from about 1.36 to 1.37 uA (a Pelgrom
 estimate).
 
 The mismatch budget in *SIAQ design notes* explains the misses. The offset
-sigma at IOUT is about 1.37 uA against 0.75 uA, the splitter's untrimmed input
-offsets give 3.5 %FS of feedthrough sigma at full scale, and the
+sigma at IOUT is about 1.66 uA against 0.75 uA (1.50 before the squarers' Ib
+folds went to 1.5/1 units for the bandwidth), the splitter's untrimmed input
+offsets give 3.7 %FS of feedthrough sigma at full scale, and the
 fifth-current replica's error sigma of 7.6 % of I_x uses most of the gain
 range. Matching inside the bandwidth budget does not reach these figures by
 area alone.
@@ -573,8 +574,8 @@ Headroom (headroom, at least 50 mV over VDsat, met)
    met. The servo's copies into the replica are closer too, and the
    nominal gain code moved from 5 to 4.
 
-Bandwidth (bandwidth, at least 10 MHz, least over iy from -10 to 10 uA)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Bandwidth (bandwidth, at least 10 MHz, least over iy from -10 to 10 uA, met)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the bench over the whole iy range the design of c37dd90 gave 7.03 MHz
 at ss_hot (iy = +10 uA) and 9.56 MHz at iy = -10 uA (extracted core). On the
@@ -631,15 +632,57 @@ squarers keep 0.76 of their DC gain with about 60 degrees of lag, the sum node
 extraction, removing the wiring capacitance of the four loop nodes (437 to 449
 fF each) gave 0.42 MHz back, and that of SUMP (224 fF) 0.33 MHz.
 
-What remains at ss_hot is the squarers' translinear loops. Their crossover
-at ss_hot is about 10 MHz on the schematic and is bounded by the phase
-margin at ff_hot, where the drawn wiring costs about 5 degrees (62.3 on the
-schematic against 56.9 extracted at u = -20 uA, finding on floorplan and
-wiring in *SIAQ design review*). The loop-node MIM capacitors also sit at
-their high end at ss_hot. With them low at the same process, supply and
-temperature the bandwidth is 11.62 MHz (``make crossings``). The row stays
-in signoff/pending with 9.79 MHz. A drawing with less wiring on the loop's
-nodes would let the loop-node capacitors shrink.
+After these three attempts what remained at ss_hot was the squarers'
+translinear loops, whose crossover is bounded by the phase margin at ff_hot,
+where the drawn wiring costs about 5 degrees (62.3 on the schematic against
+56.9 extracted at u = -20 uA, finding on floorplan and wiring in *SIAQ design
+review*), while the loop-node MIM capacitors sit at their high end at ss_hot.
+
+Probes on the extraction of 1c01dd5 at ss_hot and (10, +10) uA, each output
+copy M3o brought out through its own zero-volt source, showed where the
+loops lose it. Squarer 1 (u = +20 uA) moved by 0.71 times iy and fell by
+3 dB at 13.9 MHz, squarer 2 (u = -20 uA) by -0.29 times iy at 17.1 MHz, and
+their sum, 0.42 times iy, at 10.25 MHz; IOUT fell by 3 dB at 9.77 MHz.
+The linear parts u/2 cancel between the two, so a small difference in their
+lag shows in the sum. Ideal current sources in place of the splitter's
+outputs gave 9.30 MHz at IOUT, so the splitter was not the limit. The loop
+bench per squarer at ff_cold gave the least margin at u = -20 uA (56.84
+degrees, against 67.7 to 72.0 at u = 0 and +20 uA), where M4 carries most
+of the current and the loop's second path, from X through G2, M4, the Ib fold
+and IN back to LOOP, is strongest. At ss_hot and (10, +10) uA the fold Nq of
+squarer 2 carried 7 uA at 52 uS with 55 fF of its own gates on IF (schematic
+operating point). Edits of that extracted netlist, bandwidth
+at ss_hot against translinear margin at ff_cold and ff_hot: loop-node MIM
+27 um alone 10.06 MHz, 55.82 and 55.88 degrees; Nq/Nqc 1.25/1 alone 9.96 MHz,
+59.42 and 59.08; both 10.28 MHz, 58.47 and 58.13, and 55.03 degrees at ss,
+125 C, 1.62 V with the MIM low; Nq/Nqc 1.75/1.4 alone 9.91 MHz, 58.49 and
+58.28. On the error grid at ff_cold the 1.25/1 folds moved the shape from
+0.608 to 0.665 %FS and the 1.75/1.4 folds to 0.633 %FS (codes G = 4), and
+the trim at tt found gain code 6 and 5 instead of 4.
+
+4. Nq/Nqc 1.25/1 and the loop-node MIM squares 27 um (7.37 pF at tt
+   against 7.65): 10.42 MHz at ss_hot, 14.59 at tt, 15.90 at ss_cold, 19.51
+   at ff_cold and 12.76 at ff_hot, translinear margin 58.10 degrees at
+   ff_hot (whole sign-off run on the uncommitted change, G = 6). At ss,
+   125 C with the passives low the IF sources' units fell to 49.0 mV over
+   VDsat (``make crossings``, against 51.1 before): at 1.25/1 the fold's VGS
+   at 27 uA at ss_hot is 43 mV above that of 2.5/2, which squeezes the IF
+   cascodes at u = +20 uA. Not kept. At 1.5/1 it is 15 mV below.
+5. As attempt 4 with Nq/Nqc 1.5/1: 10.43 MHz at ss_hot, 14.60 at tt, 15.90
+   at ss_cold, 19.50 at ff_cold and 12.83 at ff_hot, translinear margin
+   58.16 degrees at ff_hot, headroom 55.6 mV at ss_hot (whole sign-off run of
+   75d90e1's tree, G = 6, OS = 34 from make trim); at the crossings 10.89 to
+   18.69 MHz, translinear margin 55.38 degrees at ss, 125 C with the passives
+   low and headroom 51.8 mV there (``make crossings``). Kept; the row is met.
+
+What the change costs, from the same runs against those of 7c7fa01's tree:
+supply current 0.976 against 0.974 mA at tt (idd; 963.0 against 960.6 uA in
+``make supply``, as the servo sets IB slightly higher at G = 6), the offset
+sigma estimate 1.50 to 1.66 uA (the Ib fold's line 0.47 to 0.86 uA, Pelgrom
+scaling), and the shape at ff_cold 0.608 to 0.678 %FS. The error with the
+typical codes fell at its worst corner from 6.42 to 5.95 %FS and the gain
+held from 4.83 to 4.57 %, the typical error from 0.64 to 0.59 %FS, and the
+ix feedthrough at ff_hot is -41.05 dB.
 
 Output impedance (output_zout, at least 20 Mohm, met)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

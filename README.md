@@ -20,42 +20,42 @@ Each squarer holds its input low with a regulated cascode (a common-source ampli
 
 ## Results
 
-The table below is copied by `scripts/results_table.py` from the last whole sign-off run, the CI job of commit af0070b on a clean clone with an empty HOME (32 minutes for the whole job on 8 cores, SIGNOFF OPEN for the macro with 17 of 24 spec items passed and both planted circuit faults caught, SIGNOFF PASS for the core). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics. Rows that are missed stand in signoff/pending with their reasons. The start-up row reads "not measured" because the bench gives no value at ss_cold, ss_hot and ff_hot: at ss_hot and ff_hot the settled output misses the product by more than 5 % of full scale, and at ss_cold the output at zero input has not settled after 40 µs. By corner gives the figures that its other corners' runs printed.
+The table below is copied by `scripts/results_table.py` from the last whole sign-off run, a local `make signoff` of the tree committed as 75d90e1 (about 38 minutes on 8 cores while `make crossings` shared them, SIGNOFF OPEN for the macro with 18 of 24 spec items passed and both planted circuit faults caught, SIGNOFF PASS for the core). siaq_core is simulated there from its extracted layout, and the other blocks from their schematics. Rows that are missed stand in signoff/pending with their reasons. The start-up row reads "not measured" because the bench gives no value at ss_cold and ff_hot: at ff_hot the settled output misses the product by more than 5 % of full scale, and at ss_cold the output at zero input has not settled after 40 µs. By corner gives the figures that its other corners' runs printed.
 
 <!-- results:begin -->
 
-Made by `signoff run signoff/siaq.toml` on commit af0070b, with siaq_core extracted from its layout inside the schematics of the other blocks (signoff's status column says "on the schematic" for every row). Worst is the worst corner or sample, and By corner gives each corner's figure, marked (log) where signoff recorded no value for the row and the figure is the one that corner's run printed. Source says whether a figure comes from the transistors or from the Verilog-A model. The rows are explained below the table.
+Made by `signoff run signoff/siaq.toml` on commit 75d90e1, with siaq_core extracted from its layout inside the schematics of the other blocks (signoff's status column says "on the schematic" for every row). Worst is the worst corner or sample, and By corner gives each corner's figure, marked (log) where signoff recorded no value for the row and the figure is the one that corner's run printed. Source says whether a figure comes from the transistors or from the Verilog-A model. The rows are explained below the table.
 
 | Row | Limit | Worst | Unit | Where | Status | By corner | Source |
 |---|---|---|---|---|---|---|---|
-| error_typical | at most 1.5 | 0.6413 | %FS | tt | met on the schematic | tt 0.6413 | transistors, extracted core |
-| error_corners | at most 5 | 6.4167 | %FS | ff_hot | missed on the schematic | tt 0.6413, ss_cold 3.902, ss_hot 5.334, ff_cold 4.518, ff_hot 6.417 | transistors, extracted core |
+| error_typical | at most 1.5 | 0.5921 | %FS | tt | met on the schematic | tt 0.5921 | transistors, extracted core |
+| error_corners | at most 5 | 5.9527 | %FS | ff_cold | missed on the schematic | tt 0.5921, ss_cold 4.876, ss_hot 4.925, ff_cold 5.953, ff_hot 5.779 | transistors, extracted core |
 | mismatch_yield | at least 0.95 | 0 |  | ss_cold, mean of 40 samples | missed on the schematic | ss_cold 0 (mean of 40 samples) | transistors, extracted core |
-| squarer_zin | at most 250 | 194.18 | ohm | ss_hot | met on the schematic | tt 122.3, ss_cold 160.2, ss_hot 194.2, ff_cold 91.76, ff_hot 147.6 | transistors, extracted core |
-| output_zout | at least 20 | 30.518 | Mohm | ss_cold | met on the schematic | tt 244.7, ss_cold 30.52, ss_hot 143.7, ff_cold 161.5, ff_hot 199.2 | transistors, extracted core |
-| bandwidth | at least 10 | 9.7912 | MHz | ss_hot | missed on the schematic | tt 13.66, ss_cold 14.77, ss_hot 9.791, ff_cold 18.09, ff_hot 12 | transistors, extracted core |
-| supply_current | at most 0.9 | 0.97379 | mA | tt | missed on the schematic | tt 0.9738 | transistors, extracted core |
-| squarer_phase_margin | at least 55 | 62.24 | deg | ff_cold | met on the schematic | tt 63.97, ss_cold 63.06, ss_hot 66.21, ff_cold 62.24, ff_hot 64.95 | transistors, extracted core |
-| startup | at most 10 |  | us |  | not measured | tt 6.788 (log), ss_cold no value, ss_hot no value, ff_cold 6.73 (log), ff_hot no value | transistors, extracted core |
-| model_agreement | at most 0.5 | 0.0606 | %FS | ss_hot | met on the schematic | tt 0.0262, ss_cold 0.0201, ss_hot 0.0606, ff_cold 0.0475, ff_hot 0.0595 | model against the transistors |
-| error_corners_stretch | at most 3 | 6.4167 | %FS | ff_hot | missed on the schematic (stretch) | tt 0.6413, ss_cold 3.902, ss_hot 5.334, ff_cold 4.518, ff_hot 6.417 | transistors, extracted core |
-| ix_feedthrough | at most -40 | -40.998 | dB | ff_hot | met on the schematic (stretch) | tt -68.19, ss_cold -42.19, ss_hot -50.41, ff_cold -53.44, ff_hot -41 | transistors, extracted core |
-| record_thd | no limit | 0.5068 | % | tt | measured on the schematic (stretch) | tt 0.5068 | model |
-| supply_current_corners | at most 0.9 | 1.0052 | mA | ff_cold | missed on the schematic (stretch) | tt 0.9738, ss_cold 0.9702, ss_hot 0.9457, ff_cold 1.005, ff_hot 0.9721 | transistors, extracted core |
-| translinear_phase_margin | at least 55 | 56.84 | deg | ff_cold | met on the schematic | tt 57.82, ss_cold 60.01, ss_hot 59.98, ff_cold 56.84, ff_hot 56.89 | transistors, extracted core |
-| boost_phase_margin | at least 55 | 87.24 | deg | ff_cold | met on the schematic | tt 87.53, ss_cold 87.99, ss_hot 88.06, ff_cold 87.24, ff_hot 87.38 | transistors, extracted core |
-| servo_phase_margin | at least 55 | 63.28 | deg | ss_hot | met on the schematic | tt 70.98, ss_cold 80.1, ss_hot 63.28, ff_cold 76.25, ff_hot 64.55 | transistors, extracted core |
-| replica_phase_margin | at least 55 | 58.97 | deg | ff_hot | met on the schematic | tt 61.13, ss_cold 64.77, ss_hot 63.3, ff_cold 60.06, ff_hot 58.97 | transistors, extracted core |
-| offset_step | at least 45, at most 55 | 54.081 | nA | ff_hot temp=27 vdd=1.8 | met on the schematic | tt 53.34, ss_cold 52.28, ff_hot 54.08 | transistors, extracted core |
-| offset_range | at least 1.55 | 1.6178 | uA | ss_cold temp=27 vdd=1.8 | met on the schematic | tt 1.65, ss_cold 1.618, ff_hot 1.671 | transistors, extracted core |
-| gain_step_low | at least 0.8 | 0.98606 | % | ss_cold temp=27 vdd=1.8 | met on the schematic | tt 0.9905, ss_cold 0.9861, ff_hot 1 | transistors, extracted core |
-| gain_step_high | at most 1.2 | 1.1923 | % | ff_hot temp=27 vdd=1.8 | met on the schematic | tt 1.134, ss_cold 1.118, ff_hot 1.192 | transistors, extracted core |
-| iout_pin_low | at least 0.5 | 0.666 | V | ff_hot | met on the schematic | tt 0.725, ss_cold 0.775, ss_hot 0.701, ff_cold 0.742, ff_hot 0.666 | transistors, extracted core |
-| iout_pin_high | at most 1.2 | 0.924 | V | ss_cold | met on the schematic | tt 0.902, ss_cold 0.924, ss_hot 0.912, ff_cold 0.9, ff_hot 0.889 | transistors, extracted core |
+| squarer_zin | at most 250 | 203.91 | ohm | ss_hot | met on the schematic | tt 128.8, ss_cold 168.8, ss_hot 203.9, ff_cold 97.51, ff_hot 155.3 | transistors, extracted core |
+| output_zout | at least 20 | 30.671 | Mohm | ss_cold | met on the schematic | tt 245.6, ss_cold 30.67, ss_hot 144.2, ff_cold 162.4, ff_hot 200.1 | transistors, extracted core |
+| bandwidth | at least 10 | 10.431 | MHz | ss_hot | met on the schematic | tt 14.6, ss_cold 15.9, ss_hot 10.43, ff_cold 19.5, ff_hot 12.83 | transistors, extracted core |
+| supply_current | at most 0.9 | 0.97618 | mA | tt | missed on the schematic | tt 0.9762 | transistors, extracted core |
+| squarer_phase_margin | at least 55 | 61.95 | deg | ff_cold | met on the schematic | tt 63.71, ss_cold 62.56, ss_hot 66.02, ff_cold 61.95, ff_hot 64.88 | transistors, extracted core |
+| startup | at most 10 |  | us |  | not measured | tt 6.77 (log), ss_cold no value, ss_hot 7.201 (log), ff_cold 6.761 (log), ff_hot no value | transistors, extracted core |
+| model_agreement | at most 0.5 | 0.0608 | %FS | ff_cold | met on the schematic | tt 0.0264, ss_cold 0.0203, ss_hot 0.0574, ff_cold 0.0608, ff_hot 0.0591 | model against the transistors |
+| error_corners_stretch | at most 3 | 5.9527 | %FS | ff_cold | missed on the schematic (stretch) | tt 0.5921, ss_cold 4.876, ss_hot 4.925, ff_cold 5.953, ff_hot 5.779 | transistors, extracted core |
+| ix_feedthrough | at most -40 | -41.051 | dB | ff_hot | met on the schematic (stretch) | tt -68.67, ss_cold -42.28, ss_hot -50.45, ff_cold -53.56, ff_hot -41.05 | transistors, extracted core |
+| record_thd | no limit | 0.2612 | % | tt | measured on the schematic (stretch) | tt 0.2612 | model |
+| supply_current_corners | at most 0.9 | 1.0079 | mA | ff_cold | missed on the schematic (stretch) | tt 0.9762, ss_cold 0.9727, ss_hot 0.9478, ff_cold 1.008, ff_hot 0.9743 | transistors, extracted core |
+| translinear_phase_margin | at least 55 | 58.16 | deg | ff_hot | met on the schematic | tt 59.51, ss_cold 61.79, ss_hot 61.26, ff_cold 58.7, ff_hot 58.16 | transistors, extracted core |
+| boost_phase_margin | at least 55 | 87.2 | deg | ff_cold | met on the schematic | tt 87.5, ss_cold 87.96, ss_hot 88.03, ff_cold 87.2, ff_hot 87.35 | transistors, extracted core |
+| servo_phase_margin | at least 55 | 64.25 | deg | ss_hot | met on the schematic | tt 72.43, ss_cold 82.36, ss_hot 64.25, ff_cold 77.98, ff_hot 65.48 | transistors, extracted core |
+| replica_phase_margin | at least 55 | 58.84 | deg | ff_hot | met on the schematic | tt 61.08, ss_cold 64.78, ss_hot 63.22, ff_cold 60, ff_hot 58.84 | transistors, extracted core |
+| offset_step | at least 45, at most 55 | 54.047 | nA | ff_hot temp=27 vdd=1.8 | met on the schematic | tt 53.32, ss_cold 52.27, ff_hot 54.05 | transistors, extracted core |
+| offset_range | at least 1.55 | 1.6172 | uA | ss_cold temp=27 vdd=1.8 | met on the schematic | tt 1.649, ss_cold 1.617, ff_hot 1.67 | transistors, extracted core |
+| gain_step_low | at least 0.8 | 0.97969 | % | ss_cold temp=27 vdd=1.8 | met on the schematic | tt 0.984, ss_cold 0.9797, ff_hot 0.9942 | transistors, extracted core |
+| gain_step_high | at most 1.2 | 1.1917 | % | ff_hot temp=27 vdd=1.8 | met on the schematic | tt 1.127, ss_cold 1.11, ff_hot 1.192 | transistors, extracted core |
+| iout_pin_low | at least 0.5 | 0.667 | V | ff_hot | met on the schematic | tt 0.726, ss_cold 0.775, ss_hot 0.702, ff_cold 0.743, ff_hot 0.667 | transistors, extracted core |
+| iout_pin_high | at most 1.2 | 0.923 | V | ss_cold | met on the schematic | tt 0.901, ss_cold 0.923, ss_hot 0.912, ff_cold 0.898, ff_hot 0.888 | transistors, extracted core |
 | trim_code_drift | at most 0 | 0 |  | tt | met on the schematic | tt 0 | transistors, extracted core |
-| squarer_gain_held | at most 2.15 | 4.8303 | % | ss_hot | missed on the schematic | tt 0.6236, ss_cold 2.124, ss_hot 4.83, ff_cold 3.373, ff_hot 4.412 | transistors, extracted core |
-| squarer_shape | at most 0.5 | 0.6081 | %FS | ff_cold | missed on the schematic | tt 0.324, ss_cold 0.347, ss_hot 0.2842, ff_cold 0.6081, ff_hot 0.3286 | transistors, extracted core |
-| headroom | at least 50 | 54 | mV | ss_hot | met on the schematic | tt 81.9, ss_cold 77.3, ss_hot 54, ff_cold 68.8, ff_hot 59.7 | transistors, extracted core |
+| squarer_gain_held | at most 2.15 | 4.5732 | % | ff_cold | missed on the schematic | tt 0.1974, ss_cold 3.197, ss_hot 4.351, ff_cold 4.573, ff_hot 3.681 | transistors, extracted core |
+| squarer_shape | at most 0.5 | 0.6779 | %FS | ff_cold | missed on the schematic | tt 0.357, ss_cold 0.3621, ss_hot 0.2922, ff_cold 0.6779, ff_hot 0.3401 | transistors, extracted core |
+| headroom | at least 50 | 55.6 | mV | ss_hot | met on the schematic | tt 85.1, ss_cold 79.5, ss_hot 55.6, ff_cold 71.7, ff_hot 61.6 | transistors, extracted core |
 
 | Row | What it holds |
 |---|---|
@@ -64,7 +64,7 @@ Made by `signoff run signoff/siaq.toml` on commit af0070b, with siaq_core extrac
 | mismatch_yield | Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40) |
 | squarer_zin | Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) |
 | output_zout | Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) |
-| bandwidth | Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 to 10 uA (extracted core). With iy at +10 uA it is below 10 MHz at ss_hot (1.62 V, 125 C). |
+| bandwidth | Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 to 10 uA (extracted core). At every corner the least is at iy = +10 uA. |
 | supply_current | Supply current at typical, largest over the input range, taken from a transient (transistors) |
 | squarer_phase_margin | Phase margin of the feedback loop around each squarer input, least of the four |
 | startup | Time from the end of a 5 us supply ramp until the output stays within 1% of full scale of its settled value, which must lie within 5% of full scale of the product; inputs at zero and at 10 uA |
