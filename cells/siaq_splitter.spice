@@ -5,9 +5,9 @@
 * A unit is nfet_01v8 10/1.1 at 10 uA. It holds the pins at 0.656 V at tt, where an lvt
 * diode at that level would need 0.2 to 0.25 V of VDsat. The seven gates on each pin are
 * kept small because at iy = -10 uA the diode carries 10 uA, and with 12/1.65 units the
-* pin's pole cost 1 MHz of bandwidth at ss_hot. At 8/1.1 the pin sat 16 mV higher. VCN puts every bottom device above
-* VDsat, so every copy keeps 50 mV of margin with the squarer inputs down to 0.36 V
-* (cold) to 0.45 V (hot).
+* pin's pole cost 1 MHz of bandwidth at ss_hot. At 8/1.1 the pin sat 16 mV higher.
+* VCN puts every bottom device above VDsat, so every copy keeps 50 mV of margin with
+* the squarer inputs down to 0.36 V (cold) to 0.45 V (hot).
 * Every ratio below is made of whole units, each with its own cascode, because
 * the kit's models are binned by width: a 12 um feed against a 24 um copy was 0.6 % low.
 XMxda DXDA IX VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1.1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -770,14 +770,14 @@ carries u/2 and an even part, and only the even parts add at SUMP, so the sum
 is the difference of two larger responses: at ss_hot the two outputs move by
 0.71 and -0.29 times iy, and fall by 3 dB at 14.6 and 17.5 MHz, but their sum
 at 11.3 MHz (a probe of each output copy on the extracted core, G = 6). The
-sum therefore falls off before either output does, and its bandwidth follows the squarers' translinear loops. Their
-dominant pole is the 7.4 pF at LOOP, whose least size the loop margin at ff
-sets (see the loop margins below), and the MIM sits at its high end at
-ss_hot. The output mirror's difference diode and the splitter follow. The
-diode keeps about 4 uA at full-scale positive output, and the pins' nfet
-units are short so that the IY pin's pole stays high at iy = -10 uA, where
-its diode carries 10 uA. The other gate nets of the signal path are sized for
-poles near 40 MHz or above at ss_hot.
+sum therefore falls off before either output does, and its bandwidth follows
+the squarers' translinear loops. Their dominant pole is the 7.4 pF at LOOP,
+whose least size the loop margin at ff sets (see the loop margins below), and
+the MIM sits at its high end at ss_hot. The output mirror's difference diode
+and the splitter follow. The diode keeps about 4 uA at full-scale positive
+output, and the pins' nfet units are short so that the IY pin's pole stays
+high at iy = -10 uA, where its diode carries 10 uA. The other gate nets of
+the signal path are sized for poles near 40 MHz or above at ss_hot.
 
 Headroom
 --------
