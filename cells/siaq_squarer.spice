@@ -45,7 +45,7 @@ XNsb SB SB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 XPsb SB PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs X SG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
 * dominant pole of the translinear loop, 7.4 pF at typical
-* Sized together with the drawn core's wiring on LOOP (about 0.44 pF) for the loop margin
+* Sized together with the drawn core's wiring on LOOP (about 0.43 pF) for the loop margin
 * at ff with the MIM low and the bandwidth at ss, 125 C with the MIM high.
 XCla LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 XClb LOOP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27

@@ -223,6 +223,16 @@ Bandwidth read at iy = 0 only
     at the slowest of those levels. The circuit's attempts are under the
     bandwidth row below.
 
+Power-factor record time repeated at an iy step
+    ``make datasheet`` stopped with "record.csv: time_s does not rise" on
+    75d90e1: the transient of the model's power-factor record had written the
+    times 0.1 and 0.11 s twice, zero crossings of the rectified line and so
+    breakpoints of its pwl source, which scripts/datasheet_figures.py read
+    as a garbled table, since it held the record's time to the strict rise of
+    a frequency sweep. Fix: the record's time must not fall; frequencies and
+    output voltages must still rise strictly. The THD windows are read by
+    siaq/thd.py, which still requires a strict rise inside each window.
+
 Input level against the bench source
     An early bench returned the 1 Mohm sources to 0.60 V while the pins sat at
     0.65 V. The 50 nA that this put on each input showed as 0.5 % of linear

@@ -264,7 +264,7 @@ def read_run(runs, corner):
         name, header = RECORD_TABLE
         path = folder / name
         run["record"] = read_table(path, header, 1000)
-        # the transient may land twice on the time of an iy step
+        # the transient may land twice on a source breakpoint, such as a zero of the line
         not_falling(run["record"]["time_s"], path, "time_s")
     return run
 
