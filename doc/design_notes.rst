@@ -533,7 +533,7 @@ Nearly all of the corner error is gain. The servo removes the law's drift, but
 the gain still moves with ratios that it does not see. ``make gain-drift``
 splits the gain of the schematic into them, at the nominal codes.
 
-.. list-table:: Gain drift from tt by ratio, in percent (make gain-drift, schematic, G = 4, OS = 33)
+.. list-table:: Gain drift from tt by ratio, in percent (make gain-drift, schematic, G = 6, OS = 34)
    :header-rows: 1
 
    * - Corner
@@ -545,37 +545,37 @@ splits the gain of the schematic into them, at the nominal codes.
      - Tracking
      - Output copy (part of tracking)
    * - ss_cold
-     - -1.73
-     - -0.55
+     - -2.04
+     - -0.57
      - -0.01
-     - 3.54
-     - -1.24
-     - -3.36
+     - 3.60
+     - -1.28
+     - -3.67
      - -1.13
    * - ss_hot
-     - 2.94
-     - -0.22
-     - -0.07
-     - 0.41
-     - -0.03
-     - 2.85
+     - 3.35
+     - -0.21
+     - -0.04
+     - 0.43
+     - -0.02
+     - 3.17
      - -0.20
    * - ff_cold
-     - -3.46
-     - 0.23
-     - 0.02
-     - -0.88
-     - 0.17
-     - -3.01
+     - -3.85
+     - 0.22
+     - 0.01
+     - -0.92
+     - 0.16
+     - -3.34
      - 0.47
    * - ff_hot
-     - 2.00
-     - 0.50
-     - -0.02
-     - -2.66
-     - 0.76
-     - 3.49
-     - 1.13
+     - 2.15
+     - 0.49
+     - -0.00
+     - -2.70
+     - 0.77
+     - 3.67
+     - 1.12
 
 The splitter and the output mirror stay within 0.6 %. Three larger terms
 partly cancel. The reference ratio I_x / u_ref^2 moves because the bias unit
@@ -585,10 +585,22 @@ copies into its two nodes are off by a few nA against a law of about 800 nA.
 With the copies' cascodes at the diodes' density and the u_ref turn-around on
 lvt, every copy error is within 5 nA and that term within 1.3 %. The largest
 term is the tracking of the squarers' law against the replica's, which goes
-with temperature, -3.4 % cold and +3.5 % hot. Cascodes under the loop devices
-turned it round (attempt 6 at error_corners in *SIAQ design failures and
-recorded attempts*), so most of it comes from the loop devices' drain
-voltages. The output copy term, M3o against M3, is part of the tracking.
+with temperature, -3.7 % at ss_cold, -3.3 % at ff_cold and +3.2 to +3.7 % hot.
+Cascodes under the loop devices turned it round (attempt 6 at error_corners in
+*SIAQ design failures and recorded attempts*), so most of it comes from the
+loop devices' drain voltages. The output copy term, M3o against M3, is part of
+the tracking.
+
+The Ib folds add to the tracking. Nq's drain sits at its gate, 0.14 to 0.38 V
+above IN, so the L = 1 copy Nqc runs 1.2 to 3.7 % short, by an amount that
+moves with the fold current and the temperature (schematic operating points at
+the five corners and u = -20, 0 and +20 uA). With an ideal copy in its place
+the gain drift from tt would be -1.26, +1.71, -3.07 and +0.26 % at ss_cold,
+ss_hot, ff_cold and ff_hot (``make gain-drift`` with
+doc/experiments/ideal_fold_copy.patch). A cascode that held the diode's drain
+at IN would need its VDsat and 50 mV, about 0.15 V, between IF and IN at the
+least fold current (5 to 7 uA at u = -20 uA), where IF sits only 0.10 to 0.15
+V above IN.
 
 Mismatch budget
 ---------------

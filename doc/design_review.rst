@@ -332,3 +332,8 @@ clone, which passed. Most fixes are still open, and the table says so.
      - major
      - iy from -10 to 10 uA in the bench, more standing current, smaller diode and splitter units, then short Ib folds and a 7.4 pF loop node. Met, 10.43 MHz at ss_hot
      - bandwidth
+   * - Corner lost to the bandwidth repair
+     - ff_cold 4.52 to 5.95 %FS with the 1.5/1 folds, read as an improvement
+     - blocking
+     - listed in signoff/pending. A fold cascode met it but lacked headroom. Open
+     - error_corners, headroom

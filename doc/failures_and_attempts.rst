@@ -118,6 +118,40 @@ Input impedance at slow and cold with the servo
     short of current, and zin read 248 ohm. Fix: the fold and loop-node sources
     at 1.1 units (33 uA), 135 ohm.
 
+Corner lost to the bandwidth repair
+    The 1.5/1 Ib folds of the bandwidth repair (bandwidth attempt 5 below)
+    took error_corners at ff_cold from 4.52 to 5.95 %FS, while the row's worst
+    figure fell from 6.42 to 5.95 %FS (whole runs of 7c7fa01's and 75d90e1's
+    trees), and the review of the change read only the worst figure. The
+    fold's diode had its drain at its gate, 0.14 to 0.38 V above IN, so the
+    L = 1 copy ran 1.2 to 3.7 % short, by an amount that moved with the fold
+    current and the temperature. The shorter folds raised the gain at tt,
+    which moved the trim from G = 4 to 6, and lowered the cold corners' gain
+    against tt. An ideal copy (doc/experiments/ideal_fold_copy.patch) takes
+    0.8 to 1.9 % off the gain drift of every corner (*SIAQ design notes*,
+    Error over the corners). Not mended: a cascode that holds the diode's
+    drain at the input level met the row but had no headroom at the least fold
+    current (error_corners attempts 7 to 14 below), so ff_cold stays listed in
+    signoff/pending.
+
+
+Fold cascode on the follower's node
+    The first cut of the fold cascode named its source node FD, which the
+    squarer already uses for the flipped follower's gate, which tied the fold's
+    diode to that gate. A transient from the supply ramp at (10, 10) uA left
+    squarer 1 latched with IN at 1.72 V at tt, ss_cold and ff_hot. Fix: the
+    node is FQ. The start-up transient then settled at all three.
+
+Placer moved the loop away from the fold
+    With the four new rows of the fold cascode and its bias, the layout
+    script's row optimizer found another order, in which M4 and M1 sat six and
+    eleven rows from the folds. IF carried 42 to 49 fF of wiring against 21 to
+    25 fF, G2 79 against 60 fF, and the translinear margin at ff_hot fell from
+    58.16 to 55.04 degrees. Fix, for attempts 11 to 14: the row order written
+    out in the layout script, the order of the design before with Nqk beside
+    Nq and the bias replica after the IB units, which left IF at 24 to 30 fF.
+    The cascode was not kept, so the script keeps its own order.
+
 Gain servo and gain DAC
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -393,6 +427,84 @@ every copy error is within 5 nA and that term within 1.3 %. The present gain
 drift, split into its ratios, is in *SIAQ design notes* (Error over the
 corners). Its largest term is the tracking of the squarers' law against the
 replica's, which attempt 6 turned round.
+
+The 1.5/1 folds of the bandwidth repair then took ff_cold over the limit
+(design failure "Corner lost to the bandwidth repair" above). The attempts
+below were each run with ``signoff sim signoff/siaq.toml BENCH --corner
+CORNER`` on the extracted core, the codes found by ``make trim`` on the same
+tree, and they are judged on error_held at the four corners together with the
+bandwidth at ss_hot (at least 10 MHz) and the translinear margin at ss, 125 C,
+1.62 V with the passives low (loop bench on benches/crossings.toml, 55.38
+degrees before), since the repair must not cost either. Attempts 7 to 10 ran
+on the layout script's own row order, the rest on the written-out order.
+
+7. Fold cascode Nqk (nfet_01v8_lvt 8/0.5) with its gate VCF from one replica
+   in siaq_core, G = 2: 3.75 %FS at ss_cold, 2.39 at ss_hot, 3.76 at ff_cold
+   and 3.07 at ff_hot, gain held within 2.86 % and shape within 0.54 %FS,
+   but 9.96 MHz at ss_hot and 55.04 degrees at ff_hot. With the accurate
+   copy the squarers give 3.5 % less output per IB, so the servo set IB 3.5 %
+   lower (13.39 against 13.87 uA at tt, schematic), and G = 2 leaves two codes
+   of gain trim upwards. The placer's new order added wiring (design failure
+   above).
+8. As 7 with the loop-node MIM squares 26.5 um: 10.27 MHz, but 53.94 degrees
+   at ff_hot. Not kept.
+9. As 7 with the output copy M3o 3.5 % wider (10.1 um), G = 5: 10.27 MHz and
+   55.71 degrees at ff_hot, 4.50 %FS at ff_cold with a shape of 0.77 %FS.
+10. As 9 with the replica's Ncfk at 2.5/0.5, 1/1 and 1/2, which move the
+    diode's drain about 25 mV down and 20 to 40 mV up: 10.07, 10.19 and
+    10.09 MHz, and 55.80 degrees at ff_hot for 2.5/0.5. Not kept.
+11. As 9 on the written-out row order: 10.51 MHz, 57.30 degrees at ff_hot
+    but 54.17 at the low-passive crossing, 2.98, 2.73, 4.50 and 3.70 %FS at
+    ss_cold, ss_hot, ff_cold and ff_hot, and the shape at ff_hot 0.502 %FS,
+    where it was 0.34 and met.
+12. As 11 with the MIM squares 27.5 um and M3o at 10.1, 9.9 and 9.75 um
+    (G = 5, 3 and 2): 10.17, 9.96 and 9.86 MHz, 55.24, 54.81 and 54.50 degrees
+    at the crossing, 4.50, 3.64 and 3.76 %FS at ff_cold, and the shape at
+    ff_hot 0.502, 0.471 and 0.452 %FS (ff_cold 0.77, 0.61 and 0.54). With the
+    codes swapped, M3o at 10.1 um with G = 2 gave 0.494 %FS and 9.75 um with G
+    = 5 gave 0.455, so the shape follows the output copy, which loads the
+    output mirror, and not IB.
+13. As 12 with M3o at 9.75 um and Nqc short, 1.39/1 under 1.5/1 (MIM 27.5 and
+    27.25 um) and 1.11/0.8 under 1.2/0.8 (MIM 27.5 um), G = 5: 10.73, 10.91
+    and 10.93 MHz and 57.35, 56.85 and 57.96 degrees, but 5.55, 5.55 and
+    5.63 %FS at ff_cold, with the shape 0.84 %FS there and 0.57 to 0.59 at
+    ff_hot. Not kept.
+14. As 12 with M3o at 9.75 um and Nqc at 1.47/1 (a copy 2 % short), G = 3
+    (doc/experiments/fold_cascode.patch for the cells): 10.07 MHz, 55.30
+    degrees at the crossing, 4.28 %FS at ff_cold (shape 0.59) and 3.09 at
+    ff_hot (shape 0.481). On the same rows M3o at 10.0 um with the full copy
+    (G = 4) gave 10.07 MHz, 55.03 degrees, 4.02 and 3.46 %FS and a shape of
+    0.486 at ff_hot, and M3o at 9.9 um with Nqc at 1.48/1 (G = 4) 10.14 MHz,
+    55.35 degrees, 4.41 and 3.20 %FS and 0.493.
+
+
+Attempt 14 was then run at the crossings (``make crossings`` on the
+uncommitted tree, stopped after the headroom, loop, bandwidth, error grid,
+zin, zout and DAC benches). It gave 3.64 to 5.24 %FS on the error grid
+(against 5.72 to 6.76 before), 10.50 MHz and more at every bandwidth
+crossing and 55.30 degrees and more for the translinear loop, but the
+headroom bench read -25.2 mV at ss, 125 C, 1.62 V with the passives low,
+-20.8 at ff, 125 C, 1.62 V, 3.1 at ss, -40 C, 1.98 V and 17.6 at ff, -40 C,
+1.98 V with the passives high, against 50 mV (51.8 mV and more before). At
+the last of these, whose log names the devices, the least were the fold
+cascodes at (-10, -10) uA with every DAC bit set (G = 15). On the schematic
+at the nominal codes the cascode keeps only 7 to 61 mV at (10, 10) uA over
+the five corners, 7 mV at ss_hot. The whole sign-off run of attempt 14 was
+stopped before it ended, so it gave no figures.
+
+The cascode needs its VDsat and 50 mV, about 0.15 V, between IF and the input
+level at the least fold current (5 to 7 uA at u = -20 uA), where IF is the
+fold diode's VGS and sits only 0.10 to 0.15 V above IN. A lower VCF gives that
+room only by holding the diode's drain below IN, which brings the copy error
+back with the other sign and, at 27 uA where the diode is near triode at
+ss_hot, costs bandwidth (attempt 10). IF can rise at the low end only with a
+longer or narrower diode, which raises it further at the high end, where the
+IF sources fell to 49.0 mV over VDsat at the low-passive crossing when the
+1.25/1 folds put it 58 mV above the 1.5/1 folds (bandwidth attempt 4), and
+adds gate load to the loop's second path, or with more fold current, which the
+supply row can not take. The cascode was therefore not kept, the design stays
+as it was, and ff_cold stays listed in signoff/pending at 5.95 %FS, its best
+figure with every other row held.
 
 Gain error held from typical (squarer_gain_held, at most 2.15 %)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
