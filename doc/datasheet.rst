@@ -41,8 +41,10 @@ Pins
    * - IOUT
      - output
      - 0.5 to 1.2 V
-     - ix iy / 10 uA, positive out of the pin, into 200 fF and a cascode
-       mirror
+     - ix iy / 10 uA, positive out of the pin, into 200 fF and a low-voltage
+       nfet cascode mirror, as in the testbench: nfet_01v8 4/1 units under
+       4/0.5 cascodes carrying 20 uA plus IOUT, the cascode gate from a 1/8
+       diode at 2 uA
    * - G[3:0]
      - input
      - CMOS static
@@ -372,7 +374,7 @@ Copied by scripts/results_table.py from ``signoff run signoff/siaq.toml`` on com
    * - output_zout
      - Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core)
    * - bandwidth
-     - Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 to 10 uA (extracted core). At every corner the least is at iy = +10 uA.
+     - Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 to 10 uA (extracted core). At every corner the least is at iy = +10 uA. Into the load of the pin table. A mirror with a higher input impedance at full-scale IOUT lowers it.
    * - supply_current
      - Supply current at typical, largest over the input range, taken from a transient (transistors)
    * - squarer_phase_margin

@@ -31,7 +31,8 @@ DESCRIPTIONS = {
     "ix_feedthrough": "Stretch: ix feedthrough to the output at 100 kHz with iy at zero and ix at zero. "
                       "With ix at +5 to +10 uA it misses -40 dB at ff_hot.",
     "bandwidth": "Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 "
-                 "to 10 uA (extracted core). At every corner the least is at iy = +10 uA.",
+                 "to 10 uA (extracted core). At every corner the least is at iy = +10 uA. Into the load of the pin "
+                 "table. A mirror with a higher input impedance at full-scale IOUT lowers it.",
 }
 TRANSISTORS = "transistors, extracted core"
 

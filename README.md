@@ -64,7 +64,7 @@ Made by `signoff run signoff/siaq.toml` on commit 75d90e1, with siaq_core extrac
 | mismatch_yield | Share of 40 mismatch samples at slow process, each trimmed at 1.8 V and 27 C, within 5% error at 1.62 V and -40 C (at least 38 of 40) |
 | squarer_zin | Squarer input impedance from DC to 1 MHz, largest of the four squarers (extracted core) |
 | output_zout | Output impedance at 1 kHz, least over an output voltage of 0.5 to 1.2 V (extracted core) |
-| bandwidth | Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 to 10 uA (extracted core). At every corner the least is at iy = +10 uA. |
+| bandwidth | Small-signal -3 dB bandwidth from iy to the output with ix at 10 uA, least over iy from -10 to 10 uA (extracted core). At every corner the least is at iy = +10 uA. Into the load of the pin table. A mirror with a higher input impedance at full-scale IOUT lowers it. |
 | supply_current | Supply current at typical, largest over the input range, taken from a transient (transistors) |
 | squarer_phase_margin | Phase margin of the feedback loop around each squarer input, least of the four |
 | startup | Time from the end of a 5 us supply ramp until the output stays within 1% of full scale of its settled value, which must lie within 5% of full scale of the product; inputs at zero and at 10 uA |
@@ -97,7 +97,7 @@ Made by `signoff run signoff/siaq.toml` on commit 75d90e1, with siaq_core extrac
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply, one ground |
 | IBIAS | input | about 0.65 V | 10 µA sunk, from 10 MΩ ‖ 200 fF to VDD |
 | IX, IY | input | V_IN, 0.656 V at typical, 0.548 to 0.731 V over corners and input | -10 to 10 µA, positive into the pin, from 1 MΩ ‖ 200 fF returned to 0.65 V |
-| IOUT | output | 0.5 to 1.2 V | ix·iy / 10 µA, positive out of the pin |
+| IOUT | output | 0.5 to 1.2 V | ix·iy / 10 µA, positive out of the pin, into 200 fF and a low-voltage nfet cascode mirror, as in the testbench: nfet_01v8 4/1 units under 4/0.5 cascodes carrying 20 µA plus IOUT, the cascode gate from a 1/8 diode at 2 µA |
 | G[3:0] | input | CMOS static | gain code, offset binary, a higher code lowers the gain by about 1 % a step |
 | OS[5:0] | input | CMOS static | offset code, OS[4:0] times 50 nA at IOUT, OS[5] = 1 negative |
 
