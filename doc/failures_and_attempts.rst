@@ -134,10 +134,9 @@ Corner lost to the bandwidth repair
     current (error_corners attempts 7 to 14 below), so ff_cold stays listed in
     signoff/pending.
 
-
 Fold cascode on the follower's node
-    The first cut of the fold cascode named its source node FD, which the
-    squarer already uses for the flipped follower's gate, which tied the fold's
+    The first cut of the fold cascode named its source node FD, the
+    squarer's name for the flipped follower's gate, and so tied the fold's
     diode to that gate. A transient from the supply ramp at (10, 10) uA left
     squarer 1 latched with IN at 1.72 V at tt, ss_cold and ff_hot. Fix: the
     node is FQ. The start-up transient then settled at all three.
@@ -453,16 +452,16 @@ on the layout script's own row order, the rest on the written-out order.
 10. As 9 with the replica's Ncfk at 2.5/0.5, 1/1 and 1/2, which move the
     diode's drain about 25 mV down and 20 to 40 mV up: 10.07, 10.19 and
     10.09 MHz, and 55.80 degrees at ff_hot for 2.5/0.5. Not kept.
-11. As 9 on the written-out row order: 10.51 MHz, 57.30 degrees at ff_hot
-    but 54.17 at the low-passive crossing, 2.98, 2.73, 4.50 and 3.70 %FS at
-    ss_cold, ss_hot, ff_cold and ff_hot, and the shape at ff_hot 0.502 %FS,
-    where it was 0.34 and met.
+11. As 9 on the written-out row order: 10.51 MHz at ss_hot, 57.30 degrees at
+    ff_hot but 54.17 at the low-passive crossing, 2.98, 2.73, 4.50 and 3.70
+    %FS at ss_cold, ss_hot, ff_cold and ff_hot, and the shape at ff_hot 0.502
+    %FS, where it was 0.34 and met.
 12. As 11 with the MIM squares 27.5 um and M3o at 10.1, 9.9 and 9.75 um
     (G = 5, 3 and 2): 10.17, 9.96 and 9.86 MHz, 55.24, 54.81 and 54.50 degrees
     at the crossing, 4.50, 3.64 and 3.76 %FS at ff_cold, and the shape at
     ff_hot 0.502, 0.471 and 0.452 %FS (ff_cold 0.77, 0.61 and 0.54). With the
-    codes swapped, M3o at 10.1 um with G = 2 gave 0.494 %FS and 9.75 um with G
-    = 5 gave 0.455, so the shape follows the output copy, which loads the
+    codes swapped, M3o at 10.1 um with G = 2 gave 0.494 %FS and 9.75 um with
+    G = 5 gave 0.455, so the shape follows the output copy, which loads the
     output mirror, and not IB.
 13. As 12 with M3o at 9.75 um and Nqc short, 1.39/1 under 1.5/1 (MIM 27.5 and
     27.25 um) and 1.11/0.8 under 1.2/0.8 (MIM 27.5 um), G = 5: 10.73, 10.91
